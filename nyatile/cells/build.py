@@ -1,0 +1,48 @@
+import argparse
+import sys
+from pathlib import Path
+
+from ..kits import get_kit
+from .primitives import cc_pair, mirror, mos_array, res_strip
+from .spice import subcircuit
+
+
+def library(kit):
+    """The primitive cells that the sign-off configuration lists."""
+    return [
+        mos_array(kit, "nmos", w=1.0, l=0.15, fingers=4, name="mos_array_nmos"),
+        mos_array(kit, "pmos", w=1.0, l=0.15, fingers=4, name="mos_array_pmos"),
+        cc_pair(kit, "nmos", w=1.0, l=0.5, units=2, name="cc_pair_nmos"),
+        mirror(kit, "nmos", w=1.0, l=1.0, ratio=(1, 2), units=1, name="mirror_nmos"),
+        res_strip(kit, w=5.73, l=0.51, segments=4, name="res_strip_unit"),
+        mos_array(kit, "nmos", w=1.0, l=0.15, fingers=4, tie="ring", name="ring_sub_nmos"),
+        mos_array(kit, "pmos", w=1.0, l=0.15, fingers=4, tie="ring", name="ring_well_pmos"),
+    ]
+
+
+def build(kit_name, out):
+    kit = get_kit(kit_name)
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    for stale in out.glob("*.rings.json"):
+        stale.unlink()
+    names = []
+    for primitive in library(kit):
+        (out / f"{primitive.name}.spice").write_text(subcircuit(primitive.circuit))
+        primitive.layout().write(out / f"{primitive.name}.gds")
+        names.append(primitive.name)
+    return names
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m nyatile.cells.build")
+    parser.add_argument("--kit", required=True)
+    parser.add_argument("--out", required=True)
+    args = parser.parse_args(argv)
+    for name in build(args.kit, args.out):
+        print(f"built {args.out}/{name}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

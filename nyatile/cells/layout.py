@@ -1,0 +1,93 @@
+import json
+
+import klayout.db as db
+
+
+class LayoutError(ValueError):
+    pass
+
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+class Canvas:
+    """One cell in nanometre integers, refusing anything off the kit's grid."""
+
+    def __init__(self, kit, name):
+        self.kit = kit
+        self.name = name
+        self.grid = nm(kit.grid)
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.rings = []
+        self.ports = {}
+        self._layers = {}
+
+    def rule(self, name):
+        return nm(self.kit.rule(name))
+
+    def derived(self, name):
+        return nm(self.kit.derived[name])
+
+    def index(self, name, purpose=None):
+        key = (name, purpose)
+        if key not in self._layers:
+            if purpose is None:
+                number, datatype = self.kit.layer(name)
+            else:
+                label, pin = self.kit.pin_purpose[name]
+                number, datatype = label if purpose == "label" else pin
+            self._layers[key] = self.layout.layer(number, datatype)
+        return self._layers[key]
+
+    def _on_grid(self, *values):
+        for value in values:
+            if value % self.grid:
+                raise LayoutError(f"{self.name}: coordinate {value / 1000} um is off the {self.grid / 1000} um grid")
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((int(x1), int(x2)))
+        y1, y2 = sorted((int(y1), int(y2)))
+        if x1 == x2 or y1 == y2:
+            raise LayoutError(f"{self.name}: empty box on {layer}")
+        self._on_grid(x1, y1, x2, y2)
+        self.cell.shapes(self.index(layer)).insert(db.Box(x1, y1, x2, y2))
+        return (x1, y1, x2, y2)
+
+    def pin(self, layer, net, box):
+        x1, y1, x2, y2 = box
+        self.cell.shapes(self.index(layer, "pin")).insert(db.Box(x1, y1, x2, y2))
+        x = (x1 + x2) // 2 // self.grid * self.grid
+        y = (y1 + y2) // 2 // self.grid * self.grid
+        self.cell.shapes(self.index(layer, "label")).insert(db.Text(net, db.Trans(x, y)))
+        self.ports.setdefault(net, []).append((layer, box))
+
+    def bbox(self, layers=None):
+        box = db.Box()
+        for name in layers or self.kit.layers:
+            if (name, None) in self._layers or layers:
+                box += self.cell.bbox(self.index(name))
+        return box
+
+    def ring(self, kind, loops):
+        self.rings.append({"kind": kind, "layers": loops})
+
+    def write(self, path):
+        self.layout.write(str(path))
+        if self.rings:
+            manifest = {
+                "cell": self.name,
+                "kit": self.kit.name,
+                "rings": [
+                    {"kind": ring["kind"], "layers": {
+                        name: {"gds": list(self.kit.layer(name)),
+                               "outer": [v / 1000 for v in outer],
+                               "inner": [v / 1000 for v in inner]}
+                        for name, (outer, inner) in ring["layers"].items()}}
+                    for ring in self.rings],
+            }
+            ring_path = str(path).removesuffix(".gds") + ".rings.json"
+            with open(ring_path, "w") as handle:
+                json.dump(manifest, handle, indent=1)

@@ -1,0 +1,496 @@
+from dataclasses import dataclass
+
+from .circuit import Circuit, CircuitError
+from .layout import Canvas, LayoutError, nm
+
+STRAP = 320            # met2 strap height, a via1 with its end enclosure on both sides
+TAP = 290              # tap bar width, a licon with its tap end enclosure
+MARGIN = 300           # device shapes to a tie or ring
+
+
+@dataclass
+class Primitive:
+    circuit: Circuit
+    draw: object
+
+    @property
+    def name(self):
+        return self.circuit.name
+
+    def layout(self):
+        canvas = Canvas(self.circuit.kit, self.circuit.name)
+        self.draw(canvas, self.circuit)
+        return canvas
+
+
+# SIZE CHECKS
+
+def check_size(kit, kind, w, l):
+    w_min, l_min = kit.min_device[kind]
+    if w < w_min - 1e-9:
+        raise CircuitError(f"{kind} width {w} um is below the kit minimum of {w_min} um on {kit.name}")
+    if l < l_min - 1e-9:
+        raise CircuitError(f"{kind} length {l} um is below the kit minimum of {l_min} um on {kit.name}")
+    for value in (w, l):
+        if nm(value) % nm(kit.grid):
+            raise CircuitError(f"{kind} size {value} um is off the {kit.grid} um grid of {kit.name}")
+
+
+def check_count(what, value, least, even=False):
+    if value < least or int(value) != value:
+        raise CircuitError(f"{what} must be a whole number of at least {least}, not {value}")
+    if even and value % 2:
+        raise CircuitError(f"{what} must be even, not {value}")
+
+
+# CIRCUITS
+
+def finger_row(circuit, kind, w, l, regions, gates, dummies, bulk):
+    """Adds one finger a gate between consecutive regions, with dummies shorted to the outer region."""
+    names = []
+    left = [regions[0]] * dummies
+    right = [regions[-1]] * dummies
+    for index in range(dummies):
+        name = f"DL{index}"
+        net = left[index]
+        circuit.add(name, kind, {"d": net, "g": net, "s": net, "b": bulk}, w=w, l=l, dummy=True)
+        names.append(name)
+    counter = {}
+    for index, gate in enumerate(gates):
+        first, second = regions[index], regions[index + 1]
+        source, drain = (first, second) if index % 2 == 0 else (second, first)
+        prefix = circuit.finger_prefix(gate, drain)
+        counter[prefix] = counter.get(prefix, 0) + 1
+        name = f"{prefix}{counter[prefix]}"
+        circuit.add(name, kind, {"d": drain, "g": gate, "s": source, "b": bulk}, w=w, l=l)
+        names.append(name)
+    for index in range(dummies):
+        name = f"DR{index}"
+        net = right[index]
+        circuit.add(name, kind, {"d": net, "g": net, "s": net, "b": bulk}, w=w, l=l, dummy=True)
+        names.append(name)
+    circuit.rows.append(names)
+
+
+def mos_array(kit, kind="nmos", w=1.0, l=0.15, fingers=2, dummies=1, tie="strip", name=None):
+    check_size(kit, kind, w, l)
+    check_count("fingers", fingers, 2, even=True)
+    check_count("dummies", dummies, 0)
+    name = name or f"mos_{kind}_w{nm(w)}_l{nm(l)}_f{fingers}"
+    circuit = Circuit(name, kit, ["d", "g", "s", "b"])
+    circuit.finger_prefix = lambda gate, drain: "M"
+    regions = ["s" if index % 2 == 0 else "d" for index in range(fingers + 1)]
+    finger_row(circuit, kind, w, l, regions, ["g"] * fingers, dummies, "b")
+    plan = {"top": ["d"], "bottom": ["s"], "top_gate": "g", "bottom_gate": None}
+    return Primitive(circuit.check(), lambda canvas, circ: draw_row_cell(canvas, circ, kind, plan, tie))
+
+
+def cc_pair(kit, kind="nmos", w=1.0, l=0.5, units=2, dummies=1, tie="ring", name=None):
+    """Two devices of `units` units each (a unit is two fingers about a shared drain) in ABBA order."""
+    check_size(kit, kind, w, l)
+    check_count("units per side", units, 2, even=True)
+    check_count("dummies", dummies, 0)
+    name = name or f"cc_{kind}_w{nm(w)}_l{nm(l)}_u{units}"
+    circuit = Circuit(name, kit, ["da", "db", "ga", "gb", "s", "b"])
+    circuit.finger_prefix = lambda gate, drain: "M" + gate[1:].upper()
+    order = "ABBA" * (units // 2)
+    regions, gates = ["s"], []
+    for side in order:
+        net = side.lower()
+        regions += [f"d{net}", "s"]
+        gates += [f"g{net}", f"g{net}"]
+    finger_row(circuit, kind, w, l, regions, gates, dummies, "b")
+    plan = {"top": ["da", "db"], "bottom": ["s"], "top_gate": "ga", "bottom_gate": "gb"}
+    return Primitive(circuit.check(), lambda canvas, circ: draw_row_cell(canvas, circ, kind, plan, tie))
+
+
+def mirror_order(reference, output):
+    total = reference + output
+    places = {round((index + 0.5) * total / reference - 0.5) for index in range(reference)}
+    return "".join("R" if index in places else "O" for index in range(total))
+
+
+def mirror(kit, kind="nmos", w=1.0, l=1.0, ratio=(1, 2), units=1, dummies=1, tie="ring", name=None):
+    """A diode-connected reference and an output at ratio, interdigitated; units are two fingers each."""
+    check_size(kit, kind, w, l)
+    check_count("units", units, 1)
+    check_count("dummies", dummies, 0)
+    reference, output = ratio[0] * units, ratio[1] * units
+    check_count("reference units", reference, 1)
+    check_count("output units", output, 1)
+    name = name or f"mirror_{kind}_w{nm(w)}_l{nm(l)}_r{ratio[0]}to{ratio[1]}"
+    circuit = Circuit(name, kit, ["ref", "out", "s", "b"])
+    circuit.finger_prefix = lambda gate, drain: "MR" if drain == "ref" else "MO"
+    regions, gates = ["s"], []
+    for side in mirror_order(reference, output):
+        regions += ["ref" if side == "R" else "out", "s"]
+        gates += ["ref", "ref"]
+    finger_row(circuit, kind, w, l, regions, gates, dummies, "b")
+    plan = {"top": ["ref", "out"], "bottom": ["s"], "top_gate": "ref", "bottom_gate": None}
+    return Primitive(circuit.check(), lambda canvas, circ: draw_row_cell(canvas, circ, kind, plan, tie))
+
+
+def res_strip(kit, w=5.73, l=0.51, segments=4, dummies=1, name=None):
+    check_size(kit, "res", w, l)
+    check_count("segments", segments, 1)
+    check_count("dummies", dummies, 0)
+    name = name or f"res_w{nm(w)}_l{nm(l)}_s{segments}"
+    taps = [f"t{index}" for index in range(segments + 1)]
+    circuit = Circuit(name, kit, taps + ["b"])
+    row = []
+    for index in range(dummies):
+        circuit.add(f"DL{index}", "res", {"p": "b", "n": "b", "b": "b"}, w=w, l=l, dummy=True)
+        row.append(f"DL{index}")
+    for index in range(segments):
+        circuit.add(f"R{index + 1}", "res", {"p": taps[index], "n": taps[index + 1], "b": "b"}, w=w, l=l)
+        row.append(f"R{index + 1}")
+    for index in range(dummies):
+        circuit.add(f"DR{index}", "res", {"p": "b", "n": "b", "b": "b"}, w=w, l=l, dummy=True)
+        row.append(f"DR{index}")
+    circuit.rows.append(row)
+    return Primitive(circuit.check(), draw_res_cell)
+
+
+# DRAWING: MOS ROWS
+
+def draw_row_cell(canvas, circuit, kind, plan, tie):
+    draw_mos_row(canvas, circuit, circuit.rows[0], kind, plan)
+    body = "well" if kind == "pmos" else "substrate"
+    inner = canvas.bbox(["diff", "poly", "li1", "met1", "met2"])
+    if tie == "ring":
+        outer = guard_ring(canvas, body, inner.left - MARGIN, inner.bottom - MARGIN,
+                           inner.right + MARGIN, inner.top + MARGIN)
+        if kind == "pmos":
+            well(canvas, outer)
+    elif tie == "strip":
+        top = inner.bottom - MARGIN
+        bar = tap_bar(canvas, body, inner.left, top - TAP, inner.right, top, horizontal=True)
+        canvas.pin("met1", "b", bar["met1"])
+        if kind == "pmos":
+            diff = canvas.bbox(["diff", "tap"])
+            well(canvas, (diff.left, diff.bottom, diff.right, diff.top))
+    else:
+        raise LayoutError(f"{circuit.name}: unknown tie {tie!r}")
+
+
+def well(canvas, box):
+    enclosure = max(canvas.rule("nwell_pdiff_enclosure"), canvas.rule("nwell_ntap_enclosure"))
+    x1, y1, x2, y2 = box
+    canvas.box("nwell", x1 - enclosure, y1 - enclosure, x2 + enclosure, y2 + enclosure)
+
+
+def columns_for(count, length, size, space, margin):
+    """Centres of as many cuts of `size` as fit in `length` with `margin` at both ends, centred on the grid."""
+    pitch = size + space
+    number = (length - 2 * margin + space) // pitch
+    if number < 1:
+        return []
+    span = number * pitch - space
+    start = (length - span) // 2
+    start -= start % 5
+    return [start + index * pitch + size // 2 for index in range(number)]
+
+
+def cut_row(canvas, layer, size, space, x1, x2, y1, margin):
+    """A row of square cuts along x between x1 and x2, bottom edge at y1."""
+    centres = columns_for(None, x2 - x1, size, space, margin)
+    if not centres:
+        raise LayoutError(f"{canvas.name}: no {layer} fits between {x1} and {x2}")
+    for centre in centres:
+        left = x1 + centre - size // 2
+        canvas.box(layer, left, y1, left + size, y1 + size)
+    return [x1 + centre for centre in centres]
+
+
+def cut_column(canvas, layer, size, space, y1, y2, x1, margin):
+    centres = columns_for(None, y2 - y1, size, space, margin)
+    if not centres:
+        raise LayoutError(f"{canvas.name}: no {layer} fits between {y1} and {y2}")
+    for centre in centres:
+        bottom = y1 + centre - size // 2
+        canvas.box(layer, x1, bottom, x1 + size, bottom + size)
+    return [y1 + centre for centre in centres]
+
+
+def gate_bar(canvas, x1, x2, y, pdiff):
+    """Poly bar from x1 to x2 with its bottom edge at y, contacted to li1 and met1; returns the met1 box."""
+    licon = canvas.rule("licon_size")
+    end = canvas.rule("poly_licon_end")
+    enclosure = canvas.rule("poly_licon_enclosure")
+    if x2 - x1 < licon + 2 * end:
+        raise LayoutError(f"{canvas.name}: gate bar of {(x2 - x1) / 1000} um is too short for a contact")
+    height = licon + 2 * enclosure
+    canvas.box("poly", x1, y, x2, y + height)
+    cuts = cut_row(canvas, "licon", licon, canvas.rule("licon_space"), x1, x2, y + enclosure, end)
+    first, last = cuts[0] - licon // 2, cuts[-1] + licon // 2
+    npc = 100
+    canvas.box("npc", first - npc, y + enclosure - npc, last + npc, y + enclosure + licon + npc)
+    li_end = canvas.rule("li_licon_end")
+    li = canvas.box("li1", first - li_end, y + enclosure, last + li_end, y + enclosure + licon)
+    mcon = canvas.rule("mcon_size")
+    cut_row(canvas, "mcon", mcon, canvas.rule("mcon_space"), li[0], li[2], y + enclosure, 0)
+    m1_end = canvas.rule("m1_mcon_end")
+    m1_enclosure = canvas.rule("m1_mcon_enclosure")
+    return canvas.box("met1", li[0] - m1_enclosure, y + enclosure - m1_end, li[2] + m1_enclosure,
+                      y + enclosure + licon + m1_end)
+
+
+def draw_mos_row(canvas, circuit, names, kind, plan):
+    kit = canvas.kit
+    devices = [circuit.device(name) for name in names]
+    width, length = nm(devices[0].params["w"]), nm(devices[0].params["l"])
+    licon = canvas.rule("licon_size")
+    region = licon + 2 * max(canvas.rule("licon_gate_space"), canvas.rule("diff_licon_end"))
+    region += (-region) % 10
+    pitch = region + length
+    m1_half = 130
+    if pitch - 2 * m1_half < canvas.rule("m1_space"):
+        raise LayoutError(f"{circuit.name}: met1 columns too close at L = {length / 1000} um")
+
+    # region nets from the chained fingers
+    regions = [None] * (len(devices) + 1)
+    for index, device in enumerate(devices):
+        nets = (device.nets["s"], device.nets["d"])
+        if index == 0:
+            nxt = devices[1].nets if len(devices) > 1 else device.nets
+            shared = [net for net in nets if net in (nxt["s"], nxt["d"])]
+            left = nets[0] if nets[1] in shared and nets[0] not in shared else nets[1] if nets[0] in shared else nets[0]
+            regions[0] = left
+        left = regions[index]
+        if left not in nets:
+            raise LayoutError(f"{circuit.name}: {device.name} shares no diffusion with its left neighbour")
+        regions[index + 1] = nets[1] if nets[0] == left and nets[1] != left else nets[0] if nets[1] == left else left
+
+    # diffusion and implant
+    total = len(devices) * pitch + region
+    canvas.box("diff", 0, 0, total, width)
+    implant = canvas.derived("implant_enclosure")
+    canvas.box("nsdm" if kind == "nmos" else "psdm", -implant, -implant, total + implant, width + implant)
+
+    # contacts, li and met1 over each region
+    centres = [index * pitch + region // 2 for index in range(len(regions))]
+    columns = {}
+    for index, centre in enumerate(centres):
+        ys = cut_column(canvas, "licon", licon, canvas.rule("licon_space"), 0, width, centre - licon // 2, 60)
+        y1, y2 = ys[0] - licon // 2 - 80, ys[-1] + licon // 2 + 80
+        if y2 - y1 < 340:
+            grow = (340 - (y2 - y1) + 9) // 10 * 5
+            y1, y2 = y1 - grow, y2 + grow
+        canvas.box("li1", centre - licon // 2, y1, centre + licon // 2, y2)
+        ms = cut_column(canvas, "mcon", canvas.rule("mcon_size"), canvas.rule("mcon_space"), y1, y2,
+                        centre - 85, 0)
+        columns[index] = [ms[0] - 85 - 60, ms[-1] + 85 + 60]
+
+    # gates
+    gate_x = [index * pitch + region for index in range(len(devices))]
+    endcap = canvas.rule("poly_endcap")
+    top_nets, bottom_nets = plan["top"], plan["bottom"]
+    top_gate, bottom_gate = plan["top_gate"], plan["bottom_gate"]
+    for index, device in enumerate(devices):
+        if device.dummy:
+            continue
+        gate = device.nets["g"]
+        if gate not in (top_gate, bottom_gate):
+            raise LayoutError(f"{circuit.name}: gate net {gate} of {device.name} has no bar")
+    polycon_space = canvas.rule("polycon_diff_space") if kind == "nmos" else 235
+
+    # top straps and bars
+    strap_y = {}
+    y = width + 200
+    for net in top_nets:
+        strap_y[net] = (y, y + STRAP)
+        y += STRAP + canvas.rule("m2_space")
+    straps_top = y - canvas.rule("m2_space") if top_nets else width
+    bar_y = max(straps_top + 150, width + endcap + canvas.rule("poly_space"), width + polycon_space - 50)
+    bar_y += (-bar_y) % 5
+    y = -200
+    for net in bottom_nets:
+        strap_y[(net, "bottom")] = (y - STRAP, y)
+        y -= STRAP + canvas.rule("m2_space")
+    straps_bottom = y + canvas.rule("m2_space") if bottom_nets else 0
+    bottom_bar_y = min(straps_bottom - 150, -endcap - canvas.rule("poly_space"), -polycon_space + 50) - 270
+    bottom_bar_y -= bottom_bar_y % 5
+
+    bars = {}
+    for gate, y_bar, side in ((top_gate, bar_y, "top"), (bottom_gate, bottom_bar_y, "bottom")):
+        if gate is None:
+            continue
+        xs = [gate_x[index] for index, device in enumerate(devices) if not device.dummy and device.nets["g"] == gate]
+        bars[gate] = gate_bar(canvas, min(xs), max(xs) + length, y_bar, kind == "pmos")
+        canvas.pin("met1", gate, bars[gate])
+
+    for index, device in enumerate(devices):
+        x = gate_x[index]
+        y1, y2 = -endcap, width + endcap
+        if not device.dummy:
+            if device.nets["g"] == top_gate:
+                y2 = bar_y
+            else:
+                y1 = bottom_bar_y + 270
+        canvas.box("poly", x, y1, x + length, y2)
+
+    # dummy pads above the top bar, one bar a side, tied to the outer region's column
+    pad_y = bar_y + 640
+    for side in ("left", "right"):
+        indexes = [index for index, device in enumerate(devices) if device.dummy
+                   and (index < len(devices) // 2) == (side == "left")]
+        if not indexes:
+            continue
+        for index in indexes:
+            x = gate_x[index]
+            canvas.box("poly", x, width + endcap - 10, x + length, pad_y)
+            if regions[0 if side == "left" else len(devices)] != devices[index].nets["g"]:
+                raise LayoutError(f"{circuit.name}: dummy {devices[index].name} is not tied to its outer region")
+        # the pad reaches over the outer region, where its met1 joins that region's column
+        x1 = 0 if side == "left" else gate_x[min(indexes)]
+        x2 = gate_x[max(indexes)] + length if side == "left" else total
+        pad = gate_bar(canvas, x1, x2, pad_y, kind == "pmos")
+        outer = 0 if side == "left" else len(devices)
+        columns[outer][1] = max(columns[outer][1], pad[3])
+
+    # met1 columns to their straps, vias and straps
+    via = canvas.rule("via1_size")
+    for index, centre in enumerate(centres):
+        net = regions[index]
+        y1, y2 = columns[index]
+        if net in top_nets:
+            y2 = max(y2, strap_y[net][1])
+        if net in bottom_nets:
+            y1 = min(y1, strap_y[(net, "bottom")][0])
+        if net == top_gate:
+            y2 = max(y2, bars[net][3])
+        if net not in top_nets and net not in bottom_nets and net != top_gate:
+            raise LayoutError(f"{circuit.name}: diffusion net {net} has no strap")
+        canvas.box("met1", centre - m1_half, y1, centre + m1_half, y2)
+        for key in (net, (net, "bottom")):
+            if key in strap_y:
+                s1, s2 = strap_y[key]
+                middle = (s1 + s2) // 2
+                canvas.box("via1", centre - via // 2, middle - via // 2, centre + via // 2, middle + via // 2)
+
+    for key, (s1, s2) in strap_y.items():
+        net = key if isinstance(key, str) else key[0]
+        xs = [centre for index, centre in enumerate(centres) if regions[index] == net]
+        strap = canvas.box("met2", min(xs) - 160, s1, max(xs) + 160, s2)
+        if net in circuit.ports and net not in canvas.ports:
+            canvas.pin("met2", net, strap)
+
+
+# DRAWING: TIES AND RINGS
+
+def tap_bar(canvas, body, x1, y1, x2, y2, horizontal, contacts=None):
+    """Tap bar with implant, contacts, li1 and met1; body is substrate (p+ tap) or well (n+ tap)."""
+    implant = "psdm" if body == "substrate" else "nsdm"
+    grow = canvas.derived("implant_enclosure")
+    shapes = {"tap": canvas.box("tap", x1, y1, x2, y2)}
+    shapes[implant] = canvas.box(implant, x1 - grow, y1 - grow, x2 + grow, y2 + grow)
+    licon, mcon = canvas.rule("licon_size"), canvas.rule("mcon_size")
+    lo, hi = contacts or ((x1, x2) if horizontal else (y1, y2))
+    if horizontal:
+        cut_row(canvas, "licon", licon, canvas.rule("licon_space"), lo, hi, y1 + 60, 120)
+        cut_row(canvas, "mcon", mcon, canvas.rule("mcon_space"), lo, hi, y1 + 60, 120)
+        shapes["li1"] = canvas.box("li1", x1, y1 + 60, x2, y1 + 60 + licon)
+        shapes["met1"] = canvas.box("met1", x1, y1 + 30, x2, y2 - 30)
+    else:
+        cut_column(canvas, "licon", licon, canvas.rule("licon_space"), lo, hi, x1 + 60, 120)
+        cut_column(canvas, "mcon", mcon, canvas.rule("mcon_space"), lo, hi, x1 + 60, 120)
+        shapes["li1"] = canvas.box("li1", x1 + 60, y1, x1 + 60 + licon, y2)
+        shapes["met1"] = canvas.box("met1", x1 + 30, y1, x2 - 30, y2)
+    return shapes
+
+
+def guard_ring(canvas, body, x1, y1, x2, y2, net="b"):
+    """Ring whose tap encloses the box (x1, y1, x2, y2); returns its outer tap box."""
+    for value in (x1, y1, x2, y2):
+        if value % 5:
+            raise LayoutError(f"{canvas.name}: ring box off grid")
+    ox1, oy1, ox2, oy2 = x1 - TAP, y1 - TAP, x2 + TAP, y2 + TAP
+    inset_li, inset_m1 = 60, 30
+    tap_bar(canvas, body, ox1, oy1, ox2, y1, True)
+    tap_bar(canvas, body, ox1, y2, ox2, oy2, True)
+    tap_bar(canvas, body, ox1, oy1, x1, oy2, False, contacts=(y1 + 230, y2 - 230))
+    tap_bar(canvas, body, x2, oy1, ox2, oy2, False, contacts=(y1 + 230, y2 - 230))
+
+    # li1 and met1 loops as closed annuli, trimmed to their insets
+    grow = canvas.derived("implant_enclosure")
+    implant = "psdm" if body == "substrate" else "nsdm"
+    loops = {
+        "tap": ((ox1, oy1, ox2, oy2), (x1, y1, x2, y2)),
+        implant: ((ox1 - grow, oy1 - grow, ox2 + grow, oy2 + grow), (x1 + grow, y1 + grow, x2 - grow, y2 - grow)),
+        "li1": ((ox1 + inset_li, oy1 + inset_li, ox2 - inset_li, oy2 - inset_li),
+                (x1 - inset_li, y1 - inset_li, x2 + inset_li, y2 + inset_li)),
+        "met1": ((ox1 + inset_m1, oy1 + inset_m1, ox2 - inset_m1, oy2 - inset_m1),
+                 (x1 - inset_m1, y1 - inset_m1, x2 + inset_m1, y2 + inset_m1)),
+    }
+    canvas.ring(body, loops)
+    canvas.pin("met1", net, (ox1 + inset_m1, oy1 + inset_m1, ox2 - inset_m1, y1 - inset_m1))
+    return (ox1, oy1, ox2, oy2)
+
+
+# DRAWING: RESISTOR STRIP
+
+def draw_res_cell(canvas, circuit):
+    devices = [circuit.device(name) for name in circuit.rows[0]]
+    width, length = nm(devices[0].params["w"]), nm(devices[0].params["l"])
+    slot_w, slot_l = canvas.derived("res_licon_width"), canvas.derived("res_licon_length")
+    end = canvas.rule("poly_licon_end")
+    head = slot_l + end
+    space = 480
+    pitch = width + space
+    mcon, mcon_space = canvas.rule("mcon_size"), canvas.rule("mcon_space")
+
+    plates = {}
+    for index, device in enumerate(devices):
+        x = index * pitch
+        canvas.box("poly", x, -head, x + width, length + head)
+        canvas.box("polyres", x, 0, x + width, length)
+        top, bottom = ("n", "p") if index % 2 == 0 else ("p", "n")
+        for side, (y1, y2) in ((top, (length, length + slot_l)), (bottom, (-slot_l, 0))):
+            xs = columns_for(None, width, slot_w, canvas.rule("licon_space"), end)
+            if not xs:
+                raise LayoutError(f"{circuit.name}: resistor of {width / 1000} um has no room for a contact")
+            for centre in xs:
+                canvas.box("licon", x + centre - slot_w // 2, y1, x + centre + slot_w // 2, y2)
+            li = (x + xs[0] - slot_w // 2 - 80, y1, x + xs[-1] + slot_w // 2 + 80, y2)
+            canvas.box("li1", *li)
+            for row in columns_for(None, y2 - y1, mcon, mcon_space, 0):
+                cut_row(canvas, "mcon", mcon, mcon_space, li[0], li[2], y1 + row - mcon // 2, 0)
+            plates[(index, side)] = (li[0] - 30, y1 - 60, li[2] + 30, y2 + 60)
+
+    # marks over the whole strip
+    right = len(devices) * pitch - space
+    grow = canvas.derived("rpm_enclosure")
+    canvas.box("rpm", -grow, -head - grow, right + grow, length + head + grow)
+    grow = canvas.derived("res_implant_enclosure")
+    canvas.box("psdm", -grow, -head - grow, right + grow, length + head + grow)
+    grow = canvas.derived("res_npc_enclosure")
+    canvas.box("npc", -grow, -head - grow, right + grow, length + head + grow)
+
+    # met1 plates joined by net, each tap a port
+    by_net = {}
+    for (index, side), plate in plates.items():
+        net = devices[index].nets[side]
+        by_net.setdefault(net, []).append(plate)
+    inner = (-grow - 1000, -head - 1000, right + 1000, length + head + 1000)
+    inner = tuple(value - value % 5 for value in inner)
+    for net, boxes in by_net.items():
+        if net == "b":
+            continue
+        x1 = min(box[0] for box in boxes)
+        x2 = max(box[2] for box in boxes)
+        y1 = min(box[1] for box in boxes)
+        y2 = max(box[3] for box in boxes)
+        if len({box[1] for box in boxes}) > 1:
+            raise LayoutError(f"{circuit.name}: tap {net} joins plates at both ends")
+        plate = canvas.box("met1", x1, y1, x2, y2)
+        canvas.pin("met1", net, plate)
+
+    # dummies tied to the ring
+    ring = guard_ring(canvas, "substrate", *inner)
+    for net_plate in by_net.get("b", []):
+        x1, y1, x2, y2 = net_plate
+        if x1 < right / 2:
+            canvas.box("met1", inner[0] - 30, y1, x2, y2)
+        else:
+            canvas.box("met1", x1, y1, inner[2] + 30, y2)
+    return ring

@@ -1,0 +1,35 @@
+from pathlib import Path
+
+import jinja2
+
+TEMPLATES = jinja2.Environment(
+    loader=jinja2.FileSystemLoader(str(Path(__file__).parent / "templates")),
+    undefined=jinja2.StrictUndefined,
+    keep_trailing_newline=True,
+)
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def model_name(kit, device):
+    model = kit.device(device.kind).model
+    if device.kind == "res" and kit.resistor_widths:
+        suffix = kit.resistor_widths.get(round(device.params["w"], 3))
+        if suffix:
+            return f"{model}_{suffix}"
+    return model
+
+
+def device_line(kit, device):
+    model = kit.device(device.kind)
+    nets = " ".join(device.nets[terminal] for terminal in model.terminals)
+    params = " ".join(f"{key}={number(device.params[key])}" for key in model.params if key in device.params)
+    return f"{model.prefix}{device.name} {nets} {model_name(kit, device)} {params}".rstrip()
+
+
+def subcircuit(circuit):
+    circuit.check()
+    lines = [device_line(circuit.kit, device) for device in circuit.devices]
+    return TEMPLATES.get_template("subckt.sp.j2").render(circuit=circuit, lines=lines)
