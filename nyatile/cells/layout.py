@@ -23,6 +23,7 @@ class Canvas:
         self.cell = self.layout.create_cell(name)
         self.rings = []
         self.ports = {}
+        self.gates = {}
         self._layers = {}
 
     def rule(self, name):

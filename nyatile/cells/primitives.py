@@ -6,6 +6,7 @@ from .layout import Canvas, LayoutError, nm
 STRAP = 320            # met2 strap height, a via1 with its end enclosure on both sides
 TAP = 290              # tap bar width, a licon with its tap end enclosure
 MARGIN = 300           # device shapes to a tie or ring
+RES_SPACE = 480        # between resistor segments, over twice the kit's 0.21 um
 
 
 @dataclass
@@ -105,8 +106,14 @@ def cc_pair(kit, kind="nmos", w=1.0, l=0.5, units=2, dummies=1, tie="ring", name
 
 
 def mirror_order(reference, output):
+    """Reference units spread through the output units, mirror-symmetric wherever the counts allow."""
     total = reference + output
-    places = {round((index + 0.5) * total / reference - 0.5) for index in range(reference)}
+    places = set()
+    for index in range((reference + 1) // 2):
+        place = int((index + 0.5) * total / reference - 0.5 + 0.5)
+        places |= {place, total - 1 - place}
+    if reference % 2 and total % 2 == 0:
+        places = {int((index + 0.5) * total / reference) for index in range(reference)}
     return "".join("R" if index in places else "O" for index in range(total))
 
 
@@ -321,6 +328,7 @@ def draw_mos_row(canvas, circuit, names, kind, plan):
 
     for index, device in enumerate(devices):
         x = gate_x[index]
+        canvas.gates[device.name] = (x, 0, x + length, width)
         y1, y2 = -endcap, width + endcap
         if not device.dummy:
             if device.nets["g"] == top_gate:
@@ -435,7 +443,7 @@ def draw_res_cell(canvas, circuit):
     slot_w, slot_l = canvas.derived("res_licon_width"), canvas.derived("res_licon_length")
     end = canvas.rule("poly_licon_end")
     head = slot_l + end
-    space = 480
+    space = RES_SPACE
     pitch = width + space
     mcon, mcon_space = canvas.rule("mcon_size"), canvas.rule("mcon_space")
 

@@ -24,9 +24,15 @@ def model_name(kit, device):
 
 def device_line(kit, device):
     model = kit.device(device.kind)
+    name = model_name(kit, device)
     nets = " ".join(device.nets[terminal] for terminal in model.terminals)
-    params = " ".join(f"{key}={number(device.params[key])}" for key in model.params if key in device.params)
-    return f"{model.prefix}{device.name} {nets} {model_name(kit, device)} {params}".rstrip()
+
+    # a resistor model made for one width takes its length alone
+    keys = [key for key in model.params if key in device.params]
+    if name != model.model and device.kind == "res":
+        keys.remove("w")
+    params = " ".join(f"{key}={number(device.params[key])}" for key in keys)
+    return f"{model.prefix}{device.name} {nets} {name} {params}".rstrip()
 
 
 def subcircuit(circuit):

@@ -1,0 +1,34 @@
+KIT ?= sky130A
+KITS = sky130A
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON ?= $(shell test -x .venv/bin/python && echo .venv/bin/python || echo python3)
+
+.PHONY: all venv build build-all test rings rings-all signoff clean
+
+all: build-all
+
+venv:
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet --upgrade pip
+	.venv/bin/pip install --quiet -e ".[test]"
+
+build:
+	$(PYTHON) -m nyatile.cells.build --kit $(KIT) --out build/$(KIT)
+
+build-all:
+	for kit in $(KITS); do $(MAKE) build KIT=$$kit || exit 1; done
+
+rings: build
+	$(PYTHON) -m nyatile.cells.ring_check build/$(KIT)
+
+rings-all: build-all
+	for kit in $(KITS); do $(PYTHON) -m nyatile.cells.ring_check build/$$kit || exit 1; done
+
+test:
+	$(PYTHON) -m pytest -q
+
+signoff: build-all
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build

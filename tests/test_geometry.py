@@ -1,0 +1,110 @@
+import klayout.db as db
+import pytest
+
+from nyatile.cells.build import library
+from nyatile.cells.circuit import CircuitError
+from nyatile.cells.layout import Canvas, LayoutError
+from nyatile.cells.primitives import cc_pair, mirror, mirror_order, mos_array, res_strip
+from nyatile.kits import get_kit
+
+LIBRARY = library(get_kit("sky130A"))
+
+
+def centroid(boxes):
+    xs = [(box[0] + box[2]) / 2 for box in boxes]
+    ys = [(box[1] + box[3]) / 2 for box in boxes]
+    return sum(xs) / len(xs), sum(ys) / len(ys)
+
+
+@pytest.mark.parametrize("units", [2, 4])
+def test_cc_pair_centroids_coincide_on_the_grid(sky130, units):
+    canvas = cc_pair(sky130, "nmos", 1.0, 0.5, units=units).layout()
+    a = [box for name, box in canvas.gates.items() if name.startswith("MA")]
+    b = [box for name, box in canvas.gates.items() if name.startswith("MB")]
+    assert len(a) == len(b) == 2 * units
+    assert centroid(a) == centroid(b)
+    assert all(value % 5 == 0 for value in centroid(a))
+
+
+@pytest.mark.parametrize("reference, output", [(1, 2), (2, 4), (1, 4), (2, 8), (3, 4), (2, 2), (4, 6)])
+def test_mirror_order_is_symmetric(reference, output):
+    order = mirror_order(reference, output)
+    assert order.count("R") == reference and order.count("O") == output
+    assert order == order[::-1]
+
+
+@pytest.mark.parametrize("reference, output", [(1, 1), (3, 3), (1, 3), (3, 5)])
+def test_mirror_order_without_symmetry_stays_within_half_a_unit(reference, output):
+    order = mirror_order(reference, output)
+    assert order.count("R") == reference and order.count("O") == output
+    middle = (len(order) - 1) / 2
+    offset = sum(index for index, side in enumerate(order) if side == "R") / reference - middle
+    assert abs(offset) <= 0.5
+
+
+def shapes(canvas):
+    layout = canvas.layout
+    for index in layout.layer_indexes():
+        for shape in canvas.cell.begin_shapes_rec(index).each():
+            yield layout.get_info(index), shape.shape(), shape.trans()
+
+
+@pytest.mark.parametrize("primitive", LIBRARY, ids=lambda primitive: primitive.name)
+def test_every_shape_and_pin_is_on_the_grid(primitive):
+    canvas = primitive.layout()
+    grid = 5
+    count = 0
+    for info, shape, trans in shapes(canvas):
+        count += 1
+        if shape.is_text():
+            point = trans * shape.text.trans.disp
+            assert point.x % grid == 0 and point.y % grid == 0, f"label {shape.text.string} on {info}"
+            continue
+        polygon = shape.polygon.transformed(trans)
+        for point in polygon.each_point_hull():
+            assert point.x % grid == 0 and point.y % grid == 0, f"{info} point {point}"
+    assert count > 0
+
+
+@pytest.mark.parametrize("primitive", LIBRARY, ids=lambda primitive: primitive.name)
+def test_every_port_has_a_pin(primitive):
+    canvas = primitive.layout()
+    assert set(canvas.ports) == set(primitive.circuit.ports)
+
+
+def test_off_grid_coordinate_is_refused(sky130):
+    canvas = Canvas(sky130, "probe")
+    with pytest.raises(LayoutError, match="off the"):
+        canvas.box("met1", 0, 0, 1002, 500)
+
+
+@pytest.mark.parametrize("kind, w, l, match", [
+    ("nmos", 0.41, 0.15, "width 0.41 um is below the kit minimum of 0.42"),
+    ("nmos", 1.0, 0.14, "length 0.14 um is below the kit minimum of 0.15"),
+    ("pmos", 0.30, 0.5, "below the kit minimum"),
+    ("nmos", 1.0, 0.152, "off the 0.005 um grid"),
+])
+def test_small_devices_are_refused(sky130, kind, w, l, match):
+    with pytest.raises(CircuitError, match=match):
+        mos_array(sky130, kind, w, l, 2)
+
+
+def test_smallest_devices_are_accepted(sky130):
+    mos_array(sky130, "nmos", 0.42, 0.15, 2).layout()
+    res_strip(sky130, 0.35, 0.51, segments=1).layout()
+
+
+def test_short_resistor_is_refused(sky130):
+    with pytest.raises(CircuitError, match="length 0.5 um is below the kit minimum of 0.51"):
+        res_strip(sky130, 5.73, 0.5)
+
+
+@pytest.mark.parametrize("call, match", [
+    (lambda kit: mos_array(kit, "nmos", 1.0, 0.15, 3), "fingers must be even"),
+    (lambda kit: cc_pair(kit, "nmos", 1.0, 0.5, units=3), "units per side must be even"),
+    (lambda kit: mirror(kit, "nmos", 1.0, 1.0, ratio=(0, 2)), "reference units"),
+    (lambda kit: res_strip(kit, 5.73, 0.51, segments=0), "segments"),
+])
+def test_bad_counts_are_refused(sky130, call, match):
+    with pytest.raises(CircuitError, match=match):
+        call(sky130)

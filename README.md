@@ -1,0 +1,30 @@
+# nyatile-flash
+
+A Python 3.11 package that draws layout primitives in klayout.db, writes the matching SPICE subcircuits from one circuit description, and will tile them into a fully differential 3, 4 and 5-bit flash ADC on sky130A and ihp-sg13g2. The converter is specified at reduced supply (1.5 V on sky130A, 1.08 V on ihp-sg13g2) over corners, mismatch and extraction.
+
+## What is built
+
+The primitive library on sky130A:
+
+| Cell | Circuit | Drawing |
+|---|---|---|
+| mos_array_nmos, mos_array_pmos | nfet_01v8 or pfet_01v8, four fingers of W = 1 um, L = 0.15 um, repeated instances | fingers in one diffusion with a shorted dummy at each end, met2 source and drain straps, poly gate strap, a tap strip as body tie |
+| cc_pair_nmos | two nfet_01v8 of four fingers each, W = 1 um, L = 0.5 um | ABBA in a row, end dummies, substrate guard ring |
+| mirror_nmos | diode-connected reference and output at 1:2, W = 1 um, L = 1 um | reference units spread symmetrically through the output units, end dummies, substrate guard ring |
+| res_strip_unit | four series res_high_po segments of 5.73 um by 0.51 um (about 100 ohm each), every tap a port | one segment a column, end dummies tied to the body, substrate guard ring |
+| ring_sub_nmos, ring_well_pmos | the four-finger arrays with a substrate ring (p+ tap) and an n-well ring (n+ tap) | the ring is the only body tie |
+
+Each primitive is a circuit first. `nyatile.cells.circuit` holds the devices, sizes and nets, `nyatile.cells.spice` writes the subcircuit through a jinja2 template, and the layout generator in `nyatile.cells.primitives` draws from the same description, so LVS compares the drawing against an intent that the drawing did not produce. No subcircuit carries `m=`. The kit description in `nyatile/kits` names the layers, the rules with the kit file and rule name each comes from, the device models and the standard-cell row height.
+
+## Commands
+
+On a fresh machine with the process kits in `$PDK_ROOT`, from the repository root:
+
+    make venv build-all       # virtual environment, then every layout and netlist into build/KIT
+    make test                 # the test suite (pytest)
+
+`make rings-all` runs the project's guard-ring check on every built layout, and `bash .ci/run` runs what CI runs.
+
+## Sign-off
+
+The project needs the machine's `signoff` command. `signoff run signoff/flash_sky130.toml` runs the kit's DRC (KLayout and Magic), LVS (Magic and netgen), extraction and the specification rows. The configuration includes the locked specification limits unchanged. Its last line says whether the design is signed off, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is on the open list in `signoff/pending`, which CI prints. No release is cut while that list holds a row.
