@@ -109,7 +109,7 @@ The fixed plan was read a second time in the same way, by arithmetic alone, and 
      - not built yet (Open rules, Encoder)
      - ``brief:cell:encoder_sky130``, ``brief:cell:encoder_ihp`` and ``brief:bench:encoder_timing`` (pending)
    * - 6
-     - None of the three gated corners or the five crossings is sf or fs, so a slow NMOS input pair against fast PMOS triode loads (less gain, a larger latch share of the 2.5 mV) or the reverse (moved NAND and StrongARM thresholds) is never simulated.
+     - No gated corner or crossing is sf or fs. At comparator 31 on sky130A with PMOS triode loads and pair A at 1.29 V, a slow PMOS drops more across its load (0.42 V of overdrive cold against 0.56 V at tt) while a fast NMOS pair needs more drain voltage to stay saturated. fs combines both, where ss and ff each relieve one, so a preamp that passes ss and ff can lose its gain, and with it the offset budget, at fs.
      - medium
      - sf and fs at -40 C and at 125 C, at reduced supply, join the crossings for the comparator at the references of comparators 31 and 16, for flash3 and for the encoder.
      - not built yet (Open rules, Crossings)

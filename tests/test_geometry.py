@@ -16,9 +16,9 @@ def centroid(boxes):
     return sum(xs) / len(xs), sum(ys) / len(ys)
 
 
-@pytest.mark.parametrize("units", [2, 4])
-def test_cc_pair_centroids_coincide_on_the_grid(sky130, units):
-    canvas = cc_pair(sky130, "nmos", 1.0, 0.5, units=units).layout()
+@pytest.mark.parametrize("units, rows", [(2, 1), (4, 1), (2, 2), (4, 2), (6, 2)])
+def test_cc_pair_centroids_coincide_on_the_grid(sky130, units, rows):
+    canvas = cc_pair(sky130, "nmos", 1.0, 0.5, units=units, rows=rows).layout()
     a = [box for name, box in canvas.gates.items() if name.startswith("MA")]
     b = [box for name, box in canvas.gates.items() if name.startswith("MB")]
     assert len(a) == len(b) == 2 * units
@@ -102,9 +102,25 @@ def test_short_resistor_is_refused(sky130):
 @pytest.mark.parametrize("call, match", [
     (lambda kit: mos_array(kit, "nmos", 1.0, 0.15, 3), "fingers must be even"),
     (lambda kit: cc_pair(kit, "nmos", 1.0, 0.5, units=3), "units per side must be even"),
+    (lambda kit: cc_pair(kit, "nmos", 1.0, 0.5, units=2, rows=3), "one or two rows"),
     (lambda kit: mirror(kit, "nmos", 1.0, 1.0, ratio=(0, 2)), "reference units"),
     (lambda kit: res_strip(kit, 5.73, 0.51, segments=0), "segments"),
 ])
 def test_bad_counts_are_refused(sky130, call, match):
     with pytest.raises(CircuitError, match=match):
         call(sky130)
+
+
+def test_two_dimensional_pair_is_ringed_by_dummies(sky130):
+    primitive = cc_pair(sky130, "nmos", 1.0, 0.5, units=2, rows=2)
+    canvas = primitive.layout()
+    real = [box for name, box in canvas.gates.items() if name.startswith("M")]
+    dummies = [box for name, box in canvas.gates.items() if name.startswith("D")]
+    left = min(box[0] for box in real)
+    right = max(box[2] for box in real)
+    bottom = min(box[1] for box in real)
+    top = max(box[3] for box in real)
+    assert any(box[2] < left for box in dummies) and any(box[0] > right for box in dummies)
+    assert any(box[3] < bottom for box in dummies) and any(box[1] > top for box in dummies)
+    rows = primitive.circuit.rows
+    assert len(rows) == 4 and len({len(row) for row in rows}) == 1

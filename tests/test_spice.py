@@ -103,3 +103,13 @@ def test_missing_terminal_is_refused(sky130):
     circuit = Circuit("bad", sky130, ["d", "g"])
     with pytest.raises(CircuitError, match="lacks terminals"):
         circuit.add("M1", "nmos", {"d": "d", "g": "g"}, w=1.0, l=0.15)
+
+
+def test_two_dimensional_pair_subcircuit(sky130):
+    _, ports, devices = parse(subcircuit(cc_pair(sky130, "nmos", 1.0, 0.5, units=2, rows=2).circuit))
+    assert ports == ["da", "db", "ga", "gb", "s", "b"]
+    assert sum(key.startswith("XMA") for key in devices) == 4
+    assert sum(key.startswith("XMB") for key in devices) == 4
+    dummies = [nodes for key, (nodes, _, _) in devices.items() if key.startswith("XD")]
+    assert len(dummies) == 2 * 6 + 2 * 2
+    assert all(nodes == ["s", "s", "s", "b"] for nodes in dummies)

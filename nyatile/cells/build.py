@@ -13,6 +13,7 @@ def library(kit):
         mos_array(kit, "nmos", w=1.0, l=0.15, fingers=4, name="mos_array_nmos"),
         mos_array(kit, "pmos", w=1.0, l=0.15, fingers=4, name="mos_array_pmos"),
         cc_pair(kit, "nmos", w=1.0, l=0.5, units=2, name="cc_pair_nmos"),
+        cc_pair(kit, "nmos", w=1.0, l=0.5, units=2, rows=2, name="cc_pair_2d_nmos"),
         mirror(kit, "nmos", w=1.0, l=1.0, ratio=(1, 2), units=1, name="mirror_nmos"),
         res_strip(kit, w=5.73, l=0.51, segments=4, name="res_strip_unit"),
         mos_array(kit, "nmos", w=1.0, l=0.15, fingers=4, tie="ring", name="ring_sub_nmos"),

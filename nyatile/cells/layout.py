@@ -24,6 +24,8 @@ class Canvas:
         self.rings = []
         self.ports = {}
         self.gates = {}
+        self.offset = (0, 0)
+        self.labels = True
         self._layers = {}
 
     def rule(self, name):
@@ -49,16 +51,23 @@ class Canvas:
                 raise LayoutError(f"{self.name}: coordinate {value / 1000} um is off the {self.grid / 1000} um grid")
 
     def box(self, layer, x1, y1, x2, y2):
-        x1, x2 = sorted((int(x1), int(x2)))
-        y1, y2 = sorted((int(y1), int(y2)))
+        dx, dy = self.offset
+        x1, x2 = sorted((int(x1) + dx, int(x2) + dx))
+        y1, y2 = sorted((int(y1) + dy, int(y2) + dy))
         if x1 == x2 or y1 == y2:
             raise LayoutError(f"{self.name}: empty box on {layer}")
         self._on_grid(x1, y1, x2, y2)
         self.cell.shapes(self.index(layer)).insert(db.Box(x1, y1, x2, y2))
-        return (x1, y1, x2, y2)
+        return (x1 - dx, y1 - dy, x2 - dx, y2 - dy)
+
+    def absolute(self, box):
+        dx, dy = self.offset
+        return (box[0] + dx, box[1] + dy, box[2] + dx, box[3] + dy)
 
     def pin(self, layer, net, box):
-        x1, y1, x2, y2 = box
+        if not self.labels:
+            return
+        x1, y1, x2, y2 = self.absolute(box)
         self.cell.shapes(self.index(layer, "pin")).insert(db.Box(x1, y1, x2, y2))
         x = (x1 + x2) // 2 // self.grid * self.grid
         y = (y1 + y2) // 2 // self.grid * self.grid

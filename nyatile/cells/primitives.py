@@ -46,17 +46,15 @@ def check_count(what, value, least, even=False):
 
 # CIRCUITS
 
-def finger_row(circuit, kind, w, l, regions, gates, dummies, bulk):
+def finger_row(circuit, kind, w, l, regions, gates, dummies, bulk, tag="", counter=None):
     """Adds one finger a gate between consecutive regions, with dummies shorted to the outer region."""
     names = []
-    left = [regions[0]] * dummies
-    right = [regions[-1]] * dummies
+    counter = {} if counter is None else counter
     for index in range(dummies):
-        name = f"DL{index}"
-        net = left[index]
+        name = f"DL{tag}{index}"
+        net = regions[0]
         circuit.add(name, kind, {"d": net, "g": net, "s": net, "b": bulk}, w=w, l=l, dummy=True)
         names.append(name)
-    counter = {}
     for index, gate in enumerate(gates):
         first, second = regions[index], regions[index + 1]
         source, drain = (first, second) if index % 2 == 0 else (second, first)
@@ -66,8 +64,17 @@ def finger_row(circuit, kind, w, l, regions, gates, dummies, bulk):
         circuit.add(name, kind, {"d": drain, "g": gate, "s": source, "b": bulk}, w=w, l=l)
         names.append(name)
     for index in range(dummies):
-        name = f"DR{index}"
-        net = right[index]
+        name = f"DR{tag}{index}"
+        net = regions[-1]
+        circuit.add(name, kind, {"d": net, "g": net, "s": net, "b": bulk}, w=w, l=l, dummy=True)
+        names.append(name)
+    circuit.rows.append(names)
+
+
+def dummy_row(circuit, kind, w, l, fingers, net, bulk, tag):
+    names = []
+    for index in range(fingers):
+        name = f"D{tag}{index}"
         circuit.add(name, kind, {"d": net, "g": net, "s": net, "b": bulk}, w=w, l=l, dummy=True)
         names.append(name)
     circuit.rows.append(names)
@@ -82,27 +89,50 @@ def mos_array(kit, kind="nmos", w=1.0, l=0.15, fingers=2, dummies=1, tie="strip"
     circuit.finger_prefix = lambda gate, drain: "M"
     regions = ["s" if index % 2 == 0 else "d" for index in range(fingers + 1)]
     finger_row(circuit, kind, w, l, regions, ["g"] * fingers, dummies, "b")
-    plan = {"top": ["d"], "bottom": ["s"], "top_gate": "g", "bottom_gate": None}
+    plan = {"top": ["d"], "bottom": ["s"], "top_gate": "g", "bottom_gate": None, "end_dummies": dummies}
     return Primitive(circuit.check(), lambda canvas, circ: draw_row_cell(canvas, circ, kind, plan, tie))
 
 
-def cc_pair(kit, kind="nmos", w=1.0, l=0.5, units=2, dummies=1, tie="ring", name=None):
-    """Two devices of `units` units each (a unit is two fingers about a shared drain) in ABBA order."""
+def cc_pair(kit, kind="nmos", w=1.0, l=0.5, units=2, dummies=1, rows=1, tie="ring", name=None):
+    """Two devices of `units` units each (a unit is two fingers about a shared drain).
+
+    One row is drawn ABBA. Two rows are drawn as a two-dimensional common centroid, the second row
+    the complement of the first, with a dummy row above and below, so the dummies ring the array.
+    """
     check_size(kit, kind, w, l)
     check_count("units per side", units, 2, even=True)
     check_count("dummies", dummies, 0)
-    name = name or f"cc_{kind}_w{nm(w)}_l{nm(l)}_u{units}"
+    if rows not in (1, 2):
+        raise CircuitError(f"cc_pair is drawn in one or two rows, not {rows}")
+    name = name or f"cc_{kind}_w{nm(w)}_l{nm(l)}_u{units}" + ("_2d" if rows == 2 else "")
     circuit = Circuit(name, kit, ["da", "db", "ga", "gb", "s", "b"])
     circuit.finger_prefix = lambda gate, drain: "M" + gate[1:].upper()
-    order = "ABBA" * (units // 2)
-    regions, gates = ["s"], []
-    for side in order:
-        net = side.lower()
-        regions += [f"d{net}", "s"]
-        gates += [f"g{net}", f"g{net}"]
-    finger_row(circuit, kind, w, l, regions, gates, dummies, "b")
-    plan = {"top": ["da", "db"], "bottom": ["s"], "top_gate": "ga", "bottom_gate": "gb"}
-    return Primitive(circuit.check(), lambda canvas, circ: draw_row_cell(canvas, circ, kind, plan, tie))
+    plan = {"top": ["da", "db"], "bottom": ["s"], "top_gate": "ga", "bottom_gate": "gb", "end_dummies": dummies}
+
+    def unit_row(order, tag, counter):
+        regions, gates = ["s"], []
+        for side in order:
+            net = side.lower()
+            regions += [f"d{net}", "s"]
+            gates += [f"g{net}", f"g{net}"]
+        finger_row(circuit, kind, w, l, regions, gates, dummies, "b", tag, counter)
+
+    if rows == 1:
+        unit_row("ABBA" * (units // 2), "", {})
+        return Primitive(circuit.check(), lambda canvas, circ: draw_row_cell(canvas, circ, kind, plan, tie))
+
+    first = ("ABBA" * units)[:units]
+    second = first.translate(str.maketrans("AB", "BA"))
+    fingers = 2 * units + 2 * dummies
+    counter = {}
+    dummy_row(circuit, kind, w, l, fingers, "s", "b", "B")
+    unit_row(first, "0", counter)
+    unit_row(second, "1", counter)
+    dummy_row(circuit, kind, w, l, fingers, "s", "b", "T")
+    quiet = {"top": [], "bottom": ["s"], "top_gate": "s", "bottom_gate": None, "end_dummies": 0}
+    plans = [quiet, plan, plan, quiet]
+    return Primitive(circuit.check(),
+                     lambda canvas, circ: draw_grid_cell(canvas, circ, kind, plans, tie))
 
 
 def mirror_order(reference, output):
@@ -133,7 +163,7 @@ def mirror(kit, kind="nmos", w=1.0, l=1.0, ratio=(1, 2), units=1, dummies=1, tie
         regions += ["ref" if side == "R" else "out", "s"]
         gates += ["ref", "ref"]
     finger_row(circuit, kind, w, l, regions, gates, dummies, "b")
-    plan = {"top": ["ref", "out"], "bottom": ["s"], "top_gate": "ref", "bottom_gate": None}
+    plan = {"top": ["ref", "out"], "bottom": ["s"], "top_gate": "ref", "bottom_gate": None, "end_dummies": dummies}
     return Primitive(circuit.check(), lambda canvas, circ: draw_row_cell(canvas, circ, kind, plan, tie))
 
 
@@ -178,6 +208,68 @@ def draw_row_cell(canvas, circuit, kind, plan, tie):
             well(canvas, (diff.left, diff.bottom, diff.right, diff.top))
     else:
         raise LayoutError(f"{circuit.name}: unknown tie {tie!r}")
+
+
+ROW_LAYERS = ["diff", "poly", "li1", "met1", "met2", "npc", "nsdm", "psdm"]
+ROW_GAP = 300
+
+
+def draw_grid_cell(canvas, circuit, kind, plans, tie):
+    """Rows stacked bottom to top, their shared nets joined on met1 tracks at the right."""
+    placed = []
+    y = 0
+    canvas.labels = False
+    for names, plan in zip(circuit.rows, plans):
+        scratch = Canvas(canvas.kit, "scratch")
+        draw_mos_row(scratch, circuit, names, kind, plan)
+        box = scratch.bbox(ROW_LAYERS)
+        canvas.offset = (0, y - box.bottom)
+        placed.append(draw_mos_row(canvas, circuit, names, kind, plan))
+        y += box.height() + ROW_GAP
+    canvas.offset = (0, 0)
+    canvas.labels = True
+
+    # connections of each net, met2 straps as they are and met1 bars through a via
+    joins = {}
+    for row in placed:
+        for net, boxes in row["straps"].items():
+            joins.setdefault(net, []).extend(("met2", box) for box in boxes)
+        for net, box in row["bars"].items():
+            joins.setdefault(net, []).append(("met1", box))
+    nets = [net for net in circuit.ports if net in joins]
+
+    # one met1 track a net beyond the rows
+    via = canvas.rule("via1_size")
+    track = 260
+    left = canvas.bbox(ROW_LAYERS).right + canvas.rule("m1_space")
+    left += (-left) % 5
+    for number, net in enumerate(nets):
+        x1 = left + number * (track + canvas.rule("m1_space"))
+        x2 = x1 + track
+        centre = (x1 + x2) // 2
+        y1 = min(box[1] for _, box in joins[net]) - 30
+        y2 = max(box[3] for _, box in joins[net]) + 30
+        pin = canvas.box("met1", x1, y1, x2, y2)
+        canvas.pin("met1", net, pin)
+        for layer, box in joins[net]:
+            middle = (box[1] + box[3]) // 2
+            middle -= middle % 5
+            canvas.box("via1", centre - via // 2, middle - via // 2, centre + via // 2, middle + via // 2)
+            if layer == "met2":
+                canvas.box("met2", box[2] - 10, box[1], x2 + 30, box[3])
+            else:
+                start = box[2] - 85 - via
+                canvas.box("via1", start, middle - via // 2, start + via, middle + via // 2)
+                canvas.box("met2", start - 85, box[1], x2 + 30, box[3])
+
+    body = "well" if kind == "pmos" else "substrate"
+    inner = canvas.bbox(ROW_LAYERS)
+    if tie != "ring":
+        raise LayoutError(f"{circuit.name}: a two-row array is tied by its ring, not {tie!r}")
+    outer = guard_ring(canvas, body, inner.left - MARGIN, inner.bottom - MARGIN,
+                       inner.right + MARGIN, inner.top + MARGIN)
+    if kind == "pmos":
+        well(canvas, outer)
 
 
 def well(canvas, box):
@@ -293,8 +385,13 @@ def draw_mos_row(canvas, circuit, names, kind, plan):
     endcap = canvas.rule("poly_endcap")
     top_nets, bottom_nets = plan["top"], plan["bottom"]
     top_gate, bottom_gate = plan["top_gate"], plan["bottom_gate"]
+    ends = plan.get("end_dummies", 0)
+
+    def end_dummy(index):
+        return index < ends or index >= len(devices) - ends
+
     for index, device in enumerate(devices):
-        if device.dummy:
+        if end_dummy(index):
             continue
         gate = device.nets["g"]
         if gate not in (top_gate, bottom_gate):
@@ -322,15 +419,15 @@ def draw_mos_row(canvas, circuit, names, kind, plan):
     for gate, y_bar, side in ((top_gate, bar_y, "top"), (bottom_gate, bottom_bar_y, "bottom")):
         if gate is None:
             continue
-        xs = [gate_x[index] for index, device in enumerate(devices) if not device.dummy and device.nets["g"] == gate]
+        xs = [gate_x[index] for index, device in enumerate(devices) if not end_dummy(index) and device.nets["g"] == gate]
         bars[gate] = gate_bar(canvas, min(xs), max(xs) + length, y_bar, kind == "pmos")
         canvas.pin("met1", gate, bars[gate])
 
     for index, device in enumerate(devices):
         x = gate_x[index]
-        canvas.gates[device.name] = (x, 0, x + length, width)
+        canvas.gates[device.name] = canvas.absolute((x, 0, x + length, width))
         y1, y2 = -endcap, width + endcap
-        if not device.dummy:
+        if not end_dummy(index):
             if device.nets["g"] == top_gate:
                 y2 = bar_y
             else:
@@ -340,7 +437,7 @@ def draw_mos_row(canvas, circuit, names, kind, plan):
     # dummy pads above the top bar, one bar a side, tied to the outer region's column
     pad_y = bar_y + 640
     for side in ("left", "right"):
-        indexes = [index for index, device in enumerate(devices) if device.dummy
+        indexes = [index for index in range(len(devices)) if end_dummy(index)
                    and (index < len(devices) // 2) == (side == "left")]
         if not indexes:
             continue
@@ -367,6 +464,9 @@ def draw_mos_row(canvas, circuit, names, kind, plan):
             y1 = min(y1, strap_y[(net, "bottom")][0])
         if net == top_gate:
             y2 = max(y2, bars[net][3])
+            bar = bars[net]
+            if centre - m1_half < bar[0] or centre + m1_half > bar[2]:
+                canvas.box("met1", min(centre - m1_half, bar[0]), bar[1], max(centre + m1_half, bar[2]), bar[3])
         if net not in top_nets and net not in bottom_nets and net != top_gate:
             raise LayoutError(f"{circuit.name}: diffusion net {net} has no strap")
         canvas.box("met1", centre - m1_half, y1, centre + m1_half, y2)
@@ -376,12 +476,16 @@ def draw_mos_row(canvas, circuit, names, kind, plan):
                 middle = (s1 + s2) // 2
                 canvas.box("via1", centre - via // 2, middle - via // 2, centre + via // 2, middle + via // 2)
 
+    straps = {}
     for key, (s1, s2) in strap_y.items():
         net = key if isinstance(key, str) else key[0]
         xs = [centre for index, centre in enumerate(centres) if regions[index] == net]
         strap = canvas.box("met2", min(xs) - 160, s1, max(xs) + 160, s2)
+        straps.setdefault(net, []).append(canvas.absolute(strap))
         if net in circuit.ports and net not in canvas.ports:
             canvas.pin("met2", net, strap)
+    return {"straps": straps, "bars": {net: canvas.absolute(box) for net, box in bars.items()},
+            "right": canvas.absolute((0, 0, total, 0))[2]}
 
 
 # DRAWING: TIES AND RINGS
