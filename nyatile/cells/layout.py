@@ -74,11 +74,10 @@ class Canvas:
         self.cell.shapes(self.index(layer, "label")).insert(db.Text(net, db.Trans(x, y)))
         self.ports.setdefault(net, []).append((layer, box))
 
-    def bbox(self, layers=None):
+    def bbox(self, layers):
         box = db.Box()
-        for name in layers or self.kit.layers:
-            if (name, None) in self._layers or layers:
-                box += self.cell.bbox(self.index(name))
+        for name in layers:
+            box += self.cell.bbox(self.index(name))
         return box
 
     def ring(self, kind, loops):

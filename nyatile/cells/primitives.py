@@ -278,7 +278,7 @@ def well(canvas, box):
     canvas.box("nwell", x1 - enclosure, y1 - enclosure, x2 + enclosure, y2 + enclosure)
 
 
-def columns_for(count, length, size, space, margin):
+def columns_for(length, size, space, margin):
     """Centres of as many cuts of `size` as fit in `length` with `margin` at both ends, centred on the grid."""
     pitch = size + space
     number = (length - 2 * margin + space) // pitch
@@ -292,7 +292,7 @@ def columns_for(count, length, size, space, margin):
 
 def cut_row(canvas, layer, size, space, x1, x2, y1, margin):
     """A row of square cuts along x between x1 and x2, bottom edge at y1."""
-    centres = columns_for(None, x2 - x1, size, space, margin)
+    centres = columns_for(x2 - x1, size, space, margin)
     if not centres:
         raise LayoutError(f"{canvas.name}: no {layer} fits between {x1} and {x2}")
     for centre in centres:
@@ -302,7 +302,7 @@ def cut_row(canvas, layer, size, space, x1, x2, y1, margin):
 
 
 def cut_column(canvas, layer, size, space, y1, y2, x1, margin):
-    centres = columns_for(None, y2 - y1, size, space, margin)
+    centres = columns_for(y2 - y1, size, space, margin)
     if not centres:
         raise LayoutError(f"{canvas.name}: no {layer} fits between {y1} and {y2}")
     for centre in centres:
@@ -311,7 +311,7 @@ def cut_column(canvas, layer, size, space, y1, y2, x1, margin):
     return [y1 + centre for centre in centres]
 
 
-def gate_bar(canvas, x1, x2, y, pdiff):
+def gate_bar(canvas, x1, x2, y):
     """Poly bar from x1 to x2 with its bottom edge at y, contacted to li1 and met1; returns the met1 box."""
     licon = canvas.rule("licon_size")
     end = canvas.rule("poly_licon_end")
@@ -335,7 +335,6 @@ def gate_bar(canvas, x1, x2, y, pdiff):
 
 
 def draw_mos_row(canvas, circuit, names, kind, plan):
-    kit = canvas.kit
     devices = [circuit.device(name) for name in names]
     width, length = nm(devices[0].params["w"]), nm(devices[0].params["l"])
     licon = canvas.rule("licon_size")
@@ -396,7 +395,7 @@ def draw_mos_row(canvas, circuit, names, kind, plan):
         gate = device.nets["g"]
         if gate not in (top_gate, bottom_gate):
             raise LayoutError(f"{circuit.name}: gate net {gate} of {device.name} has no bar")
-    polycon_space = canvas.rule("polycon_diff_space") if kind == "nmos" else 235
+    polycon_space = canvas.rule("polycon_diff_space" if kind == "nmos" else "polycon_pdiff_space")
 
     # top straps and bars
     strap_y = {}
@@ -420,7 +419,7 @@ def draw_mos_row(canvas, circuit, names, kind, plan):
         if gate is None:
             continue
         xs = [gate_x[index] for index, device in enumerate(devices) if not end_dummy(index) and device.nets["g"] == gate]
-        bars[gate] = gate_bar(canvas, min(xs), max(xs) + length, y_bar, kind == "pmos")
+        bars[gate] = gate_bar(canvas, min(xs), max(xs) + length, y_bar)
         canvas.pin("met1", gate, bars[gate])
 
     for index, device in enumerate(devices):
@@ -449,7 +448,7 @@ def draw_mos_row(canvas, circuit, names, kind, plan):
         # the pad reaches over the outer region, where its met1 joins that region's column
         x1 = 0 if side == "left" else gate_x[min(indexes)]
         x2 = gate_x[max(indexes)] + length if side == "left" else total
-        pad = gate_bar(canvas, x1, x2, pad_y, kind == "pmos")
+        pad = gate_bar(canvas, x1, x2, pad_y)
         outer = 0 if side == "left" else len(devices)
         columns[outer][1] = max(columns[outer][1], pad[3])
 
@@ -558,14 +557,14 @@ def draw_res_cell(canvas, circuit):
         canvas.box("polyres", x, 0, x + width, length)
         top, bottom = ("n", "p") if index % 2 == 0 else ("p", "n")
         for side, (y1, y2) in ((top, (length, length + slot_l)), (bottom, (-slot_l, 0))):
-            xs = columns_for(None, width, slot_w, canvas.rule("licon_space"), end)
+            xs = columns_for(width, slot_w, canvas.rule("licon_space"), end)
             if not xs:
                 raise LayoutError(f"{circuit.name}: resistor of {width / 1000} um has no room for a contact")
             for centre in xs:
                 canvas.box("licon", x + centre - slot_w // 2, y1, x + centre + slot_w // 2, y2)
             li = (x + xs[0] - slot_w // 2 - 80, y1, x + xs[-1] + slot_w // 2 + 80, y2)
             canvas.box("li1", *li)
-            for row in columns_for(None, y2 - y1, mcon, mcon_space, 0):
+            for row in columns_for(y2 - y1, mcon, mcon_space, 0):
                 cut_row(canvas, "mcon", mcon, mcon_space, li[0], li[2], y1 + row - mcon // 2, 0)
             plates[(index, side)] = (li[0] - 30, y1 - 60, li[2] + 30, y2 + 60)
 

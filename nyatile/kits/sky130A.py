@@ -71,6 +71,7 @@ RULES = {
     "poly_licon_enclosure": Rule(0.05, MAGIC, "licon.8"),
     "poly_licon_end": Rule(0.08, MAGIC, "licon.8a"),
     "polycon_diff_space": Rule(0.19, MAGIC, "licon.14"),
+    "polycon_pdiff_space": Rule(0.235, MAGIC, "licon.9 + psdm.5a"),
     "res_head": Rule(2.16, MAGIC, "licon.1c + li.5"),
     "res_contact_width": Rule(0.35, MAGIC, "licon.1b + 2 * li.5"),
     "res_poly_space": Rule(0.4, MAGIC, "rpm.7 + rpm.3"),

@@ -12,7 +12,9 @@ The primitive library on sky130A:
 | cc_pair_nmos | two nfet_01v8 of four fingers each, W = 1 um, L = 0.5 um | ABBA in a row, end dummies, substrate guard ring |
 | mirror_nmos | diode-connected reference and output at 1:2, W = 1 um, L = 1 um | reference units spread symmetrically through the output units, end dummies, substrate guard ring |
 | res_strip_unit | four series res_high_po segments of 5.73 um by 0.51 um (about 100 ohm each), every tap a port | one segment a column, end dummies tied to the body, substrate guard ring |
+| cc_pair_2d_nmos, cc_pair_2d_pmos | the same pair in two dimensions | AB over BA (ABBA over BAAB for four units), a dummy row above and below and dummy fingers at the row ends, so dummies ring the array, nets joined on met1 tracks beside it |
 | ring_sub_nmos, ring_well_pmos | the four-finger arrays with a substrate ring (p+ tap) and an n-well ring (n+ tap) | the ring is the only body tie |
+| mos_array_nmos_min, mos_array_nmos_long, mirror_pmos, mirror_nmos_1to4, res_strip_wide | the primitives at the ends of their parameter ranges (W = 0.42 um, L = 2 um, a 1:1 and a 1:4 mirror, eight 2.85 um segments) | as above |
 
 Each primitive is a circuit first. `nyatile.cells.circuit` holds the devices, sizes and nets, `nyatile.cells.spice` writes the subcircuit through a jinja2 template, and the layout generator in `nyatile.cells.primitives` draws from the same description, so LVS compares the drawing against an intent that the drawing did not produce. No subcircuit carries `m=`. The kit description in `nyatile/kits` names the layers, the rules with the kit file and rule name each comes from, the device models and the standard-cell row height.
 
