@@ -66,7 +66,7 @@ Only the primitive library is built so far, so most covering tests come with a l
 Second review
 -------------
 
-The fixed plan was read a second time in the same way, by arithmetic alone, and nothing was simulated. The six cases below lie in parts that are not built yet. Their rules are stated in Open rules, one section per part, and the parts will be built to them.
+The fixed plan was read a second time in the same way. The six cases below lie in parts that are not built yet, so each was shown with the shortest run that serves: case 1 on a bisection model, case 4 with one tail device at five corners, and the others by arithmetic. Their rules are stated in Open rules, one section per part, and the parts will be built to them.
 
 .. list-table::
    :header-rows: 1
@@ -97,7 +97,7 @@ The fixed plan was read a second time in the same way, by arithmetic alone, and 
      - not built yet (Open rules, Ladder kickback measurement)
      - ``flash_sky130:spec:kickback`` and ``flash_ihp:spec:kickback`` (pending)
    * - 4
-     - The preamp tails have no bias source, pin or bus, and a fixed gate voltage moves their current several times over corners (nfet_01v8 needs 0.58 V at tt and 27 C but 0.66 V at ss and -40 C for the same 0.1 uA per square, and sg13_lv_nmos 0.23 V and 0.34 V).
+     - The preamp tails have no bias source, pin or bus, and a fixed gate voltage moves their current several times over corners (nfet_01v8 needs 0.58 V at tt and 27 C but 0.66 V at ss and -40 C for the same 0.1 uA per square, and sg13_lv_nmos 0.23 V and 0.34 V). Held at the gate voltage that gives 0.4 uA at tt and 27 C (0.583 V and 0.238 V), a 2/0.5 tail with 0.3 V on its drain carries 0.052 uA at ss and -40 C and 1.94 uA at ff and 125 C on sky130A, a ratio of 37, and 0.0059 uA and 4.59 uA on ihp-sg13g2, a ratio of 780, as printed by benches/review/run_tail_bias.sh.
      - high
      - One on-chip bias generator or an ibias pin, with its pins, buses, place in the floorplan and power budget, and the same bias circuit in the comparator benches.
      - not built yet (Open rules, Bias)
