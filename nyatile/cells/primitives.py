@@ -290,25 +290,18 @@ def columns_for(length, size, space, margin):
     return [start + index * pitch + size // 2 for index in range(number)]
 
 
-def cut_row(canvas, layer, size, space, x1, x2, y1, margin):
-    """A row of square cuts along x between x1 and x2, bottom edge at y1."""
-    centres = columns_for(x2 - x1, size, space, margin)
+def cuts(canvas, layer, size, space, low, high, edge, margin, along_x=True):
+    """A row of square cuts between low and high, along x with its bottom at edge, or along y with its left."""
+    centres = columns_for(high - low, size, space, margin)
     if not centres:
-        raise LayoutError(f"{canvas.name}: no {layer} fits between {x1} and {x2}")
+        raise LayoutError(f"{canvas.name}: no {layer} fits between {low} and {high}")
     for centre in centres:
-        left = x1 + centre - size // 2
-        canvas.box(layer, left, y1, left + size, y1 + size)
-    return [x1 + centre for centre in centres]
-
-
-def cut_column(canvas, layer, size, space, y1, y2, x1, margin):
-    centres = columns_for(y2 - y1, size, space, margin)
-    if not centres:
-        raise LayoutError(f"{canvas.name}: no {layer} fits between {y1} and {y2}")
-    for centre in centres:
-        bottom = y1 + centre - size // 2
-        canvas.box(layer, x1, bottom, x1 + size, bottom + size)
-    return [y1 + centre for centre in centres]
+        start = low + centre - size // 2
+        if along_x:
+            canvas.box(layer, start, edge, start + size, edge + size)
+        else:
+            canvas.box(layer, edge, start, edge + size, start + size)
+    return [low + centre for centre in centres]
 
 
 def gate_bar(canvas, x1, x2, y):
@@ -320,14 +313,14 @@ def gate_bar(canvas, x1, x2, y):
         raise LayoutError(f"{canvas.name}: gate bar of {(x2 - x1) / 1000} um is too short for a contact")
     height = licon + 2 * enclosure
     canvas.box("poly", x1, y, x2, y + height)
-    cuts = cut_row(canvas, "licon", licon, canvas.rule("licon_space"), x1, x2, y + enclosure, end)
-    first, last = cuts[0] - licon // 2, cuts[-1] + licon // 2
+    centres = cuts(canvas, "licon", licon, canvas.rule("licon_space"), x1, x2, y + enclosure, end)
+    first, last = centres[0] - licon // 2, centres[-1] + licon // 2
     npc = 100
     canvas.box("npc", first - npc, y + enclosure - npc, last + npc, y + enclosure + licon + npc)
     li_end = canvas.rule("li_licon_end")
     li = canvas.box("li1", first - li_end, y + enclosure, last + li_end, y + enclosure + licon)
     mcon = canvas.rule("mcon_size")
-    cut_row(canvas, "mcon", mcon, canvas.rule("mcon_space"), li[0], li[2], y + enclosure, 0)
+    cuts(canvas, "mcon", mcon, canvas.rule("mcon_space"), li[0], li[2], y + enclosure, 0)
     m1_end = canvas.rule("m1_mcon_end")
     m1_enclosure = canvas.rule("m1_mcon_enclosure")
     return canvas.box("met1", li[0] - m1_enclosure, y + enclosure - m1_end, li[2] + m1_enclosure,
@@ -369,14 +362,14 @@ def draw_mos_row(canvas, circuit, names, kind, plan):
     centres = [index * pitch + region // 2 for index in range(len(regions))]
     columns = {}
     for index, centre in enumerate(centres):
-        ys = cut_column(canvas, "licon", licon, canvas.rule("licon_space"), 0, width, centre - licon // 2, 60)
+        ys = cuts(canvas, "licon", licon, canvas.rule("licon_space"), 0, width, centre - licon // 2, 60, along_x=False)
         y1, y2 = ys[0] - licon // 2 - 80, ys[-1] + licon // 2 + 80
         if y2 - y1 < 340:
             grow = (340 - (y2 - y1) + 9) // 10 * 5
             y1, y2 = y1 - grow, y2 + grow
         canvas.box("li1", centre - licon // 2, y1, centre + licon // 2, y2)
-        ms = cut_column(canvas, "mcon", canvas.rule("mcon_size"), canvas.rule("mcon_space"), y1, y2,
-                        centre - 85, 0)
+        ms = cuts(canvas, "mcon", canvas.rule("mcon_size"), canvas.rule("mcon_space"), y1, y2,
+                        centre - 85, 0, along_x=False)
         columns[index] = [ms[0] - 85 - 60, ms[-1] + 85 + 60]
 
     # gates
@@ -498,13 +491,13 @@ def tap_bar(canvas, body, x1, y1, x2, y2, horizontal, contacts=None):
     licon, mcon = canvas.rule("licon_size"), canvas.rule("mcon_size")
     lo, hi = contacts or ((x1, x2) if horizontal else (y1, y2))
     if horizontal:
-        cut_row(canvas, "licon", licon, canvas.rule("licon_space"), lo, hi, y1 + 60, 120)
-        cut_row(canvas, "mcon", mcon, canvas.rule("mcon_space"), lo, hi, y1 + 60, 120)
+        cuts(canvas, "licon", licon, canvas.rule("licon_space"), lo, hi, y1 + 60, 120)
+        cuts(canvas, "mcon", mcon, canvas.rule("mcon_space"), lo, hi, y1 + 60, 120)
         shapes["li1"] = canvas.box("li1", x1, y1 + 60, x2, y1 + 60 + licon)
         shapes["met1"] = canvas.box("met1", x1, y1 + 30, x2, y2 - 30)
     else:
-        cut_column(canvas, "licon", licon, canvas.rule("licon_space"), lo, hi, x1 + 60, 120)
-        cut_column(canvas, "mcon", mcon, canvas.rule("mcon_space"), lo, hi, x1 + 60, 120)
+        cuts(canvas, "licon", licon, canvas.rule("licon_space"), lo, hi, x1 + 60, 120, along_x=False)
+        cuts(canvas, "mcon", mcon, canvas.rule("mcon_space"), lo, hi, x1 + 60, 120, along_x=False)
         shapes["li1"] = canvas.box("li1", x1 + 60, y1, x1 + 60 + licon, y2)
         shapes["met1"] = canvas.box("met1", x1 + 30, y1, x2 - 30, y2)
     return shapes
@@ -565,7 +558,7 @@ def draw_res_cell(canvas, circuit):
             li = (x + xs[0] - slot_w // 2 - 80, y1, x + xs[-1] + slot_w // 2 + 80, y2)
             canvas.box("li1", *li)
             for row in columns_for(y2 - y1, mcon, mcon_space, 0):
-                cut_row(canvas, "mcon", mcon, mcon_space, li[0], li[2], y1 + row - mcon // 2, 0)
+                cuts(canvas, "mcon", mcon, mcon_space, li[0], li[2], y1 + row - mcon // 2, 0)
             plates[(index, side)] = (li[0] - 30, y1 - 60, li[2] + 30, y2 + 60)
 
     # marks over the whole strip
