@@ -49,3 +49,21 @@ def test_row_height_is_the_standard_cell_site(sky130):
     site = re.search(r"SITE unithd.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", lef.read_text(), re.S)
     assert site, "the unithd site is not in the technology LEF"
     assert float(site.group(2)) == pytest.approx(sky130.row_height)
+
+
+def layer_properties(kit):
+    text = (kit.root() / kit.layer_file).read_text()
+    found = {}
+    for name, number, datatype in re.findall(r"<name>\s*([\w.]+)\s*-\s*(\d+)/(\d+)\s*</name>", text):
+        found[name] = (int(number), int(datatype))
+    assert found, f"no layers read from {kit.layer_file}"
+    return found
+
+
+def test_layers_stand_in_the_layer_properties(sky130):
+    found = layer_properties(sky130)
+    for name, numbers in sky130.layers.items():
+        key = sky130.layer_names.get(name, f"{name}.drawing")
+        assert found.get(key) == numbers, f"{name}: {numbers} against {key} = {found.get(key)}"
+    for name, (label, pin) in sky130.pin_purpose.items():
+        assert found.get(f"{name}.label") == label and found.get(f"{name}.pin") == pin, name

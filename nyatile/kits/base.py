@@ -32,6 +32,8 @@ class Kit:
     rules: dict
     devices: dict
     row_height: float
+    layer_file: str = ""
+    layer_names: dict = field(default_factory=dict)
     ring_layers: dict = field(default_factory=dict)
     derived: dict = field(default_factory=dict)
     resistor_widths: dict = field(default_factory=dict)

@@ -3,7 +3,9 @@ from .base import DeviceModel, Kit, Rule
 KLAYOUT = "libs.tech/klayout/drc/sky130A_mr.drc"
 MAGIC = "libs.tech/magic/sky130A.tech"
 
-# GDS numbers as libs.tech/klayout/tech/sky130A.map and the Magic tech file's calma lines give them
+# GDS numbers of the layer properties file, where the drawing purpose is named NAME.drawing
+LAYER_FILE = "libs.tech/klayout/tech/sky130A.lyp"
+LAYER_NAMES = {"licon": "licon1.drawing", "via1": "via.drawing", "polyres": "poly.res"}
 LAYERS = {
     "nwell": (64, 20),
     "diff": (65, 20),
@@ -129,6 +131,8 @@ KIT = Kit(
     rules=RULES,
     devices=DEVICES,
     row_height=2.72,        # sky130_fd_sc_hd unithd site
+    layer_file=LAYER_FILE,
+    layer_names=LAYER_NAMES,
     ring_layers={"substrate": ("tap", "psdm", "li1", "met1"), "well": ("tap", "nsdm", "li1", "met1")},
     derived=DERIVED,
     resistor_widths=RESISTOR_WIDTHS,

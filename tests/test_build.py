@@ -1,0 +1,29 @@
+import json
+
+import pytest
+
+from nyatile.cells import ring_check
+from nyatile.cells.build import build, library
+from nyatile.kits import KitError
+
+
+def test_build_writes_every_view(sky130, tmp_path):
+    names = build("sky130A", tmp_path)
+    assert names == [primitive.name for primitive in library(sky130)]
+    for name in names:
+        assert (tmp_path / f"{name}.gds").stat().st_size > 0
+        assert (tmp_path / f"{name}.spice").read_text().startswith(f"* {name} on sky130A")
+
+
+def test_every_ring_of_the_library_is_closed(tmp_path, capsys):
+    build("sky130A", tmp_path)
+    manifests = sorted(tmp_path.glob("*.rings.json"))
+    kinds = {ring["kind"] for path in manifests for ring in json.loads(path.read_text())["rings"]}
+    assert kinds == {"substrate", "well"}
+    assert ring_check.main([str(tmp_path)]) == 0
+    assert f"guard rings: {len(manifests)} closed, 0 open" in capsys.readouterr().out
+
+
+def test_unknown_kit_fails_the_build(tmp_path):
+    with pytest.raises(KitError):
+        build("nokit", tmp_path)
