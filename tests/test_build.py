@@ -15,9 +15,13 @@ def test_build_writes_every_view(sky130, tmp_path):
         assert (tmp_path / f"{name}.spice").read_text().startswith(f"* {name} on sky130A")
 
 
-def test_every_ring_of_the_library_is_closed(tmp_path, capsys):
+def test_every_ring_of_the_library_is_closed(sky130, tmp_path, capsys):
     build("sky130A", tmp_path)
     manifests = sorted(tmp_path.glob("*.rings.json"))
+
+    # only the arrays with a tap strip go without a ring
+    ringed = {primitive.name for primitive in library(sky130) if not primitive.name.startswith("mos_array")}
+    assert {path.name.removesuffix(".rings.json") for path in manifests} == ringed
     kinds = {ring["kind"] for path in manifests for ring in json.loads(path.read_text())["rings"]}
     assert kinds == {"substrate", "well"}
     assert ring_check.main([str(tmp_path)]) == 0
