@@ -46,7 +46,7 @@ def check_count(what, value, least, even=False):
 
 # CIRCUITS
 
-def finger_row(circuit, kind, w, l, regions, gates, dummies, bulk, tag="", counter=None):
+def finger_row(circuit, kind, w, l, regions, gates, dummies, bulk, prefix, tag="", counter=None):
     """Adds one finger a gate between consecutive regions, with dummies shorted to the outer region."""
     names = []
     counter = {} if counter is None else counter
@@ -58,9 +58,9 @@ def finger_row(circuit, kind, w, l, regions, gates, dummies, bulk, tag="", count
     for index, gate in enumerate(gates):
         first, second = regions[index], regions[index + 1]
         source, drain = (first, second) if index % 2 == 0 else (second, first)
-        prefix = circuit.finger_prefix(gate, drain)
-        counter[prefix] = counter.get(prefix, 0) + 1
-        name = f"{prefix}{counter[prefix]}"
+        stem = prefix(gate, drain)
+        counter[stem] = counter.get(stem, 0) + 1
+        name = f"{stem}{counter[stem]}"
         circuit.add(name, kind, {"d": drain, "g": gate, "s": source, "b": bulk}, w=w, l=l)
         names.append(name)
     for index in range(dummies):
@@ -86,9 +86,8 @@ def mos_array(kit, kind="nmos", w=1.0, l=0.15, fingers=2, dummies=1, tie="strip"
     check_count("dummies", dummies, 0)
     name = name or f"mos_{kind}_w{nm(w)}_l{nm(l)}_f{fingers}"
     circuit = Circuit(name, kit, ["d", "g", "s", "b"])
-    circuit.finger_prefix = lambda gate, drain: "M"
     regions = ["s" if index % 2 == 0 else "d" for index in range(fingers + 1)]
-    finger_row(circuit, kind, w, l, regions, ["g"] * fingers, dummies, "b")
+    finger_row(circuit, kind, w, l, regions, ["g"] * fingers, dummies, "b", lambda gate, drain: "M")
     plan = {"top": ["d"], "bottom": ["s"], "top_gate": "g", "bottom_gate": None, "end_dummies": dummies}
     return Primitive(circuit.check(), lambda canvas, circ: draw_row_cell(canvas, circ, kind, plan, tie))
 
@@ -106,7 +105,6 @@ def cc_pair(kit, kind="nmos", w=1.0, l=0.5, units=2, dummies=1, rows=1, tie="rin
         raise CircuitError(f"cc_pair is drawn in one or two rows, not {rows}")
     name = name or f"cc_{kind}_w{nm(w)}_l{nm(l)}_u{units}" + ("_2d" if rows == 2 else "")
     circuit = Circuit(name, kit, ["da", "db", "ga", "gb", "s", "b"])
-    circuit.finger_prefix = lambda gate, drain: "M" + gate[1:].upper()
     plan = {"top": ["da", "db"], "bottom": ["s"], "top_gate": "ga", "bottom_gate": "gb", "end_dummies": dummies}
 
     def unit_row(order, tag, counter):
@@ -115,7 +113,8 @@ def cc_pair(kit, kind="nmos", w=1.0, l=0.5, units=2, dummies=1, rows=1, tie="rin
             net = side.lower()
             regions += [f"d{net}", "s"]
             gates += [f"g{net}", f"g{net}"]
-        finger_row(circuit, kind, w, l, regions, gates, dummies, "b", tag, counter)
+        finger_row(circuit, kind, w, l, regions, gates, dummies, "b",
+                   lambda gate, drain: "M" + gate[1:].upper(), tag, counter)
 
     if rows == 1:
         unit_row("ABBA" * (units // 2), "", {})
@@ -140,7 +139,7 @@ def mirror_order(reference, output):
     total = reference + output
     places = set()
     for index in range((reference + 1) // 2):
-        place = int((index + 0.5) * total / reference - 0.5 + 0.5)
+        place = int((index + 0.5) * total / reference)
         places |= {place, total - 1 - place}
     if reference % 2 and total % 2 == 0:
         places = {int((index + 0.5) * total / reference) for index in range(reference)}
@@ -157,12 +156,12 @@ def mirror(kit, kind="nmos", w=1.0, l=1.0, ratio=(1, 2), units=1, dummies=1, tie
     check_count("output units", output, 1)
     name = name or f"mirror_{kind}_w{nm(w)}_l{nm(l)}_r{ratio[0]}to{ratio[1]}"
     circuit = Circuit(name, kit, ["ref", "out", "s", "b"])
-    circuit.finger_prefix = lambda gate, drain: "MR" if drain == "ref" else "MO"
     regions, gates = ["s"], []
     for side in mirror_order(reference, output):
         regions += ["ref" if side == "R" else "out", "s"]
         gates += ["ref", "ref"]
-    finger_row(circuit, kind, w, l, regions, gates, dummies, "b")
+    finger_row(circuit, kind, w, l, regions, gates, dummies, "b",
+               lambda gate, drain: "MR" if drain == "ref" else "MO")
     plan = {"top": ["ref", "out"], "bottom": ["s"], "top_gate": "ref", "bottom_gate": None, "end_dummies": dummies}
     return Primitive(circuit.check(), lambda canvas, circ: draw_row_cell(canvas, circ, kind, plan, tie))
 
