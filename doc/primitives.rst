@@ -39,7 +39,7 @@ Drawing
 - Resistor segments stand side by side 0.48 um apart, joined alternately at the top and the bottom. Each end is a 2.08 um head with 0.19 um by 2.0 um slot contacts, and the marked body between the slots is the netlisted length.
 - Every shape lies on the 5 nm grid. A size under the kit minimum, a finger or unit count that the drawing cannot serve, or a coordinate off the grid is refused with an error naming the value and the limit.
 
-The unit ladder segment is res_high_po at 5.73 um by 0.51 um. The kit's model gives 100.7 ohm by hand (head and body at typical values), and ngspice gives 101.6 ohm at tt and 27 C in the test of the unit segment.
+The unit ladder segment is res_high_po at 5.73 um by 0.51 um. The head and body terms of the kit's model at typical values add up to 100.7 ohm, and ngspice gives 101.6 ohm at tt and 27 C. Both figures come from the test of the unit segment.
 
 Cells on sky130A
 ----------------
