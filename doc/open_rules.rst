@@ -49,7 +49,7 @@ Before the slice is drawn, one comparator passes a recovery test at the end thre
 - The test runs on each kit at tt, ss_hot and ff_cold.
 - The bench prints recovery_errors, the number of samples that lie more than 0.25 LSB (6.25 mV) from the threshold and are decided otherwise than by an ideal comparator. It must be 0.
 
-At 0 dBFS the peak lies 1 LSB beyond vt_31, and 13 samples lie more than 0.25 LSB beyond it. Each of them follows a sample near the opposite peak by one period, because successive samples are 172 degrees apart.
+At 0 dBFS the peak lies 1 LSB beyond vt_31. Counting the samples of 0.4 V sin(2 pi 61 n / 128 + pi / 2) for n = 0 to 127 that lie above 0.38125 V (0.25 LSB beyond vt_31) gives 13, and the same count below -0.38125 V gives 13. Each of them follows a sample near the opposite peak by one period, because successive samples are 172 degrees apart.
 
 Bias
 ----

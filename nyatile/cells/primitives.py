@@ -137,12 +137,14 @@ def cc_pair(kit, kind="nmos", w=1.0, l=0.5, units=2, dummies=1, rows=1, tie="rin
 def mirror_order(reference, output):
     """Reference units spread through the output units, mirror-symmetric wherever the counts allow."""
     total = reference + output
-    places = set()
-    for index in range((reference + 1) // 2):
-        place = int((index + 0.5) * total / reference)
-        places |= {place, total - 1 - place}
+    evenly = [int((index + 0.5) * total / reference) for index in range(reference)]
+
+    # an odd reference count has no middle unit to take when the total is even
     if reference % 2 and total % 2 == 0:
-        places = {int((index + 0.5) * total / reference) for index in range(reference)}
+        places = set(evenly)
+    else:
+        places = {place for index in range((reference + 1) // 2)
+                  for place in (evenly[index], total - 1 - evenly[index])}
     return "".join("R" if index in places else "O" for index in range(total))
 
 
@@ -475,8 +477,7 @@ def draw_mos_row(canvas, circuit, names, kind, plan):
         straps.setdefault(net, []).append(canvas.absolute(strap))
         if net in circuit.ports and net not in canvas.ports:
             canvas.pin("met2", net, strap)
-    return {"straps": straps, "bars": {net: canvas.absolute(box) for net, box in bars.items()},
-            "right": canvas.absolute((0, 0, total, 0))[2]}
+    return {"straps": straps, "bars": {net: canvas.absolute(box) for net, box in bars.items()}}
 
 
 # DRAWING: TIES AND RINGS
