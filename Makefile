@@ -1,5 +1,5 @@
 KIT ?= sky130A
-KITS = sky130A
+KITS = sky130A ihp-sg13g2
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= $(shell test -x .venv/bin/python && echo .venv/bin/python || echo python3)
 

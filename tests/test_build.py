@@ -7,20 +7,24 @@ from nyatile.cells.build import build, library
 from nyatile.kits import KitError
 
 
-def test_build_writes_every_view(sky130, tmp_path):
-    names = build("sky130A", tmp_path)
-    assert names == [primitive.name for primitive in library(sky130)]
+def test_build_writes_every_view(kit, tmp_path):
+    names = build(kit.name, tmp_path)
+    assert names == [primitive.name for primitive in library(kit)]
     for name in names:
         assert (tmp_path / f"{name}.gds").stat().st_size > 0
-        assert (tmp_path / f"{name}.spice").read_text().startswith(f"* {name} on sky130A")
+        assert (tmp_path / f"{name}.spice").read_text().startswith(f"* {name} on {kit.name}")
 
 
-def test_every_ring_of_the_library_is_closed(sky130, tmp_path, capsys):
-    build("sky130A", tmp_path)
+def test_both_kits_build_the_same_cells(sky130, ihp):
+    assert [primitive.name for primitive in library(sky130)] == [primitive.name for primitive in library(ihp)]
+
+
+def test_every_ring_of_the_library_is_closed(kit, tmp_path, capsys):
+    build(kit.name, tmp_path)
     manifests = sorted(tmp_path.glob("*.rings.json"))
 
     # only the arrays with a tap strip go without a ring
-    ringed = {primitive.name for primitive in library(sky130) if not primitive.name.startswith("mos_array")}
+    ringed = {primitive.name for primitive in library(kit) if not primitive.name.startswith("mos_array")}
     assert {path.name.removesuffix(".rings.json") for path in manifests} == ringed
     kinds = {ring["kind"] for path in manifests for ring in json.loads(path.read_text())["rings"]}
     assert kinds == {"substrate", "well"}

@@ -7,7 +7,11 @@ from nyatile.cells.layout import Canvas, LayoutError
 from nyatile.cells.primitives import cc_pair, mirror, mirror_order, mos_array, res_strip
 from nyatile.kits import get_kit
 
-LIBRARY = library(get_kit("sky130A"))
+LIBRARY = library(get_kit("sky130A")) + library(get_kit("ihp-sg13g2"))
+
+
+def cell_id(primitive):
+    return f"{primitive.circuit.kit.name}-{primitive.name}"
 
 
 def centroid(boxes):
@@ -17,8 +21,8 @@ def centroid(boxes):
 
 
 @pytest.mark.parametrize("units, rows", [(2, 1), (4, 1), (2, 2), (4, 2), (6, 2)])
-def test_cc_pair_centroids_coincide_on_the_grid(sky130, units, rows):
-    canvas = cc_pair(sky130, "nmos", 1.0, 0.5, units=units, rows=rows).layout()
+def test_cc_pair_centroids_coincide_on_the_grid(kit, units, rows):
+    canvas = cc_pair(kit, "nmos", 1.0, 0.5, units=units, rows=rows).layout()
     a = [box for name, box in canvas.gates.items() if name.startswith("MA")]
     b = [box for name, box in canvas.gates.items() if name.startswith("MB")]
     assert len(a) == len(b) == 2 * units
@@ -49,7 +53,7 @@ def shapes(canvas):
             yield layout.get_info(index), shape.shape(), shape.trans()
 
 
-@pytest.mark.parametrize("primitive", LIBRARY, ids=lambda primitive: primitive.name)
+@pytest.mark.parametrize("primitive", LIBRARY, ids=cell_id)
 def test_every_shape_and_pin_is_on_the_grid(primitive):
     canvas = primitive.layout()
     grid = 5
@@ -66,7 +70,7 @@ def test_every_shape_and_pin_is_on_the_grid(primitive):
     assert count > 0
 
 
-@pytest.mark.parametrize("primitive", LIBRARY, ids=lambda primitive: primitive.name)
+@pytest.mark.parametrize("primitive", LIBRARY, ids=cell_id)
 def test_every_port_has_a_pin(primitive):
     canvas = primitive.layout()
     assert set(canvas.ports) == set(primitive.circuit.ports)
@@ -89,9 +93,27 @@ def test_small_devices_are_refused(sky130, kind, w, l, match):
         mos_array(sky130, kind, w, l, 2)
 
 
-def test_smallest_devices_are_accepted(sky130):
-    mos_array(sky130, "nmos", 0.42, 0.15, 2).layout()
-    res_strip(sky130, 0.35, 0.51, segments=1).layout()
+def test_smallest_devices_are_accepted(kit):
+    w, l = kit.min_device["nmos"]
+    mos_array(kit, "nmos", w, l, 2).layout()
+    mos_array(kit, "pmos", *kit.min_device["pmos"], 2).layout()
+    res_strip(kit, *kit.min_device["res"], segments=1).layout()
+
+
+@pytest.mark.parametrize("kind, w, l, match", [
+    ("nmos", 0.295, 0.13, "width 0.295 um is below the kit minimum of 0.3"),
+    ("nmos", 1.0, 0.125, "length 0.125 um is below the kit minimum of 0.13"),
+    ("pmos", 0.295, 0.5, "below the kit minimum"),
+])
+def test_small_devices_are_refused_on_ihp(ihp, kind, w, l, match):
+    with pytest.raises(CircuitError, match=match):
+        mos_array(ihp, kind, w, l, 2)
+
+
+@pytest.mark.parametrize("w, l", [(0.495, 0.5), (2.0, 0.495)])
+def test_small_resistor_is_refused_on_ihp(ihp, w, l):
+    with pytest.raises(CircuitError, match="below the kit minimum of 0.5"):
+        res_strip(ihp, w, l)
 
 
 def test_short_resistor_is_refused(sky130):
@@ -111,8 +133,8 @@ def test_bad_counts_are_refused(sky130, call, match):
         call(sky130)
 
 
-def test_two_dimensional_pair_is_ringed_by_dummies(sky130):
-    primitive = cc_pair(sky130, "nmos", 1.0, 0.5, units=2, rows=2)
+def test_two_dimensional_pair_is_ringed_by_dummies(kit):
+    primitive = cc_pair(kit, "nmos", 1.0, 0.5, units=2, rows=2)
     canvas = primitive.layout()
     real = [box for name, box in canvas.gates.items() if name.startswith("M")]
     dummies = [box for name, box in canvas.gates.items() if name.startswith("D")]

@@ -8,24 +8,25 @@ from .spice import subcircuit
 
 
 def library(kit):
-    """The primitive cells that the sign-off configuration lists."""
+    """The primitive cells that the sign-off configurations list, the same on every kit."""
+    w_min = kit.min_device["nmos"][0]
     return [
         mos_array(kit, "nmos", w=1.0, l=0.15, fingers=4, name="mos_array_nmos"),
         mos_array(kit, "pmos", w=1.0, l=0.15, fingers=4, name="mos_array_pmos"),
         cc_pair(kit, "nmos", w=1.0, l=0.5, units=2, name="cc_pair_nmos"),
         cc_pair(kit, "nmos", w=1.0, l=0.5, units=2, rows=2, name="cc_pair_2d_nmos"),
         mirror(kit, "nmos", w=1.0, l=1.0, ratio=(1, 2), units=1, name="mirror_nmos"),
-        res_strip(kit, w=5.73, l=0.51, segments=4, name="res_strip_unit"),
+        res_strip(kit, *kit.res_unit, segments=4, name="res_strip_unit"),
         mos_array(kit, "nmos", w=1.0, l=0.15, fingers=4, tie="ring", name="ring_sub_nmos"),
         mos_array(kit, "pmos", w=1.0, l=0.15, fingers=4, tie="ring", name="ring_well_pmos"),
 
         # corners of the parameter ranges
-        mos_array(kit, "nmos", w=0.42, l=0.15, fingers=2, name="mos_array_nmos_min"),
+        mos_array(kit, "nmos", w=w_min, l=0.15, fingers=2, name="mos_array_nmos_min"),
         mos_array(kit, "nmos", w=5.0, l=2.0, fingers=6, dummies=2, name="mos_array_nmos_long"),
         cc_pair(kit, "pmos", w=1.5, l=0.5, units=4, rows=2, name="cc_pair_2d_pmos"),
         mirror(kit, "pmos", w=2.0, l=0.5, ratio=(1, 1), units=1, name="mirror_pmos"),
         mirror(kit, "nmos", w=1.0, l=1.0, ratio=(1, 4), units=2, name="mirror_nmos_1to4"),
-        res_strip(kit, w=2.85, l=2.0, segments=8, dummies=2, name="res_strip_wide"),
+        res_strip(kit, *kit.res_wide, segments=8, dummies=2, name="res_strip_wide"),
     ]
 
 

@@ -31,6 +31,10 @@ class Canvas:
     def rule(self, name):
         return nm(self.kit.rule(name))
 
+    def rule_area(self, name):
+        """An area rule in square nanometres."""
+        return int(round(self.kit.rule(name) * 1e6))
+
     def derived(self, name):
         return nm(self.kit.derived[name])
 
@@ -75,9 +79,11 @@ class Canvas:
         self.ports.setdefault(net, []).append((layer, box))
 
     def bbox(self, layers):
+        """The extent of the named layers, of those that the kit has."""
         box = db.Box()
         for name in layers:
-            box += self.cell.bbox(self.index(name))
+            if self.kit.has(name):
+                box += self.cell.bbox(self.index(name))
         return box
 
     def ring(self, kind, loops):

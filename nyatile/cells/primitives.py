@@ -3,10 +3,7 @@ from dataclasses import dataclass
 from .circuit import Circuit, CircuitError
 from .layout import Canvas, LayoutError, nm
 
-STRAP = 320            # met2 strap height, a via1 with its end enclosure on both sides
-TAP = 290              # tap bar width, a licon with its tap end enclosure
-MARGIN = 300           # device shapes to a tie or ring
-RES_SPACE = 480        # between resistor segments, over twice the kit's 0.21 um
+RES_SPACE = 480        # between resistor segments, over twice the poly space of either kit
 
 
 @dataclass
@@ -196,13 +193,14 @@ def draw_row_cell(canvas, circuit, kind, plan, tie):
     body = "well" if kind == "pmos" else "substrate"
     inner = canvas.bbox(["diff", "poly", "li1", "met1", "met2"])
     if tie == "ring":
-        outer = guard_ring(canvas, body, inner.left - MARGIN, inner.bottom - MARGIN,
-                           inner.right + MARGIN, inner.top + MARGIN)
+        margin = canvas.derived("ring_margin")
+        outer = guard_ring(canvas, body, inner.left - margin, inner.bottom - margin,
+                           inner.right + margin, inner.top + margin)
         if kind == "pmos":
             well(canvas, outer)
     elif tie == "strip":
-        top = inner.bottom - MARGIN
-        bar = tap_bar(canvas, body, inner.left, top - TAP, inner.right, top, horizontal=True)
+        top = inner.bottom - canvas.derived("ring_margin")
+        bar = tap_bar(canvas, body, inner.left, top - canvas.derived("tap_bar"), inner.right, top, horizontal=True)
         canvas.pin("met1", "b", bar["met1"])
         if kind == "pmos":
             diff = canvas.bbox(["diff", "tap"])
@@ -259,16 +257,17 @@ def draw_grid_cell(canvas, circuit, kind, plans, tie):
             if layer == "met2":
                 canvas.box("met2", box[2] - 10, box[1], x2 + 30, box[3])
             else:
-                start = box[2] - 85 - via
+                start = box[2] - canvas.rule("m1_via1_end") - via
                 canvas.box("via1", start, middle - via // 2, start + via, middle + via // 2)
-                canvas.box("met2", start - 85, box[1], x2 + 30, box[3])
+                canvas.box("met2", start - canvas.rule("m2_via1_end"), box[1], x2 + 30, box[3])
 
     body = "well" if kind == "pmos" else "substrate"
     inner = canvas.bbox(ROW_LAYERS)
     if tie != "ring":
         raise LayoutError(f"{circuit.name}: a two-row array is tied by its ring, not {tie!r}")
-    outer = guard_ring(canvas, body, inner.left - MARGIN, inner.bottom - MARGIN,
-                       inner.right + MARGIN, inner.top + MARGIN)
+    margin = canvas.derived("ring_margin")
+    outer = guard_ring(canvas, body, inner.left - margin, inner.bottom - margin,
+                       inner.right + margin, inner.top + margin)
     if kind == "pmos":
         well(canvas, outer)
 
@@ -316,16 +315,48 @@ def gate_bar(canvas, x1, x2, y):
     canvas.box("poly", x1, y, x2, y + height)
     centres = cuts(canvas, "licon", licon, canvas.rule("licon_space"), x1, x2, y + enclosure, end)
     first, last = centres[0] - licon // 2, centres[-1] + licon // 2
-    npc = 100
-    canvas.box("npc", first - npc, y + enclosure - npc, last + npc, y + enclosure + licon + npc)
+    if canvas.kit.has("npc"):
+        npc = canvas.derived("npc_enclosure")
+        canvas.box("npc", first - npc, y + enclosure - npc, last + npc, y + enclosure + licon + npc)
+    return metal_over_row(canvas, first, last, y + enclosure)
+
+
+def top_cut(canvas):
+    return canvas.kit.local_cut or "licon"
+
+
+def metal_over_row(canvas, first, last, y):
+    """met1 over a row of contacts from x = first to last with their bottom at y, through li1 where the kit has it."""
+    licon = canvas.rule("licon_size")
+    m1_end = canvas.rule(f"m1_{top_cut(canvas)}_end")
+    if not canvas.kit.local:
+        return canvas.box("met1", first - m1_end, y - m1_end, last + m1_end, y + licon + m1_end)
     li_end = canvas.rule("li_licon_end")
-    li = canvas.box("li1", first - li_end, y + enclosure, last + li_end, y + enclosure + licon)
+    li = canvas.box(canvas.kit.local, first - li_end, y, last + li_end, y + licon)
     mcon = canvas.rule("mcon_size")
-    cuts(canvas, "mcon", mcon, canvas.rule("mcon_space"), li[0], li[2], y + enclosure, 0)
-    m1_end = canvas.rule("m1_mcon_end")
+    cuts(canvas, "mcon", mcon, canvas.rule("mcon_space"), li[0], li[2], y, 0)
     m1_enclosure = canvas.rule("m1_mcon_enclosure")
-    return canvas.box("met1", li[0] - m1_enclosure, y + enclosure - m1_end, li[2] + m1_enclosure,
-                      y + enclosure + licon + m1_end)
+    return canvas.box("met1", li[0] - m1_enclosure, y - m1_end, li[2] + m1_enclosure, y + licon + m1_end)
+
+
+def metal_over_column(canvas, centre, ys):
+    """The met1 span over a column of contacts centred at ys, through li1 where the kit has it."""
+    licon = canvas.rule("licon_size")
+    y1, y2 = ys[0] - licon // 2, ys[-1] + licon // 2
+    if not canvas.kit.local:
+        m1_end = canvas.rule("m1_licon_end")
+        return [y1 - m1_end, y2 + m1_end]
+
+    # li1 long enough for its minimum area
+    y1, y2 = y1 - canvas.rule("li_licon_end"), y2 + canvas.rule("li_licon_end")
+    if y2 - y1 < 340:
+        grow = (340 - (y2 - y1) + 9) // 10 * 5
+        y1, y2 = y1 - grow, y2 + grow
+    canvas.box(canvas.kit.local, centre - licon // 2, y1, centre + licon // 2, y2)
+    mcon = canvas.rule("mcon_size")
+    ms = cuts(canvas, "mcon", mcon, canvas.rule("mcon_space"), y1, y2, centre - mcon // 2, 0, along_x=False)
+    m1_end = canvas.rule("m1_mcon_end")
+    return [ms[0] - mcon // 2 - m1_end, ms[-1] + mcon // 2 + m1_end]
 
 
 def draw_mos_row(canvas, circuit, names, kind, plan):
@@ -356,22 +387,18 @@ def draw_mos_row(canvas, circuit, names, kind, plan):
     # diffusion and implant
     total = len(devices) * pitch + region
     canvas.box("diff", 0, 0, total, width)
-    implant = canvas.derived("implant_enclosure")
-    canvas.box("nsdm" if kind == "nmos" else "psdm", -implant, -implant, total + implant, width + implant)
+    implant = canvas.kit.implants[kind]
+    if implant:
+        grow = canvas.derived("implant_enclosure")
+        canvas.box(implant, -grow, -grow, total + grow, width + grow)
 
     # contacts, li and met1 over each region
     centres = [index * pitch + region // 2 for index in range(len(regions))]
     columns = {}
     for index, centre in enumerate(centres):
-        ys = cuts(canvas, "licon", licon, canvas.rule("licon_space"), 0, width, centre - licon // 2, 60, along_x=False)
-        y1, y2 = ys[0] - licon // 2 - 80, ys[-1] + licon // 2 + 80
-        if y2 - y1 < 340:
-            grow = (340 - (y2 - y1) + 9) // 10 * 5
-            y1, y2 = y1 - grow, y2 + grow
-        canvas.box("li1", centre - licon // 2, y1, centre + licon // 2, y2)
-        ms = cuts(canvas, "mcon", canvas.rule("mcon_size"), canvas.rule("mcon_space"), y1, y2,
-                        centre - 85, 0, along_x=False)
-        columns[index] = [ms[0] - 85 - 60, ms[-1] + 85 + 60]
+        ys = cuts(canvas, "licon", licon, canvas.rule("licon_space"), 0, width, centre - licon // 2,
+                  canvas.rule("diff_licon_end"), along_x=False)
+        columns[index] = metal_over_column(canvas, centre, ys)
 
     # gates
     gate_x = [index * pitch + region for index in range(len(devices))]
@@ -391,21 +418,27 @@ def draw_mos_row(canvas, circuit, names, kind, plan):
             raise LayoutError(f"{circuit.name}: gate net {gate} of {device.name} has no bar")
     polycon_space = canvas.rule("polycon_diff_space" if kind == "nmos" else "polycon_pdiff_space")
 
-    # top straps and bars
+    # top straps and bars, each bar's met1 one met1 space from the columns that end at the straps
+    strap = canvas.derived("strap_height")
+    enclosure = canvas.rule("poly_licon_enclosure")
+    bar_height = licon + 2 * enclosure
+    metal_space = max(canvas.rule("m1_space"), canvas.rule("m2_space"))
+    clearance = metal_space - enclosure + canvas.rule(f"m1_{top_cut(canvas)}_end")
     strap_y = {}
     y = width + 200
     for net in top_nets:
-        strap_y[net] = (y, y + STRAP)
-        y += STRAP + canvas.rule("m2_space")
+        strap_y[net] = (y, y + strap)
+        y += strap + canvas.rule("m2_space")
     straps_top = y - canvas.rule("m2_space") if top_nets else width
-    bar_y = max(straps_top + 150, width + endcap + canvas.rule("poly_space"), width + polycon_space - 50)
+    bar_y = max(straps_top + clearance, width + endcap + canvas.rule("poly_space"), width + polycon_space - enclosure)
     bar_y += (-bar_y) % 5
     y = -200
     for net in bottom_nets:
-        strap_y[(net, "bottom")] = (y - STRAP, y)
-        y -= STRAP + canvas.rule("m2_space")
+        strap_y[(net, "bottom")] = (y - strap, y)
+        y -= strap + canvas.rule("m2_space")
     straps_bottom = y + canvas.rule("m2_space") if bottom_nets else 0
-    bottom_bar_y = min(straps_bottom - 150, -endcap - canvas.rule("poly_space"), -polycon_space + 50) - 270
+    bottom_bar_y = min(straps_bottom - clearance, -endcap - canvas.rule("poly_space"),
+                       -polycon_space + enclosure) - bar_height
     bottom_bar_y -= bottom_bar_y % 5
 
     bars = {}
@@ -424,11 +457,11 @@ def draw_mos_row(canvas, circuit, names, kind, plan):
             if device.nets["g"] == top_gate:
                 y2 = bar_y
             else:
-                y1 = bottom_bar_y + 270
+                y1 = bottom_bar_y + bar_height
         canvas.box("poly", x, y1, x + length, y2)
 
     # dummy pads above the top bar, one bar a side, tied to the outer region's column
-    pad_y = bar_y + 640
+    pad_y = bar_y + canvas.derived("pad_pitch")
     for side in ("left", "right"):
         indexes = [index for index in range(len(devices)) if end_dummy(index)
                    and (index < len(devices) // 2) == (side == "left")]
@@ -473,7 +506,12 @@ def draw_mos_row(canvas, circuit, names, kind, plan):
     for key, (s1, s2) in strap_y.items():
         net = key if isinstance(key, str) else key[0]
         xs = [centre for index, centre in enumerate(centres) if regions[index] == net]
-        strap = canvas.box("met2", min(xs) - 160, s1, max(xs) + 160, s2)
+        x1, x2 = min(xs) - 160, max(xs) + 160
+        short = canvas.rule_area("m2_area") // (s2 - s1) + 1 - (x2 - x1)
+        if short > 0:
+            grow = (short + 9) // 10 * 5
+            x1, x2 = x1 - grow, x2 + grow
+        strap = canvas.box("met2", x1, s1, x2, s2)
         straps.setdefault(net, []).append(canvas.absolute(strap))
         if net in circuit.ports and net not in canvas.ports:
             canvas.pin("met2", net, strap)
@@ -484,21 +522,27 @@ def draw_mos_row(canvas, circuit, names, kind, plan):
 
 def tap_bar(canvas, body, x1, y1, x2, y2, horizontal, contacts=None):
     """Tap bar with implant, contacts, li1 and met1; body is substrate (p+ tap) or well (n+ tap)."""
-    implant = "psdm" if body == "substrate" else "nsdm"
-    grow = canvas.derived("implant_enclosure")
+    implant = canvas.kit.implants[body]
     shapes = {"tap": canvas.box("tap", x1, y1, x2, y2)}
-    shapes[implant] = canvas.box(implant, x1 - grow, y1 - grow, x2 + grow, y2 + grow)
-    licon, mcon = canvas.rule("licon_size"), canvas.rule("mcon_size")
+    if implant:
+        grow = canvas.derived("tap_implant_enclosure")
+        shapes[implant] = canvas.box(implant, x1 - grow, y1 - grow, x2 + grow, y2 + grow)
     lo, hi = contacts or ((x1, x2) if horizontal else (y1, y2))
+    layers = ["licon", canvas.kit.local_cut] if canvas.kit.local else ["licon"]
+    licon = canvas.rule("licon_size")
+    edge = ((y2 - y1) if horizontal else (x2 - x1)) // 2 - licon // 2
+    for layer in layers:
+        size = canvas.rule(f"{layer}_size")
+        cuts(canvas, layer, size, canvas.rule(f"{layer}_space"), lo, hi, (y1 if horizontal else x1) + edge,
+             canvas.rule("tap_licon_end"), along_x=horizontal)
+    local = canvas.kit.local
     if horizontal:
-        cuts(canvas, "licon", licon, canvas.rule("licon_space"), lo, hi, y1 + 60, 120)
-        cuts(canvas, "mcon", mcon, canvas.rule("mcon_space"), lo, hi, y1 + 60, 120)
-        shapes["li1"] = canvas.box("li1", x1, y1 + 60, x2, y1 + 60 + licon)
+        if local:
+            shapes[local] = canvas.box(local, x1, y1 + edge, x2, y1 + edge + licon)
         shapes["met1"] = canvas.box("met1", x1, y1 + 30, x2, y2 - 30)
     else:
-        cuts(canvas, "licon", licon, canvas.rule("licon_space"), lo, hi, x1 + 60, 120, along_x=False)
-        cuts(canvas, "mcon", mcon, canvas.rule("mcon_space"), lo, hi, x1 + 60, 120, along_x=False)
-        shapes["li1"] = canvas.box("li1", x1 + 60, y1, x1 + 60 + licon, y2)
+        if local:
+            shapes[local] = canvas.box(local, x1 + edge, y1, x1 + edge + licon, y2)
         shapes["met1"] = canvas.box("met1", x1 + 30, y1, x2 - 30, y2)
     return shapes
 
@@ -508,7 +552,8 @@ def guard_ring(canvas, body, x1, y1, x2, y2, net="b"):
     for value in (x1, y1, x2, y2):
         if value % 5:
             raise LayoutError(f"{canvas.name}: ring box off grid")
-    ox1, oy1, ox2, oy2 = x1 - TAP, y1 - TAP, x2 + TAP, y2 + TAP
+    bar = canvas.derived("tap_bar")
+    ox1, oy1, ox2, oy2 = x1 - bar, y1 - bar, x2 + bar, y2 + bar
     inset_li, inset_m1 = 60, 30
     tap_bar(canvas, body, ox1, oy1, ox2, y1, True)
     tap_bar(canvas, body, ox1, y2, ox2, oy2, True)
@@ -516,16 +561,16 @@ def guard_ring(canvas, body, x1, y1, x2, y2, net="b"):
     tap_bar(canvas, body, x2, oy1, ox2, oy2, False, contacts=(y1 + 230, y2 - 230))
 
     # li1 and met1 loops as closed annuli, trimmed to their insets
-    grow = canvas.derived("implant_enclosure")
-    implant = "psdm" if body == "substrate" else "nsdm"
-    loops = {
-        "tap": ((ox1, oy1, ox2, oy2), (x1, y1, x2, y2)),
-        implant: ((ox1 - grow, oy1 - grow, ox2 + grow, oy2 + grow), (x1 + grow, y1 + grow, x2 - grow, y2 - grow)),
-        "li1": ((ox1 + inset_li, oy1 + inset_li, ox2 - inset_li, oy2 - inset_li),
-                (x1 - inset_li, y1 - inset_li, x2 + inset_li, y2 + inset_li)),
-        "met1": ((ox1 + inset_m1, oy1 + inset_m1, ox2 - inset_m1, oy2 - inset_m1),
-                 (x1 - inset_m1, y1 - inset_m1, x2 + inset_m1, y2 + inset_m1)),
-    }
+    loops = {"tap": ((ox1, oy1, ox2, oy2), (x1, y1, x2, y2))}
+    implant = canvas.kit.implants[body]
+    if implant:
+        grow = canvas.derived("tap_implant_enclosure")
+        loops[implant] = ((ox1 - grow, oy1 - grow, ox2 + grow, oy2 + grow), (x1 + grow, y1 + grow, x2 - grow, y2 - grow))
+    if canvas.kit.local:
+        loops[canvas.kit.local] = ((ox1 + inset_li, oy1 + inset_li, ox2 - inset_li, oy2 - inset_li),
+                                   (x1 - inset_li, y1 - inset_li, x2 + inset_li, y2 + inset_li))
+    loops["met1"] = ((ox1 + inset_m1, oy1 + inset_m1, ox2 - inset_m1, oy2 - inset_m1),
+                     (x1 - inset_m1, y1 - inset_m1, x2 + inset_m1, y2 + inset_m1))
     canvas.ring(body, loops)
     canvas.pin("met1", net, (ox1 + inset_m1, oy1 + inset_m1, ox2 - inset_m1, y1 - inset_m1))
     return (ox1, oy1, ox2, oy2)
@@ -533,15 +578,28 @@ def guard_ring(canvas, body, x1, y1, x2, y2, net="b"):
 
 # DRAWING: RESISTOR STRIP
 
+def res_plate(canvas, x1, x2, y1, y2):
+    """The met1 plate over a resistor's contacts from x1 to x2 and y1 to y2, through li1 where the kit has it."""
+    if not canvas.kit.local:
+        m1_end = canvas.rule("m1_licon_end")
+        return (x1 - m1_end, y1 - m1_end, x2 + m1_end, y2 + m1_end)
+    mcon, mcon_space = canvas.rule("mcon_size"), canvas.rule("mcon_space")
+    li = canvas.box(canvas.kit.local, x1 - canvas.rule("li_licon_end"), y1, x2 + canvas.rule("li_licon_end"), y2)
+    for row in columns_for(y2 - y1, mcon, mcon_space, 0):
+        cuts(canvas, "mcon", mcon, mcon_space, li[0], li[2], y1 + row - mcon // 2, 0)
+    enclosure, m1_end = canvas.rule("m1_mcon_enclosure"), canvas.rule("m1_mcon_end")
+    return (li[0] - enclosure, y1 - m1_end, li[2] + enclosure, y2 + m1_end)
+
+
 def draw_res_cell(canvas, circuit):
     devices = [circuit.device(name) for name in circuit.rows[0]]
     width, length = nm(devices[0].params["w"]), nm(devices[0].params["l"])
     slot_w, slot_l = canvas.derived("res_licon_width"), canvas.derived("res_licon_length")
+    gap = canvas.derived("res_licon_gap")
     end = canvas.rule("poly_licon_end")
-    head = slot_l + end
+    head = gap + slot_l + end
     space = RES_SPACE
     pitch = width + space
-    mcon, mcon_space = canvas.rule("mcon_size"), canvas.rule("mcon_space")
 
     plates = {}
     for index, device in enumerate(devices):
@@ -549,26 +607,21 @@ def draw_res_cell(canvas, circuit):
         canvas.box("poly", x, -head, x + width, length + head)
         canvas.box("polyres", x, 0, x + width, length)
         top, bottom = ("n", "p") if index % 2 == 0 else ("p", "n")
-        for side, (y1, y2) in ((top, (length, length + slot_l)), (bottom, (-slot_l, 0))):
+        for side, (y1, y2) in ((top, (length + gap, length + gap + slot_l)), (bottom, (-gap - slot_l, -gap))):
             xs = columns_for(width, slot_w, canvas.rule("licon_space"), end)
             if not xs:
                 raise LayoutError(f"{circuit.name}: resistor of {width / 1000} um has no room for a contact")
             for centre in xs:
                 canvas.box("licon", x + centre - slot_w // 2, y1, x + centre + slot_w // 2, y2)
-            li = (x + xs[0] - slot_w // 2 - 80, y1, x + xs[-1] + slot_w // 2 + 80, y2)
-            canvas.box("li1", *li)
-            for row in columns_for(y2 - y1, mcon, mcon_space, 0):
-                cuts(canvas, "mcon", mcon, mcon_space, li[0], li[2], y1 + row - mcon // 2, 0)
-            plates[(index, side)] = (li[0] - 30, y1 - 60, li[2] + 30, y2 + 60)
+            plates[(index, side)] = res_plate(canvas, x + xs[0] - slot_w // 2, x + xs[-1] + slot_w // 2, y1, y2)
 
-    # marks over the whole strip
+    # marks over the whole strip, or over the bodies alone
     right = len(devices) * pitch - space
-    grow = canvas.derived("rpm_enclosure")
-    canvas.box("rpm", -grow, -head - grow, right + grow, length + head + grow)
-    grow = canvas.derived("res_implant_enclosure")
-    canvas.box("psdm", -grow, -head - grow, right + grow, length + head + grow)
-    grow = canvas.derived("res_npc_enclosure")
-    canvas.box("npc", -grow, -head - grow, right + grow, length + head + grow)
+    for layer, enclosure, extent in canvas.kit.res_marks:
+        grow = nm(enclosure)
+        y1, y2 = (-head - grow, length + head + grow) if extent == "strip" else (0, length)
+        canvas.box(layer, -grow, y1, right + grow, y2)
+    grow = max(nm(enclosure) for _, enclosure, _ in canvas.kit.res_marks)
 
     # met1 plates joined by net, each tap a port
     by_net = {}

@@ -31,7 +31,7 @@ def device_line(kit, device):
     keys = [key for key in model.params if key in device.params]
     if name != model.model and device.kind == "res":
         keys.remove("w")
-    params = " ".join(f"{key}={number(device.params[key])}" for key in keys)
+    params = " ".join(f"{key}={number(device.params[key])}{kit.size_unit}" for key in keys)
     return f"{model.prefix}{device.name} {nets} {name} {params}".rstrip()
 
 

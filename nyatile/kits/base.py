@@ -32,12 +32,25 @@ class Kit:
     rules: dict
     devices: dict
     row_height: float
+    row_site: tuple = ()        # technology LEF below the kit folder, and the site whose height is row_height
     layer_file: str = ""
     layer_names: dict = field(default_factory=dict)
+    layer_map: str = ""         # the kit's stream layer map, where it has one
+    pin_names: dict = field(default_factory=dict)   # label and pin purposes as the layer properties name them
     ring_layers: dict = field(default_factory=dict)
     derived: dict = field(default_factory=dict)
     resistor_widths: dict = field(default_factory=dict)
     min_device: dict = field(default_factory=dict)
+    local: str = ""             # local interconnect between the contact and met1, with its own cut
+    local_cut: str = ""
+    implants: dict = field(default_factory=dict)    # nmos, pmos, substrate and well: layer or None
+    res_marks: tuple = ()       # (layer, enclosure in um, "strip" or "body") around the resistor strip
+    size_unit: str = ""         # suffix of w and l on a device line
+    res_unit: tuple = ()        # w and l of the ladder's unit segment of about 100 ohm
+    res_wide: tuple = ()        # w and l of a long, narrower segment
+
+    def has(self, name):
+        return name in self.layers
 
     def rule(self, name):
         try:

@@ -1,6 +1,7 @@
 from .base import DeviceModel, Kit, Rule
 
 RULES_FILE = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+MAXIMAL = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_maximal.drc"
 
 # GDS numbers of the layer properties file (NAME.drawing there) and the kit's layer map
 LAYER_FILE = "libs.tech/klayout/tech/sg13g2.lyp"
@@ -49,6 +50,7 @@ PIN_PURPOSE = {
     "met2": ((10, 25), (10, 2)),
 }
 PIN_NAMES = {"label": "text", "pin": "pin"}
+LAYER_MAP = "libs.tech/klayout/tech/sg13g2.map"
 
 
 def rule(value, name):
@@ -116,8 +118,8 @@ RULES = {
     "m1_via1_end": rule(0.05, "V1_c1"),
     "m2_width": rule(0.2, "Mn_a"),
     "m2_space": rule(0.21, "Mn_b"),
-    "m2_via1_enclosure": rule(0.005, "Mn_c"),
-    "m2_via1_end": rule(0.05, "Vn_c1"),
+    "m2_via1_enclosure": Rule(0.005, MAXIMAL, "M2.c"),
+    "m2_via1_end": Rule(0.05, MAXIMAL, "M2.c1"),
     "m2_area": rule(0.144, "Mn_d"),
     "m1_area": rule(0.09, "M1_d"),
 
@@ -139,6 +141,21 @@ RULES = {
     "tm2_wide_run": rule(50.0, "TM2_bR_cr"),
 }
 
+# pSD reaches 0.3 um past a PFET gate (pSD.i), and the resistor's Cont lies exactly 0.2 um from SalBlock (Rppd.c)
+DERIVED = {
+    "implant_enclosure": 0.3,
+    "tap_implant_enclosure": 0.03,
+    "res_licon_width": 0.16,
+    "res_licon_length": 0.16,
+    "res_licon_gap": 0.2,
+    "strap_height": 0.3,
+    "ring_margin": 0.45,         # device shapes to a tie or ring
+    "tap_bar": 0.3,
+    "pad_pitch": 0.7,
+}
+
+RES_MARKS = (("psdm", 0.18, "strip"), ("extblock", 0.18, "strip"), ("salblock", 0.2, "body"))
+
 DEVICES = {
     "nmos": DeviceModel("sg13_lv_nmos", "X", ("d", "g", "s", "b")),
     "pmos": DeviceModel("sg13_lv_pmos", "X", ("d", "g", "s", "b")),
@@ -153,12 +170,19 @@ KIT = Kit(
     pin_purpose=PIN_PURPOSE,
     rules=RULES,
     devices=DEVICES,
-    row_height=3.78,        # sg13g2_stdcell CoreSite
+    row_height=3.78,
+    row_site=("libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef", "CoreSite"),
     layer_file=LAYER_FILE,
     layer_names=LAYER_NAMES,
+    layer_map=LAYER_MAP,
+    pin_names=PIN_NAMES,
     ring_layers={"substrate": ("tap", "psdm", "met1"), "well": ("tap", "met1")},
-    derived={},
-    resistor_widths={},
+    derived=DERIVED,
     # w and l in um; a contacted finger needs a Cont and its Activ enclosure, and rppd is at least 0.5 um both ways
     min_device={"nmos": (0.3, 0.13), "pmos": (0.3, 0.13), "res": (0.5, 0.5)},
+    implants={"nmos": None, "pmos": "psdm", "substrate": "psdm", "well": None},
+    res_marks=RES_MARKS,
+    size_unit="u",
+    res_unit=(2.0, 0.5),
+    res_wide=(1.0, 2.0),
 )

@@ -106,12 +106,18 @@ RULES = {
 # and the precision resistor marks are grown around its poly as the same file's RPM and NPC layers do.
 DERIVED = {
     "implant_enclosure": 0.125,
-    "rpm_enclosure": 0.2,
-    "res_implant_enclosure": 0.11,
-    "res_npc_enclosure": 0.095,
+    "tap_implant_enclosure": 0.125,
     "res_licon_width": 0.19,
     "res_licon_length": 2.0,
+    "res_licon_gap": 0.0,
+    "strap_height": 0.32,       # a via1 with its end enclosure on both sides
+    "ring_margin": 0.3,         # device shapes to a tie or ring
+    "tap_bar": 0.29,            # a licon with its end enclosure on both sides
+    "pad_pitch": 0.64,          # top gate bar to the dummy pad above it
+    "npc_enclosure": 0.1,
 }
+
+RES_MARKS = (("rpm", 0.2, "strip"), ("psdm", 0.11, "strip"), ("npc", 0.095, "strip"))
 
 DEVICES = {
     "nmos": DeviceModel("sky130_fd_pr__nfet_01v8", "X", ("d", "g", "s", "b")),
@@ -130,7 +136,8 @@ KIT = Kit(
     pin_purpose=PIN_PURPOSE,
     rules=RULES,
     devices=DEVICES,
-    row_height=2.72,        # sky130_fd_sc_hd unithd site
+    row_height=2.72,
+    row_site=("libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef", "unithd"),
     layer_file=LAYER_FILE,
     layer_names=LAYER_NAMES,
     ring_layers={"substrate": ("tap", "psdm", "li1", "met1"), "well": ("tap", "nsdm", "li1", "met1")},
@@ -139,4 +146,10 @@ KIT = Kit(
     # w and l in um; Magic reads the resistor body as the marked length less 0.08 um at each contact,
     # and that body must be 0.35 um long (P+ poly.1a), so l is at least 0.51 um
     min_device={"nmos": (0.42, 0.15), "pmos": (0.42, 0.15), "res": (0.35, 0.51)},
+    local="li1",
+    local_cut="mcon",
+    implants={"nmos": "nsdm", "pmos": "psdm", "substrate": "psdm", "well": "nsdm"},
+    res_marks=RES_MARKS,
+    res_unit=(5.73, 0.51),
+    res_wide=(2.85, 2.0),
 )
