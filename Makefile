@@ -3,7 +3,7 @@ KITS = sky130A ihp-sg13g2
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= $(shell test -x .venv/bin/python && echo .venv/bin/python || echo python3)
 
-.PHONY: all venv build build-all test rings rings-all signoff clean
+.PHONY: all venv build build-all test rings rings-all margins signoff clean
 
 all: build-all
 
@@ -23,6 +23,9 @@ rings: build
 
 rings-all: build-all
 	for kit in $(KITS); do $(PYTHON) -m nyatile.cells.ring_check build/$$kit || exit 1; done
+
+margins: build-all
+	$(PYTHON) -m nyatile.cells.rule_margins build/ihp-sg13g2
 
 test:
 	$(PYTHON) -m pytest -q

@@ -70,7 +70,7 @@ def test_tie_distance_either_side_of_the_limit(tmp_path, capsys, gap, code):
     result, tap, wide, lines = measure(tmp_path, capsys, nplus_and_tie(gap))
 
     assert result == code
-    assert gap <= tie_distance(tap) <= gap + 0.004
+    assert gap <= tie_distance(tap) <= gap + 0.005
     assert wide == "no wide line"
     assert any(line.startswith(f"violation: {CELL} LU.b") for line in lines) == (code == 1)
 
@@ -98,7 +98,7 @@ def test_larger_of_two_tie_distances_is_reported(tmp_path, capsys, order):
     result, tap, _, _ = measure(tmp_path, capsys, shapes)
 
     assert result == 0
-    assert 18.0 <= tie_distance(tap) <= 18.004
+    assert 18.0 <= tie_distance(tap) <= 18.005
     assert re.search(rf" at \S+ {far_y + 0.5:.3f},", tap), tap
 
 
@@ -130,7 +130,8 @@ def test_nplus_inside_nwell_is_not_measured(tmp_path, capsys):
     ("met1", 10.1, 0.605, 10.1, "M1.f on Metal1", "m1_huge_space", 0),
     ("topmet2", 5.1, 4.99, 51.0, "TM2.bR on TopMetal2", "tm2_wide_space", 1),
     ("topmet2", 5.1, 5.01, 51.0, "TM2.bR on TopMetal2", "tm2_wide_space", 0),
-], ids=["M1.e_0.215", "M1.e_0.225", "Mn.e_0.235", "Mn.e_0.245", "M1.f_0.595", "M1.f_0.605", "TM2.bR_4.99", "TM2.bR_5.01"])
+], ids=["M1.e_0.215", "M1.e_0.225", "Mn.e_0.235", "Mn.e_0.245",
+        "M1.f_0.595", "M1.f_0.605", "TM2.bR_4.99", "TM2.bR_5.01"])
 def test_wide_line_space_either_side_of_the_limit(tmp_path, capsys, key, width, space, run, rule, required, code):
     neighbour = 2.0 if key == "topmet2" else 0.2
     shapes = line_pair(key, width, space, run, length=run + 2.0, neighbour_width=neighbour)
@@ -249,7 +250,7 @@ def test_module_on_a_folder(tmp_path):
 
     assert run.returncode == 1, run.stdout + run.stderr
     lines = run.stdout.splitlines()
-    assert lines[0].startswith("line_near: LU.b no N+ outside a well; wide-line worst margin -0.020 um (M1.e on Metal1 at ")
+    assert lines[0].startswith("line_near: LU.b no N+ outside a well; wide-line worst margin -0.020 um (M1.e on Metal1")
     assert lines[1].startswith("violation: line_near M1.e margin -0.020 um")
     assert lines[2].startswith("tie_near: LU.b worst N+ to tie 5.00")
     assert lines[-1] == "rule margins: 2 cells measured, 1 violations, 0 unreadable inputs"

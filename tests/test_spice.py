@@ -113,3 +113,12 @@ def test_two_dimensional_pair_subcircuit(sky130):
     dummies = [nodes for key, (nodes, _, _) in devices.items() if key.startswith("XD")]
     assert len(dummies) == 2 * 6 + 2 * 2
     assert all(nodes == ["s", "s", "s", "b"] for nodes in dummies)
+
+
+def test_ihp_devices_carry_their_unit(ihp):
+    _, _, devices = parse(subcircuit(mos_array(ihp, "nmos", 1.0, 0.15, 2).circuit))
+    assert {model for _, model, _ in devices.values()} == {"sg13_lv_nmos"}
+    assert all(params == {"w": "1u", "l": "0.15u"} for _, _, params in devices.values())
+    _, _, devices = parse(subcircuit(res_strip(ihp, 2.0, 0.5, segments=2).circuit))
+    assert {model for _, model, _ in devices.values()} == {"rppd"}
+    assert all(params == {"w": "2u", "l": "0.5u"} for _, _, params in devices.values())

@@ -12,9 +12,10 @@ KIT = "ihp-sg13g2"
 GDS_HEADER = b"\x00\x06\x00\x02"
 REACH = 2.0                 # um searched beyond a rule's space for a facing neighbour
 
-# The bisection below brackets the true distance d as R - 1 < d <= R + 2.2 grid steps,
-# where R is the smallest radius whose grown tie covers the N+ area. We report R + 3,
-# so the figure is never below d and never more than 4 grid steps (4 nm at dbu 0.001) above it.
+# The bisection ends at the smallest radius R whose grown tie covers the N+ area. The grown
+# polygon lies between the circles of radius R and R + 2.2 grid steps, and the boolean rounds
+# by half a step, so the true distance is above R - 1.5 and below R + 3. We report R + 3,
+# which never understates the distance and errs high by less than 5 nm at dbu 0.001.
 TIE_SLACK = 3
 
 
@@ -41,6 +42,7 @@ class Figure:
 # KIT
 
 def dotted(kit, key):
+    kit.rule(key)
     return kit.rules[key].rule.replace("_", ".")
 
 
@@ -162,8 +164,9 @@ def tap_figure(layout, top, kit):
     margin = steps(kit.rule("tap_distance"), dbu) - distance
     where = place(point, dbu)
     text = f"{name} worst N+ to tie {um(distance, dbu)} um at {where}, margin {um(margin, dbu)} um"
-    violation = f"{name} margin {um(margin, dbu)} um, N+ at {where} is {um(distance, dbu)} um from a tie" if margin < 0 else ""
-    return Figure(text, violation)
+    if margin >= 0:
+        return Figure(text)
+    return Figure(text, f"{name} margin {um(margin, dbu)} um, N+ at {where} is {um(distance, dbu)} um from a tie")
 
 
 # WIDE-LINE SPACING
@@ -182,11 +185,12 @@ def free_run(pair, blocked):
     end = min(math.hypot(first.dx(), first.dy()), high)
 
     # metal lying between the two edges shields that part of the run
-    cuts = sorted(span(first, polygon.each_point_hull()) for polygon in (blocked & db.Region(pair.polygon(0))).each())
+    between = blocked & db.Region(pair.polygon(0))
+    cuts = sorted(span(first, polygon.each_point_hull()) for polygon in between.each())
     longest = 0.0
-    for low, high in cuts:
-        longest = max(longest, min(low, end) - start)
-        start = max(start, high)
+    for begin, finish in cuts:
+        longest = max(longest, min(begin, end) - start)
+        start = max(start, finish)
     return max(longest, end - start)
 
 
@@ -207,12 +211,12 @@ def facing_pairs(metal, rule, dbu):
     return [pair for pair in pairs.each() if free_run(pair, blocked) > run]
 
 
-def wide_figure(layout, top, kit):
+def wide_figure(layout, top, rules):
     dbu = layout.dbu
     metals = {}
     wide_layers = []
     worst = None
-    for rule in wide_rules(kit):
+    for rule in rules:
         if rule.gds not in metals:
             metals[rule.gds] = drawn(layout, top, rule.gds)
         pairs = facing_pairs(metals[rule.gds], rule, dbu)
@@ -228,19 +232,21 @@ def wide_figure(layout, top, kit):
     if not wide_layers:
         return Figure("no wide line")
     if worst is None:
-        return Figure(f"wide lines on {', '.join(wide_layers)} with no facing neighbour within {REACH:.3f} um beyond the rule space")
+        layers = ", ".join(wide_layers)
+        return Figure(f"wide lines on {layers} with no facing neighbour within {REACH:.3f} um beyond the rule space")
 
     margin, rule, pair = worst
     where = place(pair.bbox().center(), dbu)
     text = f"wide-line worst margin {um(margin, dbu)} um ({rule.name} on {rule.layer} at {where})"
-    violation = (f"{rule.name} margin {um(margin, dbu)} um, space {um(pair.distance(), dbu)} um on {rule.layer} at {where}"
-                 if margin < 0 else "")
-    return Figure(text, violation)
+    if margin >= 0:
+        return Figure(text)
+    space = um(pair.distance(), dbu)
+    return Figure(text, f"{rule.name} margin {um(margin, dbu)} um, space {space} um on {rule.layer} at {where}")
 
 
-def measure(path, kit):
+def measure(path, kit, rules):
     layout, top = read_top(path)
-    return top.name, (tap_figure(layout, top, kit), wide_figure(layout, top, kit))
+    return top.name, (tap_figure(layout, top, kit), wide_figure(layout, top, rules))
 
 
 # COMMAND LINE
@@ -265,6 +271,8 @@ def main(argv=None):
 
     try:
         kit = get_kit(KIT)
+        dotted(kit, "tap_distance")
+        rules = wide_rules(kit)
     except KitError as error:
         print(f"error: {error}")
         return 2
@@ -280,8 +288,8 @@ def main(argv=None):
 
         for gds in files:
             try:
-                cell, figures = measure(gds, kit)
-            except (MarginError, KitError) as error:
+                cell, figures = measure(gds, kit, rules)
+            except (MarginError, KitError, RuntimeError) as error:
                 print(f"error: {error}")
                 errors += 1
                 continue
