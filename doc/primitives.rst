@@ -3,6 +3,8 @@ Primitive library
 
 Every cell of the converter is drawn from a small set of primitives. Each primitive builds a circuit description first (devices, sizes and nets), the SPICE writer turns that description into a subcircuit, and the layout generator draws from the same description. LVS therefore compares the drawing with an intent that the drawing did not produce.
 
+The same code draws on sky130A and on ihp-sg13g2. Everything that differs between the kits is in the kit description under ``nyatile/kits``: layer numbers, rule values with the kit file and rule name each comes from, device models, the implant layers, the marks around a resistor, whether a local interconnect (li1 on sky130A) sits between the contacts and met1, and the sizes of the unit resistor segment.
+
 Calls
 -----
 
@@ -23,9 +25,9 @@ All sizes are in um. Each call returns a primitive whose ``circuit`` is written 
    * - ``mirror(kit, kind, w, l, ratio=(1, 2), units=1, dummies=1)``
      - ref out s b
      - ``ratio`` as reference to output units, ``units`` per ratio step
-   * - ``res_strip(kit, w=5.73, l=0.51, segments=4, dummies=1)``
+   * - ``res_strip(kit, w, l, segments=4, dummies=1)``
      - t0 to tN, b
-     - series segments of the kit resistor, each tap a port
+     - series segments of the kit resistor, each tap a port, by default the unit segment of the kit description
 
 The body port b is the tie: a tap strip below a mos_array, or the guard ring around every other primitive. ``guard_ring(canvas, body, x1, y1, x2, y2)`` draws a substrate ring (p+ tap) or a well ring (n+ tap) around any box and records it for the guard-ring check.
 
@@ -36,15 +38,16 @@ Drawing
 - End dummies have their gate, source and drain on the outer region's net, so LVS drops them and they load only that net. Their gates are contacted through a poly bar above the array that joins the outer column.
 - In two rows, the second row is the complement of the first, so both devices have the same centroid in x and y. A dummy row above and below and the end dummies of each row ring the array. Each net leaves its rows on met2 and meets the other rows on a met1 track beside the array.
 - The mirror spreads its reference units symmetrically through the output units wherever the counts allow (1:2, 1:4, 2:2 and others), and otherwise within half a unit of the centre (1:1, 3:3). Its reference drain columns join the gate bar.
-- Resistor segments stand side by side 0.48 um apart, joined alternately at the top and the bottom. Each end is a 2.08 um head with 0.19 um by 2.0 um slot contacts, and the marked body between the slots is the netlisted length.
+- Resistor segments stand side by side 0.48 um apart, joined alternately at the top and the bottom, and the marked body between the heads is the netlisted length. On sky130A each end is a 2.08 um head with 0.19 um by 2.0 um slot contacts, and the strip lies in rpm, psdm and npc. On ihp-sg13g2 each end is a 0.43 um head with a row of square contacts exactly 0.2 um from the SalBlock edge (Rppd.c). pSD and EXTBlock cover the strip with 0.18 um to spare, SalBlock covers the bodies alone with 0.2 um to spare at the sides, and PolyRes marks each body.
+- On ihp-sg13g2 there is no local interconnect and no n-type implant layer. Contacts land on Metal1 directly, N+ is Activ outside pSD, and pSD reaches 0.3 um past a PMOS gate (pSD.i). The rings stand 0.45 um off the device shapes instead of 0.3 um, so that a PMOS array's pSD keeps clear of the n-tap contacts (Cnt.g1).
 - Every shape lies on the 5 nm grid. A size under the kit minimum, a finger or unit count that the drawing cannot serve, or a coordinate off the grid is refused with an error naming the value and the limit.
 
-The unit ladder segment is res_high_po at 5.73 um by 0.51 um. The head and body terms of the kit's model at typical values add up to 100.7 ohm, and ngspice gives 101.6 ohm at tt and 27 C. Both figures come from the test of the unit segment.
+The unit ladder segment is res_high_po at 5.73 um by 0.51 um on sky130A. The head and body terms of the kit's model at typical values add up to 100.7 ohm, and ngspice gives 101.6 ohm at tt and 27 C. On ihp-sg13g2 it is rppd at 2 um by 0.5 um. Its model's 260 ohm per square over the width plus 6 nm and its 35e-6 ohm m end term at each end give 99.8 ohm, and ngspice gives 99.7 ohm at res_typ. All four figures come from the tests of the unit segment.
 
 Cells on sky130A
 ----------------
 
-The sign-off configuration lists fourteen cells. Each passes the kit's DRC in KLayout and in Magic's full rules, LVS and extraction. Areas and wiring capacitance are the figures of ``signoff run signoff/flash_sky130.toml`` at commit 7db92e1.
+The sign-off configuration lists fourteen cells. Each passes the kit's DRC in KLayout and in Magic's full rules, LVS and extraction. Areas and wiring capacitance are the figures of ``signoff run signoff/flash_sky130.toml`` at commit 7db92e1, but for the two resistor strips, whose ring moved out by 0.105 um at commit af88873 and whose figures come from the run at commit e6b745d.
 
 .. list-table::
    :header-rows: 1
@@ -103,15 +106,87 @@ The sign-off configuration lists fourteen cells. Each passes the kit's DRC in KL
      - 12.4
    * - res_strip_unit
      - four res_high_po of 5.73 um by 0.51 um
-     - 297.8
+     - 298.6
      - 12.6
    * - res_strip_wide
      - eight res_high_po of 2.85 um by 2 um, two dummies a side
-     - 381.2
+     - 382.2
      - 14.1
+
+Cells on ihp-sg13g2
+-------------------
+
+The same fourteen cells, with sg13_lv_nmos, sg13_lv_pmos and rppd, are listed in ``signoff/flash_ihp.toml``. Each passes the kit's KLayout DRC (the main deck and the maximal rule set), LVS and extraction. Areas and wiring capacitance are the figures of ``signoff run signoff/flash_ihp.toml`` at commit e6b745d, run by ``.ci/run`` on a clean clone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Devices
+     - Area (um2)
+     - Wiring (fF)
+   * - mos_array_nmos
+     - sg13_lv_nmos, 4 fingers of 1 um by 0.15 um, tap strip
+     - 14.4
+     - 2.8
+   * - mos_array_pmos
+     - sg13_lv_pmos, 4 fingers of 1 um by 0.15 um, tap strip
+     - 17.8
+     - 3.0
+   * - mos_array_nmos_min
+     - sg13_lv_nmos, 2 fingers of 0.3 um by 0.15 um
+     - 8.4
+     - 1.7
+   * - mos_array_nmos_long
+     - sg13_lv_nmos, 6 fingers of 5 um by 2 um, two dummies a side
+     - 193.2
+     - 22.1
+   * - ring_sub_nmos
+     - as mos_array_nmos in a substrate ring
+     - 24.3
+     - 3.1
+   * - ring_well_pmos
+     - as mos_array_pmos in an n-well ring
+     - 30.2
+     - 3.7
+   * - cc_pair_nmos
+     - two sg13_lv_nmos of 4 fingers, 1 um by 0.5 um, ABBA
+     - 61.8
+     - 8.0
+   * - cc_pair_2d_nmos
+     - the same in two rows with a dummy ring
+     - 143.6
+     - 23.8
+   * - cc_pair_2d_pmos
+     - two sg13_lv_pmos of 8 fingers, 1.5 um by 0.5 um, two rows
+     - 250.9
+     - 38.3
+   * - mirror_nmos
+     - sg13_lv_nmos 1:2, 1 um by 1 um
+     - 68.3
+     - 7.9
+   * - mirror_nmos_1to4
+     - sg13_lv_nmos 2:8, 1 um by 1 um
+     - 169.9
+     - 24.0
+   * - mirror_pmos
+     - sg13_lv_pmos 1:1, 2 um by 0.5 um
+     - 53.1
+     - 5.7
+   * - res_strip_unit
+     - four rppd of 2 um by 0.5 um
+     - 69.4
+     - 4.0
+   * - res_strip_wide
+     - eight rppd of 1 um by 2 um, two dummies a side
+     - 111.2
+     - 7.6
 
 Checks
 ------
 
-- ``python -m nyatile.cells.ring_check build/KIT`` reads each ring that a generator recorded and requires every one of its layers (tap, implant, li1 and met1) to close on its own, so a gap bridged only by another layer still fails. A missing or unreadable file, a missing layer or an empty folder fails.
-- The fault spacing_cut draws the resistor segments 0.15 um apart, below the kit's 0.21 um poly spacing, and must fail DRC. The fault guard_ring_gap stops the bottom side of each ring short, and the guard-ring check must report the gap.
+- ``python -m nyatile.cells.ring_check build/KIT`` reads each ring that a generator recorded and requires every one of its layers (tap, implant where the kit has one, li1 where the kit has it, and met1) to close on its own, so a gap bridged only by another layer still fails. A missing or unreadable file, a missing layer or an empty folder fails.
+- ``python -m nyatile.cells.rule_margins build/ihp-sg13g2`` (``make margins``) measures two ihp-sg13g2 rules on every layout and prints the worst margin of each per cell. For LU.b it is the largest distance from any point of N+ Activ outside NWell to the nearest substrate tie, found by bisection on a tie grown by a polygon just outside the circle, so the figure errs high by less than 5 nm. The wide-line rules (M1.e, M1.f, Mn.e, Mn.f and TM2.bR) are measured between edges of the wide parts of a line and any facing metal over the free parallel run, searched to 2 um beyond the rule space. A cell with no N+ outside a well or no wide line says so in words. A negative margin exits 1 and an unreadable input exits 2. It is a measurement beside the kit's DRC, which stays the sign-off. The deck checks LU.b more loosely than this, flagging only N+ shapes that no grown tie touches at all.
+- The fault spacing_cut draws the resistor segments 0.15 um apart, below the poly spacing of either kit, and must fail DRC (poly.2 on sky130A, Gat.b on ihp-sg13g2). The fault guard_ring_gap stops the bottom side of each ring short, and the guard-ring check must report the gap. Both run on both kits.
+
+At commit e6b745d every ihp-sg13g2 cell has its worst N+ within 6.0 um of a tie (mos_array_nmos_long, margin 14.0 um), and no cell has a line wide enough for the wide-line rules, so that figure reads "no wide line" on every cell. The widest lines are the 0.3 um met2 straps and the 0.26 um met1 columns.

@@ -146,3 +146,8 @@ def test_two_dimensional_pair_is_ringed_by_dummies(kit):
     assert any(box[3] < bottom for box in dummies) and any(box[1] > top for box in dummies)
     rows = primitive.circuit.rows
     assert len(rows) == 4 and len({len(row) for row in rows}) == 1
+
+
+def test_default_resistor_is_the_unit_segment(kit):
+    device = res_strip(kit, segments=1).circuit.device("R1")
+    assert (device.params["w"], device.params["l"]) == kit.res_unit

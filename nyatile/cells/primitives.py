@@ -165,7 +165,10 @@ def mirror(kit, kind="nmos", w=1.0, l=1.0, ratio=(1, 2), units=1, dummies=1, tie
     return Primitive(circuit.check(), lambda canvas, circ: draw_row_cell(canvas, circ, kind, plan, tie))
 
 
-def res_strip(kit, w=5.73, l=0.51, segments=4, dummies=1, name=None):
+def res_strip(kit, w=None, l=None, segments=4, dummies=1, name=None):
+    """Series segments of the kit resistor, by default the ladder's unit segment."""
+    w = kit.res_unit[0] if w is None else w
+    l = kit.res_unit[1] if l is None else l
     check_size(kit, "res", w, l)
     check_count("segments", segments, 1)
     check_count("dummies", dummies, 0)

@@ -141,16 +141,18 @@ RULES = {
     "tm2_wide_run": rule(50.0, "TM2_bR_cr"),
 }
 
-# pSD reaches 0.3 um past a PFET gate (pSD.i), and the resistor's Cont lies exactly 0.2 um from SalBlock (Rppd.c)
+# pSD must reach 0.3 um past a PFET gate (pSD.i), and the resistor's Cont lies exactly 0.2 um from SalBlock
+# (Rppd.c). The rings stand further off than on sky130A, so that a PMOS array's pSD keeps 0.09 um from the
+# n-tap contacts (Cnt.g1).
 DERIVED = {
     "implant_enclosure": 0.3,
     "tap_implant_enclosure": 0.03,
     "res_licon_width": 0.16,
     "res_licon_length": 0.16,
     "res_licon_gap": 0.2,
-    "strap_height": 0.3,
-    "ring_margin": 0.45,         # device shapes to a tie or ring
-    "tap_bar": 0.3,
+    "strap_height": 0.3,        # a Via1 with its Metal2 endcap on both sides
+    "ring_margin": 0.45,        # device shapes to a tie or ring
+    "tap_bar": 0.3,             # a Cont with its Activ enclosure on both sides
     "pad_pitch": 0.7,
 }
 

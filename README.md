@@ -4,19 +4,19 @@ A Python 3.11 package that draws layout primitives in klayout.db, writes the mat
 
 ## What is built
 
-The primitive library on sky130A:
+The primitive library, drawn by the same code on sky130A and on ihp-sg13g2 (nfet_01v8, pfet_01v8 and res_high_po on sky130A, sg13_lv_nmos, sg13_lv_pmos and rppd on ihp-sg13g2). The sizes below are those of sky130A, and doc/primitives.rst gives both kits.
 
 | Cell | Circuit | Drawing |
 |---|---|---|
 | mos_array_nmos, mos_array_pmos | nfet_01v8 or pfet_01v8, four fingers of W = 1 um, L = 0.15 um, repeated instances | fingers in one diffusion with a shorted dummy at each end, met2 source and drain straps, poly gate strap, a tap strip as body tie |
 | cc_pair_nmos | two nfet_01v8 of four fingers each, W = 1 um, L = 0.5 um | ABBA in a row, end dummies, substrate guard ring |
 | mirror_nmos | diode-connected reference and output at 1:2, W = 1 um, L = 1 um | reference units spread symmetrically through the output units, end dummies, substrate guard ring |
-| res_strip_unit | four series res_high_po segments of 5.73 um by 0.51 um (about 100 ohm each), every tap a port | one segment a column, end dummies tied to the body, substrate guard ring |
+| res_strip_unit | four series segments of about 100 ohm each (res_high_po 5.73 um by 0.51 um, rppd 2 um by 0.5 um), every tap a port | one segment a column, end dummies tied to the body, substrate guard ring |
 | cc_pair_2d_nmos, cc_pair_2d_pmos | the same pair in two dimensions | AB over BA (ABBA over BAAB for four units), a dummy row above and below and dummy fingers at the row ends, so dummies ring the array, nets joined on met1 tracks beside it |
 | ring_sub_nmos, ring_well_pmos | the four-finger arrays with a substrate ring (p+ tap) and an n-well ring (n+ tap) | the ring is the only body tie |
-| mos_array_nmos_min, mos_array_nmos_long, mirror_pmos, mirror_nmos_1to4, res_strip_wide | the primitives at the ends of their parameter ranges (W = 0.42 um, L = 2 um, a 1:1 and a 1:4 mirror, eight 2.85 um segments) | as above |
+| mos_array_nmos_min, mos_array_nmos_long, mirror_pmos, mirror_nmos_1to4, res_strip_wide | the primitives at the ends of their parameter ranges (the kit's least W, L = 2 um, a 1:1 and a 1:4 mirror, eight long segments) | as above |
 
-Each primitive is a circuit first. `nyatile.cells.circuit` holds the devices, sizes and nets, `nyatile.cells.spice` writes the subcircuit through a jinja2 template, and the layout generator in `nyatile.cells.primitives` draws from the same description, so LVS compares the drawing against an intent that the drawing did not produce. No subcircuit carries `m=`. The kit description in `nyatile/kits` names the layers, the rules with the kit file and rule name each comes from, the device models and the standard-cell row height.
+Each primitive is a circuit first. `nyatile.cells.circuit` holds the devices, sizes and nets, `nyatile.cells.spice` writes the subcircuit through a jinja2 template, and the layout generator in `nyatile.cells.primitives` draws from the same description, so LVS compares the drawing against an intent that the drawing did not produce. No subcircuit carries `m=`. The kit description in `nyatile/kits` names the layers, the rules with the kit file and rule name each comes from, the device models, the implant and resistor layers and the standard-cell row height. The kits differ only there.
 
 ## Commands
 
@@ -25,8 +25,8 @@ On a fresh machine with the process kits in `$PDK_ROOT`, from the repository roo
     make venv build-all       # virtual environment, then every layout and netlist into build/KIT
     make test                 # the test suite (pytest)
 
-`make rings-all` runs the project's guard-ring check on every built layout, and `bash .ci/run` runs what CI runs.
+`make rings-all` runs the project's guard-ring check on every built layout, `make margins` measures the ihp-sg13g2 latch-up (LU.b) and wide-line spacing margins of every ihp-sg13g2 layout, and `bash .ci/run` runs what CI runs.
 
 ## Sign-off
 
-The project needs the machine's `signoff` command. `signoff run signoff/flash_sky130.toml` runs the kit's DRC (KLayout and Magic), LVS (Magic and netgen), extraction and the specification rows. The configuration includes the locked specification limits unchanged. Its last line says whether the design is signed off, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is on the open list in `signoff/pending`, which CI prints. No release is cut while that list holds a row.
+The project needs the machine's `signoff` command. `signoff run signoff/flash_sky130.toml` and `signoff run signoff/flash_ihp.toml` run the kit's DRC (KLayout, and Magic on sky130A), LVS (Magic and netgen), extraction and the specification rows. Each configuration includes the locked specification limits unchanged. Its last line says whether the design is signed off, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is on the open list in `signoff/pending`, which CI prints. No release is cut while that list holds a row.
