@@ -25,7 +25,7 @@ rings-all: build-all
 	for kit in $(KITS); do $(PYTHON) -m nyatile.cells.ring_check build/$$kit || exit 1; done
 
 margins: build-all
-	$(PYTHON) -m nyatile.cells.rule_margins build/ihp-sg13g2
+	$(PYTHON) -m nyatile.cells.rule_margins --kit ihp-sg13g2 build/ihp-sg13g2
 
 test:
 	$(PYTHON) -m pytest -q

@@ -12,6 +12,7 @@ from nyatile.cells.rule_margins import main
 from nyatile.kits import get_kit
 
 KIT = get_kit("ihp-sg13g2")
+ON_KIT = ["--kit", KIT.name]
 CELL = "rule_cell"
 REPO = Path(__file__).resolve().parents[1]
 
@@ -41,7 +42,7 @@ def line_pair(key, width, space, run, x=0.0, length=3.0, neighbour_width=0.2):
 
 
 def measure(tmp_path, capsys, shapes):
-    code = main([str(write_gds(tmp_path / f"{CELL}.gds", shapes))])
+    code = main(ON_KIT + [str(write_gds(tmp_path / f"{CELL}.gds", shapes))])
     lines = capsys.readouterr().out.splitlines()
     cell, figures = lines[0].split(": ", 1)
     assert cell == CELL
@@ -215,7 +216,7 @@ def unreadable(tmp_path, name, content):
 def test_unreadable_gds_exits_2(tmp_path, capsys, name, content, message):
     good = write_gds(tmp_path / "good.gds", nplus_and_tie(3.0))
 
-    assert main([str(good), str(unreadable(tmp_path, name, content))]) == 2
+    assert main(ON_KIT + [str(good), str(unreadable(tmp_path, name, content))]) == 2
 
     out = capsys.readouterr().out
     assert message in out
@@ -228,12 +229,12 @@ def test_two_top_cells_exit_2(tmp_path, capsys):
     layout.create_cell("second_top")
     layout.write(str(tmp_path / "two.gds"))
 
-    assert main([str(tmp_path / "two.gds")]) == 2
+    assert main(ON_KIT + [str(tmp_path / "two.gds")]) == 2
     assert "2 top cells" in capsys.readouterr().out
 
 
 def test_folder_without_gds_exits_2(tmp_path, capsys):
-    assert main([str(tmp_path)]) == 2
+    assert main(ON_KIT + [str(tmp_path)]) == 2
     assert "no *.gds file in folder" in capsys.readouterr().out
 
 
@@ -245,7 +246,7 @@ def test_module_on_a_folder(tmp_path):
     write_gds(folder / "tie_near.gds", nplus_and_tie(5.0), name="tie_near")
     write_gds(folder / "line_near.gds", line_pair("met1", 0.31, 0.2, 1.1), name="line_near")
 
-    command = [sys.executable, "-m", "nyatile.cells.rule_margins", str(folder)]
+    command = [sys.executable, "-m", "nyatile.cells.rule_margins", *ON_KIT, str(folder)]
     run = subprocess.run(command, cwd=REPO, capture_output=True, text=True)
 
     assert run.returncode == 1, run.stdout + run.stderr
@@ -254,3 +255,13 @@ def test_module_on_a_folder(tmp_path):
     assert lines[1].startswith("violation: line_near M1.e margin -0.020 um")
     assert lines[2].startswith("tie_near: LU.b worst N+ to tie 5.00")
     assert lines[-1] == "rule margins: 2 cells measured, 1 violations, 0 unreadable inputs"
+
+
+@pytest.mark.parametrize("name, message", [
+    ("nokit", "unknown kit 'nokit'"),
+    ("sky130A", "kit sky130A has no rule"),
+])
+def test_kit_without_the_rules_exits_2(tmp_path, capsys, name, message):
+    gds = write_gds(tmp_path / f"{CELL}.gds", nplus_and_tie(5.0))
+    assert main(["--kit", name, str(gds)]) == 2
+    assert message in capsys.readouterr().out

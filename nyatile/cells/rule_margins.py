@@ -8,7 +8,6 @@ import klayout.db as db
 
 from nyatile.kits import KitError, get_kit
 
-KIT = "ihp-sg13g2"
 GDS_HEADER = b"\x00\x06\x00\x02"
 REACH = 2.0                 # um searched beyond a rule's space for a facing neighbour
 
@@ -264,13 +263,14 @@ def gds_files(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m nyatile.cells.rule_margins",
-        description=f"Measure the LU.b and wide-line spacing margins of {KIT} layouts.",
+        description="Measure the LU.b and wide-line spacing margins of layouts on a kit that states those rules.",
     )
+    parser.add_argument("--kit", required=True, help="kit whose description holds the rules, such as ihp-sg13g2")
     parser.add_argument("paths", nargs="+", metavar="PATH", help="a GDS file or a folder of them")
     arguments = parser.parse_args(argv)
 
     try:
-        kit = get_kit(KIT)
+        kit = get_kit(arguments.kit)
         dotted(kit, "tap_distance")
         rules = wide_rules(kit)
     except KitError as error:
