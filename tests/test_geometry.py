@@ -151,3 +151,33 @@ def test_two_dimensional_pair_is_ringed_by_dummies(kit):
 def test_default_resistor_is_the_unit_segment(kit):
     device = res_strip(kit, segments=1).circuit.device("R1")
     assert (device.params["w"], device.params["l"]) == kit.res_unit
+
+
+def strip_reach(kit, w):
+    """Distance from the far edge of a strip-tied array's fingers to the top of its tap strip, in nm."""
+    canvas = mos_array(kit, "nmos", w, 1.0, 2).layout()
+    diff = db.Region()
+    for layer in {canvas.index("diff"), canvas.index("tap")}:
+        diff += db.Region(canvas.cell.begin_shapes_rec(layer))
+    taps = [polygon.bbox() for polygon in diff.each_merged()]
+    fingers = max(taps, key=lambda box: box.top)
+    strip = min(taps, key=lambda box: box.top)
+    return fingers.top - strip.top
+
+
+def test_strip_tie_reach_either_side_of_the_limit(kit):
+    limit = int(round(kit.rule("tap_distance") * 1000))
+    w = 10.0
+    widest = w + (limit - strip_reach(kit, w)) / 1000
+    assert strip_reach(kit, widest) == limit
+    with pytest.raises(LayoutError, match="from the tap strip, beyond the kit's"):
+        mos_array(kit, "nmos", round(widest + 0.005, 3), 1.0, 2).layout()
+    mos_array(kit, "nmos", round(widest + 0.005, 3), 1.0, 2, tie="ring").layout()
+
+
+def test_narrow_resistor_plates_meet_the_metal_area(kit):
+    w, l = kit.min_device["res"]
+    canvas = res_strip(kit, w, l, segments=3).layout()
+    met1 = db.Region(canvas.cell.begin_shapes_rec(canvas.index("met1")))
+    least = min(polygon.area() for polygon in met1.each_merged())
+    assert least >= kit.rule("m1_area") * 1e6

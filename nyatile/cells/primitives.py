@@ -203,6 +203,10 @@ def draw_row_cell(canvas, circuit, kind, plan, tie):
             well(canvas, outer)
     elif tie == "strip":
         top = inner.bottom - canvas.derived("ring_margin")
+        reach = canvas.bbox(["diff"]).top - top
+        if reach > canvas.rule("tap_distance"):
+            raise LayoutError(f"{circuit.name}: the far edge of the fingers lies {reach / 1000} um from the tap strip, "
+                              f"beyond the kit's {canvas.kit.rule('tap_distance')} um; tie it with a ring")
         bar = tap_bar(canvas, body, inner.left, top - canvas.derived("tap_bar"), inner.right, top, horizontal=True)
         canvas.pin("met1", "b", bar["met1"])
         if kind == "pmos":
@@ -273,6 +277,15 @@ def draw_grid_cell(canvas, circuit, kind, plans, tie):
                        inner.right + margin, inner.top + margin)
     if kind == "pmos":
         well(canvas, outer)
+
+
+def widened(canvas, rule, x1, x2, height):
+    """x1 and x2 moved apart on the grid until a box of this height meets the kit's area rule."""
+    short = canvas.rule_area(rule) // height + 1 - (x2 - x1)
+    if short > 0:
+        grow = (short + 9) // 10 * 5
+        x1, x2 = x1 - grow, x2 + grow
+    return x1, x2
 
 
 def well(canvas, box):
@@ -509,11 +522,7 @@ def draw_mos_row(canvas, circuit, names, kind, plan):
     for key, (s1, s2) in strap_y.items():
         net = key if isinstance(key, str) else key[0]
         xs = [centre for index, centre in enumerate(centres) if regions[index] == net]
-        x1, x2 = min(xs) - 160, max(xs) + 160
-        short = canvas.rule_area("m2_area") // (s2 - s1) + 1 - (x2 - x1)
-        if short > 0:
-            grow = (short + 9) // 10 * 5
-            x1, x2 = x1 - grow, x2 + grow
+        x1, x2 = widened(canvas, "m2_area", min(xs) - 160, max(xs) + 160, s2 - s1)
         strap = canvas.box("met2", x1, s1, x2, s2)
         straps.setdefault(net, []).append(canvas.absolute(strap))
         if net in circuit.ports and net not in canvas.ports:
@@ -642,6 +651,7 @@ def draw_res_cell(canvas, circuit):
         y2 = max(box[3] for box in boxes)
         if len({box[1] for box in boxes}) > 1:
             raise LayoutError(f"{circuit.name}: tap {net} joins plates at both ends")
+        x1, x2 = widened(canvas, "m1_area", x1, x2, y2 - y1)
         plate = canvas.box("met1", x1, y1, x2, y2)
         canvas.pin("met1", net, plate)
 
