@@ -3,6 +3,9 @@ import json
 import klayout.db as db
 
 
+GDS_HEADER = b"\x00\x06\x00\x02"
+
+
 class LayoutError(ValueError):
     pass
 
@@ -106,3 +109,26 @@ class Canvas:
             ring_path = str(path).removesuffix(".gds") + ".rings.json"
             with open(ring_path, "w") as handle:
                 json.dump(manifest, handle, indent=1)
+
+
+def read_gds(path, error):
+    """The layout in a GDS file, or `error` raised with the reason it cannot be read."""
+    try:
+        with open(path, "rb") as stream:
+            header = stream.read(len(GDS_HEADER))
+    except FileNotFoundError:
+        raise error(f"{path}: no such GDS file") from None
+    except OSError as failure:
+        raise error(f"{path}: cannot read GDS: {failure}") from None
+
+    # The reader picks the format from the content and would take some garbage as DXF or CIF,
+    # so anything that does not open with a GDS header record is refused before it gets there.
+    if header != GDS_HEADER:
+        raise error(f"{path}: not a GDS file")
+
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as failure:
+        raise error(f"{path}: cannot read GDS: {failure}") from None
+    return layout

@@ -7,8 +7,9 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .layout import read_gds
+
 MANIFEST_SUFFIX = ".rings.json"
-GDS_HEADER = b"\x00\x06\x00\x02"
 
 
 class RingCheckError(Exception):
@@ -131,28 +132,6 @@ def gds_beside(manifest_path):
 
 # LAYOUT
 
-def read_layout(gds_path):
-    try:
-        with open(gds_path, "rb") as stream:
-            header = stream.read(len(GDS_HEADER))
-    except FileNotFoundError:
-        raise RingCheckError(f"{gds_path}: no such GDS file") from None
-    except OSError as error:
-        raise RingCheckError(f"{gds_path}: cannot read GDS: {error}") from None
-
-    # The reader picks the format from the content and would take some garbage as DXF or CIF,
-    # so anything that does not open with a GDS header record is refused before it gets there.
-    if header != GDS_HEADER:
-        raise RingCheckError(f"{gds_path}: not a GDS file")
-
-    layout = db.Layout()
-    try:
-        layout.read(str(gds_path))
-    except RuntimeError as error:
-        raise RingCheckError(f"{gds_path}: cannot read GDS: {error}") from None
-    return layout
-
-
 def decimals(dbu):
     return max(0, math.ceil(-math.log10(dbu) - 1e-9))
 
@@ -193,7 +172,7 @@ def check_layer(layout, drawn, cell, ring, layer):
 def check_manifest(manifest_path):
     cell, rings = read_manifest(manifest_path)
     gds_path = gds_beside(manifest_path)
-    layout = read_layout(gds_path)
+    layout = read_gds(gds_path, RingCheckError)
 
     top = layout.cell(cell)
     if top is None:

@@ -6,9 +6,10 @@ from pathlib import Path
 
 import klayout.db as db
 
-from nyatile.kits import KitError, get_kit
+from ..kits import KitError, get_kit
 
-GDS_HEADER = b"\x00\x06\x00\x02"
+from .layout import read_gds
+
 REACH = 2.0                 # um searched beyond a rule's space for a facing neighbour
 
 # The bisection ends at the smallest radius R whose grown tie covers the N+ area. The grown
@@ -66,25 +67,7 @@ def wide_rules(kit):
 # LAYOUT
 
 def read_top(path):
-    try:
-        with open(path, "rb") as stream:
-            header = stream.read(len(GDS_HEADER))
-    except FileNotFoundError:
-        raise MarginError(f"{path}: no such GDS file") from None
-    except OSError as error:
-        raise MarginError(f"{path}: cannot read GDS: {error}") from None
-
-    # The reader guesses the format from the content and takes some garbage as DXF or CIF,
-    # so a file must open with the GDS header record before it is handed over.
-    if header != GDS_HEADER:
-        raise MarginError(f"{path}: not a GDS file")
-
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise MarginError(f"{path}: cannot read GDS: {error}") from None
-
+    layout = read_gds(path, MarginError)
     tops = layout.top_cells()
     if len(tops) != 1:
         raise MarginError(f"{path}: {len(tops)} top cells, expected exactly one")
