@@ -434,7 +434,7 @@ def draw_mos_row(canvas, circuit, names, kind, plan):
             raise LayoutError(f"{circuit.name}: gate net {gate} of {device.name} has no bar")
     polycon_space = canvas.rule("polycon_diff_space" if kind == "nmos" else "polycon_pdiff_space")
 
-    # top straps and bars, each bar's met1 one met1 space from the columns that end at the straps
+    # top straps and bars, each bar's met1 one metal space from the columns and straps below it
     strap = canvas.derived("strap_height")
     enclosure = canvas.rule("poly_licon_enclosure")
     bar_height = licon + 2 * enclosure
