@@ -41,7 +41,7 @@ Drawing
 - Resistor segments stand side by side 0.48 um apart, joined alternately at the top and the bottom, and the marked body between the heads is the netlisted length. On sky130A each end is a 2.08 um head with 0.19 um by 2.0 um slot contacts, and the strip lies in rpm, psdm and npc. On ihp-sg13g2 each end is a 0.43 um head with a row of square contacts exactly 0.2 um from the SalBlock edge (Rppd.c). pSD and EXTBlock cover the strip with 0.18 um to spare, SalBlock covers the bodies alone with 0.2 um to spare at the sides, and PolyRes marks each body.
 - On ihp-sg13g2 there is no local interconnect and no n-type implant layer. Contacts land on Metal1 directly, N+ is Activ outside pSD, and pSD reaches 0.3 um past a PMOS gate (pSD.i). The rings stand 0.45 um off the device shapes instead of 0.3 um, so that a PMOS array's pSD keeps clear of the n-tap contacts (Cnt.g1).
 - Every shape lies on the 5 nm grid. A size under the kit minimum, a finger or unit count that the drawing cannot serve, or a coordinate off the grid is refused with an error naming the value and the limit.
-- A tap strip ties only one side of an array, so an array whose far finger edge would lie beyond the kit's tie distance from the strip (15 um on sky130A, LU.2; 20 um on ihp-sg13g2, LU.b) is refused and must be tied with a ring. That happens above fingers of 14.18 um on sky130A and 19.05 um on ihp-sg13g2.
+- A tap strip ties only one side of an array, so an array whose far finger edge would lie beyond the kit's tie distance from the strip (15 um on sky130A, LU.2; 20 um on ihp-sg13g2, LU.b) is refused and must be tied with a ring. That happens above fingers of 14.18 um on sky130A and 19.05 um on ihp-sg13g2, the limits that the strip-reach test in tests/test_geometry.py works out from the drawing at commit 1c54525.
 - Straps and resistor plates are lengthened where a short one would miss the kit's metal area rule, which a single contact on a 0.5 um rppd segment would.
 
 The unit ladder segment is res_high_po at 5.73 um by 0.51 um on sky130A. The head and body terms of the kit's model at typical values add up to 100.7 ohm, and ngspice gives 101.6 ohm at tt and 27 C. On ihp-sg13g2 it is rppd at 2 um by 0.5 um. Its model's 260 ohm per square over the width plus 6 nm and its 35e-6 ohm m end term at each end give 99.8 ohm, and ngspice gives 99.7 ohm at res_typ. All four figures come from the tests of the unit segment.
