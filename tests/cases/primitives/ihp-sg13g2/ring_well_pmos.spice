@@ -1,0 +1,9 @@
+* ring_well_pmos on ihp-sg13g2, written by nyatile.cells.spice
+.subckt ring_well_pmos d g s b
+XDL0 s s s b sg13_lv_pmos w=1u l=0.15u
+XM1 d g s b sg13_lv_pmos w=1u l=0.15u
+XM2 d g s b sg13_lv_pmos w=1u l=0.15u
+XM3 d g s b sg13_lv_pmos w=1u l=0.15u
+XM4 d g s b sg13_lv_pmos w=1u l=0.15u
+XDR0 s s s b sg13_lv_pmos w=1u l=0.15u
+.ends ring_well_pmos
