@@ -36,9 +36,10 @@ def primitive_views(primitive):
 
 def write(kit_name, out):
     from .build import library
+    kit = get_kit(kit_name)
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    for primitive in library(get_kit(kit_name)):
+    for primitive in library(kit):
         netlist, digest = primitive_views(primitive)
         (out / f"{primitive.name}.spice").write_text(netlist)
         (out / f"{primitive.name}.digest").write_text(digest)
