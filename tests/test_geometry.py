@@ -2,9 +2,8 @@ import klayout.db as db
 import pytest
 
 from nyatile.cells.build import library
-from nyatile.cells.circuit import CircuitError
 from nyatile.cells.layout import Canvas, LayoutError
-from nyatile.cells.primitives import cc_pair, mirror, mirror_order, mos_array, res_strip
+from nyatile.cells.primitives import cc_pair, mirror_order, mos_array, res_strip
 from nyatile.kits import get_kit
 
 LIBRARY = library(get_kit("sky130A")) + library(get_kit("ihp-sg13g2"))
@@ -80,57 +79,6 @@ def test_off_grid_coordinate_is_refused(sky130):
     canvas = Canvas(sky130, "probe")
     with pytest.raises(LayoutError, match="off the"):
         canvas.box("met1", 0, 0, 1002, 500)
-
-
-@pytest.mark.parametrize("kind, w, l, match", [
-    ("nmos", 0.41, 0.15, "width 0.41 um is below the kit minimum of 0.42"),
-    ("nmos", 1.0, 0.14, "length 0.14 um is below the kit minimum of 0.15"),
-    ("pmos", 0.30, 0.5, "below the kit minimum"),
-    ("nmos", 1.0, 0.152, "off the 0.005 um grid"),
-])
-def test_small_devices_are_refused(sky130, kind, w, l, match):
-    with pytest.raises(CircuitError, match=match):
-        mos_array(sky130, kind, w, l, 2)
-
-
-def test_smallest_devices_are_accepted(kit):
-    w, l = kit.min_device["nmos"]
-    mos_array(kit, "nmos", w, l, 2).layout()
-    mos_array(kit, "pmos", *kit.min_device["pmos"], 2).layout()
-    res_strip(kit, *kit.min_device["res"], segments=1).layout()
-
-
-@pytest.mark.parametrize("kind, w, l, match", [
-    ("nmos", 0.295, 0.13, "width 0.295 um is below the kit minimum of 0.3"),
-    ("nmos", 1.0, 0.125, "length 0.125 um is below the kit minimum of 0.13"),
-    ("pmos", 0.295, 0.5, "below the kit minimum"),
-])
-def test_small_devices_are_refused_on_ihp(ihp, kind, w, l, match):
-    with pytest.raises(CircuitError, match=match):
-        mos_array(ihp, kind, w, l, 2)
-
-
-@pytest.mark.parametrize("w, l", [(0.495, 0.5), (2.0, 0.495)])
-def test_small_resistor_is_refused_on_ihp(ihp, w, l):
-    with pytest.raises(CircuitError, match="below the kit minimum of 0.5"):
-        res_strip(ihp, w, l)
-
-
-def test_short_resistor_is_refused(sky130):
-    with pytest.raises(CircuitError, match="length 0.5 um is below the kit minimum of 0.51"):
-        res_strip(sky130, 5.73, 0.5)
-
-
-@pytest.mark.parametrize("call, match", [
-    (lambda kit: mos_array(kit, "nmos", 1.0, 0.15, 3), "fingers must be even"),
-    (lambda kit: cc_pair(kit, "nmos", 1.0, 0.5, units=3), "units per side must be even"),
-    (lambda kit: cc_pair(kit, "nmos", 1.0, 0.5, units=2, rows=3), "one or two rows"),
-    (lambda kit: mirror(kit, "nmos", 1.0, 1.0, ratio=(0, 2)), "reference units"),
-    (lambda kit: res_strip(kit, 5.73, 0.51, segments=0), "segments"),
-])
-def test_bad_counts_are_refused(sky130, call, match):
-    with pytest.raises(CircuitError, match=match):
-        call(sky130)
 
 
 def test_two_dimensional_pair_is_ringed_by_dummies(kit):

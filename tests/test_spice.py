@@ -70,8 +70,10 @@ def test_res_strip_subcircuit(sky130):
     assert devices["XDL0"][0] == ["b", "b", "b"] and devices["XDR0"][0] == ["b", "b", "b"]
 
 
-def test_res_strip_other_width_takes_the_general_model(sky130):
-    _, _, devices = parse(subcircuit(res_strip(sky130, 2.0, 1.0, segments=2).circuit))
+def test_resistor_of_another_width_takes_the_general_model(sky130):
+    circuit = Circuit("probe", sky130, ["a", "b", "sub"])
+    circuit.add("R1", "res", {"p": "a", "n": "b", "b": "sub"}, w=2.0, l=1.0)
+    _, _, devices = parse(subcircuit(circuit))
     assert devices["XR1"][1] == "sky130_fd_pr__res_high_po"
 
 

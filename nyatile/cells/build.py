@@ -2,7 +2,9 @@ import argparse
 import sys
 from pathlib import Path
 
-from ..kits import get_kit
+from ..kits import KitError, get_kit
+from .circuit import CircuitError
+from .layout import LayoutError
 from .primitives import cc_pair, mirror, mos_array, res_strip
 from .spice import subcircuit
 
@@ -31,17 +33,20 @@ def library(kit):
 
 
 def build(kit_name, out):
+    """Every cell of the library drawn in memory first, so a refused cell leaves no file behind."""
     kit = get_kit(kit_name)
+    views = []
+    for primitive in library(kit):
+        views.append((primitive.name, subcircuit(primitive.circuit), primitive.layout()))
+
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     for stale in out.glob("*.rings.json"):
         stale.unlink()
-    names = []
-    for primitive in library(kit):
-        (out / f"{primitive.name}.spice").write_text(subcircuit(primitive.circuit))
-        primitive.layout().write(out / f"{primitive.name}.gds")
-        names.append(primitive.name)
-    return names
+    for name, netlist, canvas in views:
+        (out / f"{name}.spice").write_text(netlist)
+        canvas.write(out / f"{name}.gds")
+    return [name for name, _, _ in views]
 
 
 def main(argv=None):
@@ -49,7 +54,12 @@ def main(argv=None):
     parser.add_argument("--kit", required=True)
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
-    for name in build(args.kit, args.out):
+    try:
+        names = build(args.kit, args.out)
+    except (CircuitError, KitError, LayoutError) as refusal:
+        print(f"build: {refusal}", file=sys.stderr)
+        return 2
+    for name in names:
         print(f"built {args.out}/{name}")
     return 0
 

@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 from ..kits import KitError, get_kit
+from .build import library
 from .spice import subcircuit
 
 
@@ -35,7 +36,6 @@ def primitive_views(primitive):
 
 
 def write(kit_name, out):
-    from .build import library
     kit = get_kit(kit_name)
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)

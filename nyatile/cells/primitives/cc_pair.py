@@ -1,6 +1,6 @@
-from ..circuit import Circuit, CircuitError
-from ..layout import Canvas, LayoutError, nm
-from .base import Primitive, check_count, check_size
+from ..circuit import Circuit
+from ..layout import Canvas, nm
+from .base import Primitive, check_count, check_tie, check_transistor, refuse
 from .mos_row import draw_mos_row, draw_row_cell, dummy_row, finger_row
 from .rings import ring_around
 
@@ -14,11 +14,13 @@ def cc_pair(kit, kind="nmos", w=1.0, l=0.5, units=2, dummies=1, rows=1, tie="rin
     One row is drawn ABBA. Two rows are drawn as a two-dimensional common centroid, the second row
     the complement of the first, with a dummy row above and below, so the dummies ring the array.
     """
-    check_size(kit, kind, w, l)
-    check_count("units per side", units, 2, even=True)
+    check_transistor(kit, kind, w, l, tie, name)
+    check_count("units", units, 2, even=True)
     check_count("dummies", dummies, 0)
-    if rows not in (1, 2):
-        raise CircuitError(f"cc_pair is drawn in one or two rows, not {rows}")
+    if isinstance(rows, bool) or rows not in (1, 2):
+        refuse("rows", rows, "a pair is drawn in one or two rows")
+    if rows == 2:
+        check_tie(tie, ("ring",))
     name = name or f"cc_{kind}_w{nm(w)}_l{nm(l)}_u{units}" + ("_2d" if rows == 2 else "")
     circuit = Circuit(name, kit, ["da", "db", "ga", "gb", "s", "b"])
     plan = {"top": ["da", "db"], "bottom": ["s"], "top_gate": "ga", "bottom_gate": "gb", "end_dummies": dummies}
@@ -47,13 +49,11 @@ def cc_pair(kit, kind="nmos", w=1.0, l=0.5, units=2, dummies=1, rows=1, tie="rin
     quiet = {"top": [], "bottom": ["s"], "top_gate": "s", "bottom_gate": None, "end_dummies": 0}
     plans = [quiet, plan, plan, quiet]
     return Primitive(circuit.check(),
-                     lambda canvas, circ: draw_grid_cell(canvas, circ, kind, plans, tie))
+                     lambda canvas, circ: draw_grid_cell(canvas, circ, kind, plans))
 
 
-def draw_grid_cell(canvas, circuit, kind, plans, tie):
-    """Rows stacked bottom to top, their shared nets joined on met1 tracks at the right."""
-    if tie != "ring":
-        raise LayoutError(f"{circuit.name}: a two-row array is tied by its ring, not {tie!r}")
+def draw_grid_cell(canvas, circuit, kind, plans):
+    """Rows stacked bottom to top, their shared nets joined on met1 tracks at the right, in a ring."""
     placed = stack_rows(canvas, circuit, kind, plans)
     join_rows(canvas, circuit, placed)
     ring_around(canvas, kind, canvas.bbox(ROW_LAYERS))

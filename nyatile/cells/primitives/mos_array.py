@@ -1,11 +1,11 @@
 from ..circuit import Circuit
 from ..layout import nm
-from .base import Primitive, check_count, check_size
+from .base import Primitive, check_count, check_transistor
 from .mos_row import draw_row_cell, finger_row
 
 
 def mos_array(kit, kind="nmos", w=1.0, l=0.15, fingers=2, dummies=1, tie="strip", name=None):
-    check_size(kit, kind, w, l)
+    check_transistor(kit, kind, w, l, tie, name)
     check_count("fingers", fingers, 2, even=True)
     check_count("dummies", dummies, 0)
     name = name or f"mos_{kind}_w{nm(w)}_l{nm(l)}_f{fingers}"

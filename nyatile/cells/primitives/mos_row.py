@@ -50,10 +50,8 @@ def draw_row_cell(canvas, circuit, kind, plan, tie):
     inner = canvas.bbox(["diff", "poly", "li1", "met1", "met2"])
     if tie == "ring":
         ring_around(canvas, kind, inner)
-    elif tie == "strip":
-        strip_tie(canvas, circuit, kind, inner)
     else:
-        raise LayoutError(f"{circuit.name}: unknown tie {tie!r}")
+        strip_tie(canvas, circuit, kind, inner)
 
 
 def strip_tie(canvas, circuit, kind, inner):
@@ -126,15 +124,14 @@ def row_plan(canvas, circuit, names, plan):
 
 
 def region_nets(circuit, devices):
-    """The net of each diffusion region, from the chained fingers."""
-    regions = [None] * (len(devices) + 1)
+    """The net of each diffusion region, from the chained fingers.
+
+    The first finger of a row always has its source on the left. Guessing the side from the next
+    finger fails when both fingers join the same two nets, as in a pair drawn without dummies.
+    """
+    regions = [devices[0].nets["s"]] + [None] * len(devices)
     for index, device in enumerate(devices):
         nets = (device.nets["s"], device.nets["d"])
-        if index == 0:
-            nxt = devices[1].nets if len(devices) > 1 else device.nets
-            shared = [net for net in nets if net in (nxt["s"], nxt["d"])]
-            left = nets[0] if nets[1] in shared and nets[0] not in shared else nets[1] if nets[0] in shared else nets[0]
-            regions[0] = left
         left = regions[index]
         if left not in nets:
             raise LayoutError(f"{circuit.name}: {device.name} shares no diffusion with its left neighbour")
