@@ -19,17 +19,67 @@ All sizes are in um. Each call returns a primitive whose ``circuit`` is written 
    * - ``mos_array(kit, kind, w, l, fingers, dummies=1, tie="strip")``
      - d g s b
      - ``kind`` nmos or pmos, ``w`` per finger, an even number of fingers, ``tie`` strip or ring
-   * - ``cc_pair(kit, kind, w, l, units=2, dummies=1, rows=1)``
+   * - ``cc_pair(kit, kind, w, l, units=2, dummies=1, rows=1, tie="ring")``
      - da db ga gb s b
-     - an even number of units per device, each unit two fingers about its drain, one row (ABBA) or two (AB over BA with dummy rows)
-   * - ``mirror(kit, kind, w, l, ratio=(1, 2), units=1, dummies=1)``
+     - an even number of units per device, each unit two fingers about its drain, one row (ABBA) or two (AB over BA with dummy rows, ring only)
+   * - ``mirror(kit, kind, w, l, ratio=(1, 2), units=1, dummies=1, tie="ring")``
      - ref out s b
      - ``ratio`` as reference to output units, ``units`` per ratio step
    * - ``res_strip(kit, w, l, segments=4, dummies=1)``
      - t0 to tN, b
      - series segments of the kit resistor, each tap a port, by default the unit segment of the kit description
 
+Every call also takes ``name``, the cell name, which must begin with a letter and hold only letters, digits and underscores. Without it the name is made from the parameters.
+
 The body port b is the tie: a tap strip below a mos_array, or the guard ring around every other primitive. ``guard_ring(canvas, body, x1, y1, x2, y2)`` draws a substrate ring (p+ tap) or a well ring (n+ tap) around any box and records it for the guard-ring check.
+
+Refusals
+--------
+
+Each call checks its parameters against the kit description before it draws anything, and refuses a bad one with a ``CircuitError`` whose message names the parameter, the value and what is allowed (for example ``kind = 'xmos' is refused: the transistor kinds of sky130A are nmos, pmos``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Allowed
+   * - ``kit``
+     - a kit description from ``nyatile.kits.get_kit``, not a kit name
+   * - ``kind``
+     - the transistor kinds of the kit description (nmos and pmos on both kits)
+   * - ``w``, ``l``
+     - a finite number above zero, at least the kit minimum of that device, on the kit grid of 5 nm
+   * - ``w`` of ``res_strip``
+     - on sky130A one of the widths that have their own res_high_po model (0.35, 0.69, 1.41, 2.85 and 5.73 um), on ihp-sg13g2 any width from 0.5 um
+   * - ``fingers``, ``units`` of ``cc_pair``
+     - an even whole number of at least 2
+   * - ``units`` of ``mirror``, ``segments``
+     - a whole number of at least 1
+   * - ``dummies``
+     - a whole number of at least 0
+   * - ``ratio``
+     - two whole numbers of at least 1
+   * - ``rows``
+     - 1 or 2
+   * - ``tie``
+     - strip or ring, and ring alone for a pair in two rows
+
+The least sizes are those of the kit description.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - nmos and pmos (w by l)
+     - Resistor (w by l)
+   * - sky130A
+     - 0.42 by 0.15 um
+     - 0.35 by 0.51 um
+   * - ihp-sg13g2
+     - 0.3 by 0.13 um
+     - 0.5 by 0.5 um
+
+A limit that follows from the drawing, such as the reach of a tap strip, is refused with a ``LayoutError`` when ``layout()`` is called. ``python -m nyatile.cells.build`` draws every cell of the library in memory before it writes any file. A refusal from either error, or an unknown kit name, is printed as one line on standard error, the command exits 2, and no file is written.
 
 Drawing
 -------
@@ -40,11 +90,40 @@ Drawing
 - The mirror spreads its reference units symmetrically through the output units wherever the counts allow (1:2, 1:4, 2:2 and others), and otherwise within half a unit of the centre (1:1, 3:3). Its reference drain columns join the gate bar.
 - Resistor segments stand side by side 0.48 um apart, joined alternately at the top and the bottom, and the marked body between the heads is the netlisted length. On sky130A each end is a 2.08 um head with 0.19 um by 2.0 um slot contacts, and the strip lies in rpm, psdm and npc. On ihp-sg13g2 each end is a 0.43 um head with a row of square contacts exactly 0.2 um from the SalBlock edge (Rppd.c). pSD and EXTBlock cover the strip with 0.18 um to spare, SalBlock covers the bodies alone with 0.2 um to spare at the sides, and PolyRes marks each body.
 - On ihp-sg13g2 there is no local interconnect and no n-type implant layer. Contacts land on Metal1 directly, N+ is Activ outside pSD, and pSD reaches 0.3 um past a PMOS gate (pSD.i). The rings stand 0.45 um off the device shapes instead of 0.3 um, so that a PMOS array's pSD keeps clear of the n-tap contacts (Cnt.g1).
-- Every shape lies on the 5 nm grid. A size under the kit minimum, a finger or unit count that the drawing cannot serve, or a coordinate off the grid is refused with an error naming the value and the limit.
+- Every shape lies on the 5 nm grid, and a coordinate off it is refused.
 - A tap strip ties only one side of an array, so an array whose far finger edge would lie beyond the kit's tie distance from the strip (15 um on sky130A, LU.2; 20 um on ihp-sg13g2, LU.b) is refused and must be tied with a ring. That happens above fingers of 14.18 um on sky130A and 19.05 um on ihp-sg13g2, the limits that the strip-reach test in tests/test_geometry.py works out from the drawing at commit 1c54525.
 - Straps and resistor plates are lengthened where a short one would miss the kit's metal area rule, which a single contact on a 0.5 um rppd segment would.
 
 The unit ladder segment is res_high_po at 5.73 um by 0.51 um on sky130A. The head and body terms of the kit's model at typical values add up to 100.7 ohm, and ngspice gives 101.6 ohm at tt and 27 C. On ihp-sg13g2 it is rppd at 2 um by 0.5 um. Its model's 260 ohm per square over the width plus 6 nm and its 35e-6 ohm m end term at each end give 99.8 ohm, and ngspice gives 99.7 ohm at res_typ. All four figures come from the tests of the unit segment.
+
+Modules
+-------
+
+The generators live in the package ``nyatile.cells.primitives``, one module a family.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Contains
+   * - ``mos_array``
+     - the MOS array
+   * - ``cc_pair``
+     - the common-centroid pair and the stacking and joining of its two rows
+   * - ``mirror``
+     - the mirror and the order of its units
+   * - ``res_strip``
+     - the resistor strip, its contacts, marks and tap plates
+   * - ``rings``
+     - tap bars, guard rings and the well around a PMOS array
+   * - ``mos_row``
+     - the finger row that the three transistor families share, and its strip tie
+   * - ``drawing``
+     - cuts, contacted poly bars and the metal over a contact row or column
+   * - ``base``
+     - the primitive itself and the parameter checks
+
+The split from one module changed no netlist and no shape on either kit. Every cell's netlist and a digest of its shapes per layer were written to ``tests/cases/primitives`` by ``python -m nyatile.cells.digest`` before the split, and the tests hold every build to them.
 
 Cells on sky130A
 ----------------
