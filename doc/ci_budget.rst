@@ -38,4 +38,6 @@ The figures below come from one run of ``.ci/run`` under ``/usr/bin/time -v`` on
 
 The longest single step is the ihp-sg13g2 sign-off at 37 s, of which DRC (the kit's main deck and its maximal rule set) takes about 14 s and the two faults, each rebuilding the cells in a copy of the project, about 16 s. The virtual environment took 16.9 s in the previous measurement and 33.7 s here, so the download from PyPI varies by about a factor of two from run to run.
 
+The split of the primitives into one module a family, with their refusals, brought the suite to 596 tests. On a clean clone of commit 78f67b0, run the same way, ``make test`` alone took 17.2 s wall and 17.0 s CPU, and the whole ``.ci/run`` took 99.7 s wall and 191.6 s CPU. The other steps are as in the table.
+
 On a 2-core machine the 3.2 CPU minutes still fit easily. The architecture note's budget of about 380 CPU minutes belongs to the finished converter on both kits. The benches that carry it (comparator offset, flash3 window, flash5 at three corners and the fault re-runs) are not built yet, so this run says nothing about that figure. Each issue that adds a bench measures it here again, with its longest run.
