@@ -1,0 +1,160 @@
+from dataclasses import dataclass, field
+
+from ..cells.circuit import Circuit, CircuitError
+
+SUPPLY = {"nmos": "vss", "pmos": "vdda", "res": "vss"}
+
+
+@dataclass(frozen=True)
+class Device:
+    w: float               # um per finger
+    l: float               # um
+    fingers: int = 1       # repeated instances, never m=
+
+
+@dataclass(frozen=True)
+class Resistor:
+    w: float
+    l: float               # um per segment
+    segments: int = 1      # in series
+
+
+@dataclass(frozen=True)
+class StaticStage:
+    """A cross-paired stage whose two pairs share resistive loads, its tails mirrored from the bias line."""
+    pair: Device
+    tail: Device
+    load: object           # Resistor, or Device for a PMOS held in triode
+    average: Resistor = None   # to the neighbour's outputs
+
+    def draw(self, builder, index, inputs, outputs):
+        static_stage(builder, self, index, inputs, outputs)
+
+
+@dataclass(frozen=True)
+class StrongArm:
+    pair: Device
+    tail: Device
+    nmos: Device           # cross-coupled
+    pmos: Device
+    reset: Device
+
+
+@dataclass(frozen=True)
+class NandLatch:
+    nmos: Device
+    pmos: Device
+
+
+@dataclass(frozen=True)
+class Design:
+    name: str
+    stages: tuple          # preamp stages, first at the inputs
+    latch: StrongArm
+    hold: NandLatch
+    extra_ports: tuple = field(default=())
+
+
+# DEVICE HELPERS
+
+class Builder:
+    def __init__(self, circuit):
+        self.circuit = circuit
+        self.count = {}
+
+    def name(self, stem):
+        self.count[stem] = self.count.get(stem, 0) + 1
+        return f"{stem}{self.count[stem]}"
+
+    def mos(self, stem, kind, device, d, g, s):
+        for _ in range(device.fingers):
+            nets = {"d": d, "g": g, "s": s, "b": SUPPLY[kind]}
+            self.circuit.add(self.name(stem), kind, nets, w=device.w, l=device.l)
+
+    def resistor(self, stem, resistor, p, n):
+        nodes = [p] + [f"{stem.lower()}_{p}_{index}" for index in range(1, resistor.segments)] + [n]
+        for first, second in zip(nodes, nodes[1:]):
+            self.circuit.add(self.name(stem), "res", {"p": first, "n": second, "b": "vss"}, w=resistor.w, l=resistor.l)
+
+    def load(self, stem, load, node):
+        if isinstance(load, Resistor):
+            self.resistor(stem, load, "vdda", node)
+        else:
+            self.mos(stem, "pmos", load, node, "vss", "vdda")
+
+
+# STAGES
+
+def static_stage(builder, stage, index, inputs, outputs):
+    """Pair A compares inp with refp and pair B inn with refn; on collects vinp and refn, op collects refp and vinn."""
+    inp, inn, refp, refn = inputs
+    op, on = outputs
+    tag = f"S{index}"
+    builder.mos(f"{tag}A", "nmos", stage.pair, on, inp, f"ta{index}")
+    builder.mos(f"{tag}B", "nmos", stage.pair, op, refp, f"ta{index}")
+    builder.mos(f"{tag}C", "nmos", stage.pair, op, inn, f"tb{index}")
+    builder.mos(f"{tag}D", "nmos", stage.pair, on, refn, f"tb{index}")
+    builder.mos(f"{tag}T", "nmos", stage.tail, f"ta{index}", "bias", "vss")
+    builder.mos(f"{tag}T", "nmos", stage.tail, f"tb{index}", "bias", "vss")
+    builder.load(f"{tag}L", stage.load, op)
+    builder.load(f"{tag}L", stage.load, on)
+    if stage.average:
+        builder.resistor(f"{tag}R", stage.average, op, f"{op}_next")
+        builder.resistor(f"{tag}R", stage.average, on, f"{on}_next")
+
+
+def strong_arm(builder, latch, inp, inn, outp, outn):
+    """NMOS inputs, evaluated while clk is high; outp falls when inp is the higher."""
+    builder.mos("LT", "nmos", latch.tail, "lt", "clk", "vss")
+    builder.mos("LI", "nmos", latch.pair, "lxp", inp, "lt")
+    builder.mos("LI", "nmos", latch.pair, "lxn", inn, "lt")
+    builder.mos("LN", "nmos", latch.nmos, outp, outn, "lxp")
+    builder.mos("LN", "nmos", latch.nmos, outn, outp, "lxn")
+    builder.mos("LP", "pmos", latch.pmos, outp, outn, "vdda")
+    builder.mos("LP", "pmos", latch.pmos, outn, outp, "vdda")
+    for node in (outp, outn, "lxp", "lxn"):
+        builder.mos("LR", "pmos", latch.reset, node, "clk", "vdda")
+
+
+def nand(builder, hold, a, b, out):
+    builder.mos("HP", "pmos", hold.pmos, out, a, "vdda")
+    builder.mos("HP", "pmos", hold.pmos, out, b, "vdda")
+    builder.mos("HN", "nmos", hold.nmos, out, a, f"{out}_mid")
+    builder.mos("HN", "nmos", hold.nmos, f"{out}_mid", b, "vss")
+
+
+# COMPARATOR
+
+def ports(design):
+    names = ["vinp", "vinn", "rp", "rn", "clk", "bias", "q", "qb", "vdda", "vss"]
+    averaged = [index for index, stage in enumerate(design.stages, 1) if getattr(stage, "average", None)]
+    for index in averaged:
+        names += [f"p{index}p", f"p{index}n", f"p{index}p_next", f"p{index}n_next"]
+    return names + list(design.extra_ports)
+
+
+def comparator(kit, design):
+    """The comparator of a design as a circuit: preamp stages, StrongARM latch and NAND hold latch.
+
+    q is high when vinp - vinn lies above rp - rn. Stage outputs are p1p and p1n, p2p and p2n, and so on.
+    """
+    if not design.stages:
+        raise CircuitError(f"{design.name}: a comparator needs at least one preamp stage")
+    circuit = Circuit(design.name, kit, ports(design))
+    builder = Builder(circuit)
+    inputs = ("vinp", "vinn", "rp", "rn")
+    for index, stage in enumerate(design.stages, 1):
+        outputs = (f"p{index}p", f"p{index}n")
+        if not hasattr(stage, "draw"):
+            raise CircuitError(f"{design.name}: stage {index} is not a stage this generator draws")
+        stage.draw(builder, index, inputs, outputs)
+
+        # a later stage is a plain pair, its references the other output of the stage before
+        inputs = (outputs[0], outputs[1], outputs[1], outputs[0])
+
+    # the latch output that falls is the side whose input is higher
+    last_p, last_n = inputs[0], inputs[1]
+    strong_arm(builder, design.latch, last_p, last_n, "lp", "ln")
+    nand(builder, design.hold, "lp", "qb", "q")
+    nand(builder, design.hold, "ln", "q", "qb")
+    return circuit.check()
