@@ -53,3 +53,15 @@ def test_comparator_without_stages_is_refused(kit):
     base = design(kit)
     with pytest.raises(CircuitError, match="at least one preamp stage"):
         comparator(kit, Design("cmp_test", (), base.latch, base.hold))
+
+
+def test_sky130_devices_carry_their_junctions_and_ihp_leaves_them_to_the_model(sky130, ihp):
+    line = next(line for line in subcircuit(comparator(sky130, design(sky130))).split("\n") if line.startswith("XS1A1"))
+    assert line.endswith("w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58")
+    line = next(line for line in subcircuit(comparator(ihp, design(ihp))).split("\n") if line.startswith("XS1A1"))
+    assert line.endswith("w=4u l=1u")
+
+
+def test_junction_length_is_the_drawn_contacted_region(sky130):
+    region = sky130.rule("licon_size") + 2 * max(sky130.rule("licon_gate_space"), sky130.rule("diff_licon_end"))
+    assert sky130.junction_length == pytest.approx(region, abs=0.005)

@@ -9,6 +9,9 @@ TEMPLATES = jinja2.Environment(
 )
 
 
+JUNCTIONS = ("ad", "as", "pd", "ps")
+
+
 def number(value):
     return f"{value:.4g}"
 
@@ -32,6 +35,10 @@ def device_line(kit, device):
     if name != model.model and device.kind == "res":
         keys.remove("w")
     params = " ".join(f"{key}={number(device.params[key])}{kit.size_unit}" for key in keys)
+
+    # junction areas in um2 and perimeters in um, where the circuit gives them
+    junctions = [f"{key}={number(device.params[key])}" for key in JUNCTIONS if key in device.params]
+    params = " ".join([params] + junctions)
     return f"{model.prefix}{device.name} {nets} {name} {params}".rstrip()
 
 

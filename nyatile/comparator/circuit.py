@@ -67,9 +67,14 @@ class Builder:
         return f"{stem}{self.count[stem]}"
 
     def mos(self, stem, kind, device, d, g, s):
+        junctions = {}
+        length = self.circuit.kit.junction_length
+        if length:
+            area, perimeter = device.w * length, 2 * (device.w + length)
+            junctions = {"ad": area, "as": area, "pd": perimeter, "ps": perimeter}
         for _ in range(device.fingers):
             nets = {"d": d, "g": g, "s": s, "b": SUPPLY[kind]}
-            self.circuit.add(self.name(stem), kind, nets, w=device.w, l=device.l)
+            self.circuit.add(self.name(stem), kind, nets, w=device.w, l=device.l, **junctions)
 
     def resistor(self, stem, resistor, p, n):
         nodes = [p] + [f"{stem.lower()}_{p}_{index}" for index in range(1, resistor.segments)] + [n]

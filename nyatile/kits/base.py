@@ -48,6 +48,7 @@ class Kit:
     size_unit: str = ""         # suffix of w and l on a device line
     res_unit: tuple = ()        # w and l of the ladder's unit segment of about 100 ohm
     res_wide: tuple = ()        # w and l of a long, narrower segment
+    junction_length: float = 0  # contacted source or drain of one finger, um; 0 where the model sizes its own junctions
 
     def has(self, name):
         return name in self.layers

@@ -152,4 +152,6 @@ KIT = Kit(
     res_marks=RES_MARKS,
     res_unit=(5.73, 0.51),
     res_wide=(2.85, 2.0),
+    # the models take no junction unless ad, as, pd and ps are given
+    junction_length=0.29,
 )
