@@ -3,7 +3,7 @@ KITS = sky130A ihp-sg13g2
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= $(shell test -x .venv/bin/python && echo .venv/bin/python || echo python3)
 
-.PHONY: all venv build build-all test rings rings-all margins signoff clean
+.PHONY: all venv build build-all test rings rings-all margins pelgrom signoff study-clocked clean
 
 all: build-all
 
@@ -30,8 +30,16 @@ margins: build-all
 test:
 	$(PYTHON) -m pytest -q
 
+pelgrom:
+	for kit in $(KITS); do $(PYTHON) -m nyatile.comparator.mismatch --kit $$kit || exit 1; done
+	$(PYTHON) -m nyatile.comparator.mismatch --plot doc/figures/pelgrom.png
+
 signoff: build-all
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# outside CI
+study-clocked:
+	for kit in $(KITS); do $(PYTHON) -m nyatile.comparator.study_clocked --kit $$kit || exit 1; done
 
 clean:
 	rm -rf build

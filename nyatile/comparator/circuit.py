@@ -26,6 +26,7 @@ class StaticStage:
     tail: Device
     load: object           # Resistor, or Device for a PMOS held in triode
     average: Resistor = None   # to the neighbour's outputs
+    biased = True              # its tails hang on the bias line
 
     def draw(self, builder, index, inputs, outputs):
         static_stage(builder, self, index, inputs, outputs)
@@ -131,7 +132,10 @@ def nand(builder, hold, a, b, out):
 # COMPARATOR
 
 def ports(design):
+    """The bias line is a port only where a stage draws from it."""
     names = ["vinp", "vinn", "rp", "rn", "clk", "bias", "q", "qb", "vdda", "vss"]
+    if not any(getattr(stage, "biased", True) for stage in design.stages):
+        names.remove("bias")
     averaged = [index for index, stage in enumerate(design.stages, 1) if getattr(stage, "average", None)]
     for index in averaged:
         names += [f"p{index}p", f"p{index}n", f"p{index}p_next", f"p{index}n_next"]
