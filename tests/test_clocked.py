@@ -134,7 +134,9 @@ def test_fitting_area_refuses_a_line_it_cannot_use(points):
         study.fitting_area(points, 200.0)
 
 
-def test_pair_offset_of_the_split_area():
-    assert study.pair_offset_mv(5.3, 25.0) == pytest.approx(1.5, abs=0.01)
+def test_pair_offset_of_the_split_area(kit):
+    side = study.split_side(kit)
+    share = study.setting(kit).split_pair_mv
+    assert study.pair_offset_mv(kit, side * side) <= share < study.pair_offset_mv(kit, (side - 0.005) ** 2)
     with pytest.raises(study.StudyError):
-        study.pair_offset_mv(5.3, 0.0)
+        study.pair_offset_mv(kit, 0.0)

@@ -4,6 +4,7 @@ from pathlib import Path
 
 from .circuit import Design, Device, NandLatch, Resistor, StaticStage, StrongArm
 from .clocked import ClockedStage
+from .pelgrom import load_fit, sigma_mv
 
 LSB = 0.025
 TAP_STEP = 0.0125
@@ -25,9 +26,7 @@ class Setting:
     vcm: float
     short: float            # um, kit minimum length
     narrow: float           # um, kit minimum width
-    split_side: float       # um, square input device of the offset split
-    split_pair_mv: float    # offset of one pair at that area
-    a_vt: float             # mV um, square devices, from the architecture note
+    split_pair_mv: float    # the offset split's share of one pair
     other_mv: float         # the split's shares besides the pairs, loads and latch together
     budget_mw: float        # every preamp stage of the 31 comparators and the dummies
     static_mw: float        # the averaged static stage at 15 uA, 31 comparators
@@ -35,8 +34,8 @@ class Setting:
 
 
 SETTINGS = {
-    "sky130A": Setting(1.10, 0.15, 0.42, 5.0, 1.5, 5.3, math.hypot(0.8, 1.0), 0.85, 0.70, 10),
-    "ihp-sg13g2": Setting(0.72, 0.13, 0.30, 4.25, 1.4, 4.3, math.hypot(0.8, 1.1), 0.70, 0.50, 10),
+    "sky130A": Setting(1.10, 0.15, 0.42, 1.5, math.hypot(0.8, 1.0), 0.85, 0.70, 10),
+    "ihp-sg13g2": Setting(0.72, 0.13, 0.30, 1.4, math.hypot(0.8, 1.1), 0.70, 0.50, 10),
 }
 
 
@@ -45,6 +44,23 @@ def setting(kit):
         return SETTINGS[kit.name]
     except KeyError:
         raise StudyError(f"no clocked study setting for kit {kit.name!r}") from None
+
+
+def pair_offset_mv(kit, area, fit=None):
+    """Offset of one pair of square devices of the given area each, from the kit's mismatch fit."""
+    if not area > 0:
+        raise StudyError(f"area {area!r} um2 gives no pair offset")
+    side = math.sqrt(area)
+    return sigma_mv(fit or load_fit(kit.name), side, side)
+
+
+def split_side(kit):
+    """The side of the square input device, on the grid, whose pair meets the offset split's share."""
+    fit = load_fit(kit.name)
+    side = 0.5
+    while pair_offset_mv(kit, side * side, fit) > setting(kit).split_pair_mv:
+        side = round(side + 0.005, 3)
+    return side
 
 
 def small(kit, width):
@@ -68,7 +84,7 @@ def clocked_stage(kit, side, tail=1.0, precharge=2.0):
 
 def integrating(kit, side=None):
     """Candidate 3: the clocked stage first, at the square input area of the offset split unless told."""
-    side = side or setting(kit).split_side
+    side = side or split_side(kit)
     return Design("cmp_clocked", (clocked_stage(kit, side),), latch(kit), hold(kit))
 
 

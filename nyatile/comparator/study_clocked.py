@@ -9,12 +9,12 @@ from ..kits import get_kit
 from ..kits.models import corner
 from .clocked_benches import OVERDRIVE, energy_deck, energy_figures, probed, worst
 from .clocked_designs import (COMPARATORS, DATA, PERIOD, WORKERS, StudyError, averaged_then_clocked, integrating,
-                              references, setting)
+                              pair_offset_mv, references, setting, split_side)
 from .ngspice import run
 
 # the tests reach the designs and benches through this module
 __all__ = ["StudyError", "averaged_then_clocked", "budget_energy_fj", "energy_figures", "fitting_area", "integrating",
-           "main", "pair_offset_mv", "probed", "references", "setting", "within", "worst"]
+           "main", "pair_offset_mv", "probed", "references", "setting", "split_side", "within", "worst"]
 
 # BUDGET ARITHMETIC
 
@@ -43,13 +43,6 @@ def fitting_area(points, budget_fj):
     return max(0.0, (budget_fj - offset) / slope), offset, slope
 
 
-def pair_offset_mv(a_vt, area):
-    """Offset of one pair of square devices of the given area each, from the kit's A_VT."""
-    if not area > 0:
-        raise StudyError(f"area {area!r} um2 gives no pair offset")
-    return math.sqrt(2) * a_vt / math.sqrt(area)
-
-
 def within(value, limit):
     if not (isinstance(value, (int, float)) and math.isfinite(value)):
         raise StudyError(f"{value!r} is not a finite figure")
@@ -72,7 +65,7 @@ def energy_case(kit, label, design, name, root):
 
 
 def sweep_sides(kit):
-    split = setting(kit).split_side
+    split = split_side(kit)
     return [split, round(split * 0.7 / 0.005) * 0.005, round(split * 0.5 / 0.005) * 0.005,
             round(split * 0.3 / 0.005) * 0.005]
 
@@ -101,10 +94,10 @@ def integrating_figures(kit, results):
     for name in ("tt", "ss_hot"):
         points = [(side * side, results[(f"integrating_{side:g}", name)]["energy_fj"]) for side in sweep_sides(kit)]
         area, zero, slope = fitting_area(points, budget)
-        split = results[(f"integrating_{local.split_side:g}", name)]
-        pair = pair_offset_mv(local.a_vt, area) if area > 0 else None
+        split = results[(f"integrating_{split_side(kit):g}", name)]
+        pair = pair_offset_mv(kit, area) if area > 0 else None
         table[name] = split | {
-            "input_area_um2": local.split_side ** 2,
+            "input_area_um2": split_side(kit) ** 2,
             "sweep": [{"area_um2": point[0], "energy_fj": point[1],
                        "delay_ps": results[(f"integrating_{side:g}", name)]["delay_ps"]}
                       for side, point in zip(sweep_sides(kit), points)],
