@@ -3,7 +3,7 @@ KITS = sky130A ihp-sg13g2
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= $(shell test -x .venv/bin/python && echo .venv/bin/python || echo python3)
 
-.PHONY: all venv build build-all test rings rings-all margins pelgrom signoff study-clocked clean
+.PHONY: all venv build build-all test rings rings-all margins pelgrom signoff study-clocked study-static clean
 
 all: build-all
 
@@ -40,6 +40,13 @@ signoff: build-all
 # outside CI
 study-clocked:
 	for kit in $(KITS); do $(PYTHON) -m nyatile.comparator.study_clocked --kit $$kit || exit 1; done
+
+# outside CI: the static preamp candidates on the schematic, about 25 minutes on two ngspice runs at a time
+study-static:
+	for kit in $(KITS); do \
+		$(PYTHON) -m nyatile.comparator.sizing --kit $$kit --candidate 1 || exit 1; \
+		$(PYTHON) -m nyatile.comparator.sizing --kit $$kit --candidate 2 --quick || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -232,3 +232,279 @@ Run time
 ``make pelgrom`` took 45.8 s of wall time and 129 s of CPU time on this 8-core machine while other work shared it (sky130A 23.5 s, ihp-sg13g2 17.9 s, the plot and start-up about 4 s). Four runs of the same simulations took 44 to 52 s and gave identical figures. The target is not part of CI.
 
 The fit, its refusals (fewer than two gate areas, a garbled, NaN or unknown record, fewer than two samples, an unknown kit) and the rule on each side of its threshold are tested in ``tests/test_pelgrom.py`` on synthetic points, without ngspice.
+
+Preamp study
+------------
+
+The static candidates (a single averaged static stage, and an averaged static stage with a second static stage) are sized by ``python -m nyatile.comparator.sizing`` (``make study-static``), which writes its figures to ``nyatile/comparator/data/study_static_KIT.json``. Their tables, the vcm sweeps and the choice per kit are not written up here yet, so no form is chosen on either kit and no comparator row is configured.
+
+Clocked preamp candidates
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clocked stage is a cross-paired integrating stage. Pair A compares vinp with rp and pair B compares
+vinn with rn, each pair on its own tail switched by clk, and their drains are summed on two integrating
+nodes that PMOS devices precharge to vdda while clk is low. When clk rises the nodes discharge, the node
+that collects vinp and rn falling faster when vinp - vinn lies above rp - rn. An inverter on each node
+hands the faster fall over to the StrongARM as the faster rise, so the StrongARM's inputs start at vss
+and its pair turns on only as the stage's common mode falls. A later clocked stage draws one pair,
+because its references are its own inputs crossed. The stage is ``ClockedStage`` in the clocked stage
+module, and the study is run by
+
+.. code-block:: shell
+
+   make study-clocked
+
+which runs ``python -m nyatile.comparator.study_clocked --kit KIT`` for both kits, writes its decks
+under build/study/KIT/clocked and its figures to nyatile/comparator/data/study_clocked_KIT.json. Every
+figure below comes from that command at commit 02700e1. It took 27 s of wall time for both kits, with two
+ngspice runs at a time.
+
+Method
+^^^^^^
+
+Each figure comes from one deck per corner with the references of comparator 31, the inputs through
+50 ohm and a 100 MHz clock. The deck runs three cycles twice, at 20 mV above and below the nominal
+threshold, and reads the third rising edge. The clocked stage is put on its own supply, precharge and
+clock pins, and its pair drains are split from the integrating nodes by a bench ammeter, so that the
+energy per decision is read by part.
+
+- The pairs and shared sources take the charge that flows through the pair drains while clk is low, when
+  the sources rise back towards the gate voltage less a threshold.
+- The integrating nodes take the rest of the precharge supply. It is negative where the clock edge
+  pushes more charge back into that supply than the nodes draw.
+- The inverters take their own supply, and the clocked gates take the clock pin's charge over the
+  rising edge.
+
+Switched capacitance is each part's charge over vdd. The gain is the difference of the integrating
+nodes when their mean has fallen to vdd/2, over the difference at the stage's input. The delay runs
+from the clock edge at 50% to the StrongARM outputs parting by vdd/2, the greater of the two signs.
+Power for 31 comparators is the energy per decision at 100 MHz. The budget of every preamp stage (0.85
+mW on sky130A and 0.70 mW on ihp-sg13g2) leaves 274 fJ and 226 fJ per decision for one comparator.
+
+Candidate 3, a clocked first stage
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The input devices are square at the area of the offset split by the mismatch fit above, W 3.57 L 3.57
+(12.7 um2) on sky130A and W 3.955 L 3.955 (15.6 um2) on ihp-sg13g2. The tails are W 1 at the kit's minimum length, the precharge devices
+W 2, and the inverters minimum width with the PMOS twice the NMOS.
+
+.. table:: Candidate 3 on sky130A
+
+   ========================================== ========= =========
+   Figure                                      tt        ss_hot
+   ========================================== ========= =========
+   energy per decision                         386 fJ    417 fJ
+   power for 31 comparators                    1.20 mW   1.29 mW
+   pairs and shared sources                    155 fF    165 fF
+   integrating nodes                           -0.6 fF   2.2 fF
+   inverters                                   8.3 fF    9.3 fF
+   clocked gates                               8.7 fF    8.5 fF
+   source swing of pair A                      0.58 V    0.60 V
+   gain at the hand-over                       2.56      1.98
+   hand-over after the edge                    490 ps    654 ps
+   delay, edge to latch decision               868 ps    1081 ps
+   ========================================== ========= =========
+
+.. table:: Candidate 3 on ihp-sg13g2
+
+   ========================================== ========= =========
+   Figure                                      tt        ss_hot
+   ========================================== ========= =========
+   energy per decision                         372 fJ    362 fJ
+   power for 31 comparators                    1.15 mW   1.12 mW
+   pairs and shared sources                    311 fF    303 fF
+   integrating nodes                           -13 fF    -14 fF
+   inverters                                   9.3 fF    9.9 fF
+   clocked gates                               11.4 fF   10.4 fF
+   source swing of pair A                      0.60 V    0.58 V
+   gain at the hand-over                       0.99      0.66
+   hand-over after the edge                    576 ps    801 ps
+   delay, edge to latch decision               1026 ps   1400 ps
+   ========================================== ========= =========
+
+Almost all of the energy is the refill of the pair sources and channels while clk is low. We repeated
+the decks at four input areas and fitted the energy as a line in the area of one input device.
+
+.. list-table:: Candidate 3 over input area, energy and delay at tt
+   :header-rows: 1
+
+   * - Kit
+     - Split area
+     - About half
+     - About a quarter
+     - About a tenth
+   * - sky130A
+     - 12.7 um2, 386 fJ, 868 ps
+     - 6.25 um2, 237 fJ, 663 ps
+     - 3.19 um2, 165 fJ, 545 ps
+     - 1.14 um2, 112 fJ, 447 ps
+   * - ihp-sg13g2
+     - 15.6 um2, 372 fJ, 1026 ps
+     - 7.67 um2, 216 fJ, 751 ps
+     - 3.92 um2, 142 fJ, 599 ps
+     - 1.40 um2, 91 fJ, 475 ps
+
+The line meets the budget at 7.9 um2 per device on sky130A (7.1 um2 at ss_hot) and at 8.2 um2 on
+ihp-sg13g2 (8.4 um2 at ss_hot). By the mismatch fit a pair of that area has 1.94 mV on sky130A and
+1.93 mV on ihp-sg13g2, and with the split's other shares (0.8 mV, and 1.0 or 1.1 mV for the latch) the
+comparator would have 3.0 mV and 3.1 mV against 2.5 mV.
+
+Candidate 3 is dropped on both kits. At the split's area it takes 1.20 mW on sky130A and 1.15 mW on
+ihp-sg13g2 at tt against 0.85 and 0.70 mW, and the area that fits the budget leaves the offset at 3.0
+and 3.1 mV. Its delay at the split's area is also over 1000 ps at ss_hot on sky130A and at both corners
+on ihp-sg13g2. We did not study other means of offset reduction for it.
+
+Candidate 2b, an averaged static stage and a clocked second stage
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The first stage is a representative averaged static stage, StaticStage with W 15 L 1 inputs (two
+fingers of 7.5), tails mirrored at 7.5 uA each (15 uA per comparator) and poly loads. In the bench the
+averaging resistors end on the comparator's own outputs. The clocked second stage has one pair of W 1.75
+L 1.75 on sky130A and W 3 L 3 on ihp-sg13g2, tails W 0.5, and the same precharge and inverters as
+candidate 3. The first stage's power is the architecture note's 15 uA figure for 31 comparators with
+five dummies per end at R_avg / R_load of 0.5, 41 preamps in all. The note gives that dummy count for
+sky130A, and we used it for ihp-sg13g2 as well.
+
+.. table:: Candidate 2b on sky130A
+
+   ========================================== ========= =========
+   Figure                                      tt        ss_hot
+   ========================================== ========= =========
+   clocked stage, energy per decision          105 fJ    105 fJ
+   clocked stage, power for 31                 0.33 mW   0.33 mW
+   pair and shared source                      16.3 fF   15.2 fF
+   integrating nodes                           8.2 fF    8.4 fF
+   inverters                                   16.1 fF   16.7 fF
+   clocked gates                               6.2 fF    6.4 fF
+   clocked stage gain at the hand-over         7.2       6.5
+   first stage gain in this bench              1.6       1.5
+   delay, edge to latch decision               867 ps    1145 ps
+   first stage with dummies                    0.93 mW   0.93 mW
+   every preamp stage                          1.25 mW   1.25 mW
+   ========================================== ========= =========
+
+.. table:: Candidate 2b on ihp-sg13g2
+
+   ========================================== ========= =========
+   Figure                                      tt        ss_hot
+   ========================================== ========= =========
+   clocked stage, energy per decision          155 fJ    145 fJ
+   clocked stage, power for 31                 0.48 mW   0.45 mW
+   pair and shared source                      94 fF     87 fF
+   integrating nodes                           9.1 fF    7.6 fF
+   inverters                                   21.4 fF   21.4 fF
+   clocked gates                               8.7 fF    8.1 fF
+   clocked stage gain at the hand-over         3.4       2.7
+   first stage gain in this bench              0.78      0.66
+   delay, edge to latch decision               963 ps    1352 ps
+   first stage with dummies                    0.66 mW   0.66 mW
+   every preamp stage                          1.14 mW   1.11 mW
+   ========================================== ========= =========
+
+Candidate 2b is dropped on both kits. On sky130A the first stage with its dummies already takes 0.93 mW
+against 0.85 mW, and with averaging at R_avg / R_load of 1 and three dummies per end (0.83 mW) it would
+leave 0.02 mW, or 6.5 fJ per decision, for a clocked stage that took 105 fJ. On ihp-sg13g2 the first
+stage leaves 0.04 mW, or 13 fJ per decision, and the clocked stage took 155 fJ. The clocked stage's own
+delay at ss_hot on ihp-sg13g2 (1352 ps) is also over 1000 ps. The first stage in this bench has less
+gain than the note's measured stages (4.7 and 2.4 at tt), because its loads were not sized to the
+headroom rule; the drop rests on power, which does not depend on that gain.
+
+Not run
+^^^^^^^
+
+Both candidates were dropped on their measured power, so the figures that the study asks of a kept
+candidate were not produced. These are the offset shares and the Monte Carlo total, kick_shift_mv and
+its charge file, the CPU seconds per Monte Carlo sample, the half-width faults, the vcm sweeps at the
+crossings and the hand value of the delay. An energy deck took 1.7 s on sky130A and 2.8 s on
+ihp-sg13g2. Within 5 mV of comparator 31's nominal threshold candidate 3 did not follow the sign of
+the input on sky130A (at 2 mV it decided high for both signs, and at 5 mV low for both), so its gain
+and delay were read at 20 mV. That behaviour was not investigated.
+
+
+Kick shift
+----------
+
+kick_shift_mv is the largest shift of any threshold rp_j - rn_j that the comparators' own kick causes through the ladder. It is computed by ``nyatile.comparator.kick`` on a linear model of both strings. Each string has 32 segments of R_seg between ideal sources at vrefp and vrefn, and C_tap from every tap node to ground. The strings meet only through the comparators, so each is solved on its own. The charge at each pin is taken as linear between its samples, and each string is solved exactly in its modes (the eigenvectors of the tridiagonal conductance matrix scaled by the tap capacitances) instead of by time steps. A uniform string decays with its slowest mode, tau1 = R_seg C_tap / (2 (1 - cos(pi/32))), about 104 R_seg C_tap.
+
+For each threshold j the input is taken exactly at vt_j. Comparator j is then balanced, comparators 1 to j - 1 see the input above their thresholds, and comparators j + 1 to 31 see it below. Every comparator injects the charge of its state into its own rp and rn taps at once, and rp_j - rn_j is read over the decision window, at evenly spaced times and at every charge sample that falls in it. The largest magnitude is kept for each threshold, and kick_shift_mv is the largest of these, with its threshold reported as the worst comparator. The flash5 comparison at tt holds its input at that comparator's threshold. A single comparator behind the Thevenin resistance of its tap is not used, because it overstates the own kick of comparator 31 about 21 times (Design review of the architecture, reading 5.3).
+
+The computation runs once per corner without mismatch. It reports the figure and does not judge it, because the limit belongs to the kick row of the preamp study.
+
+Charges
+~~~~~~~
+
+Each comparator is described in three states (``above``, ``below`` and ``balanced``, named by the input against that comparator's own threshold), and each state holds the cumulative charge into the rp pin and into the rn pin. A waveform is a list of times in s from the clock edge and a list of charges in C of the same length. Charge is positive into the ladder node, which is the opposite sign of a current measured into the comparator pin. The charge is zero before the first sample, so a first value other than zero is a step at that time, and the last value is held after the last sample.
+
+.. code-block:: json
+
+   {
+     "source": "comparator 16, sky130A, tt",
+     "comparators": {
+       "1": {
+         "above":    {"rp": {"time": [0.0, 5e-11, 2e-10], "charge": [0.0, 6e-15, 4e-15]},
+                      "rn": {"time": [0.0, 5e-11, 2e-10], "charge": [0.0, -6e-15, -4e-15]}},
+         "below":    {"rp": {"time": [0.0], "charge": [0.0]}, "rn": {"time": [0.0], "charge": [0.0]}},
+         "balanced": {"rp": {"time": [0.0], "charge": [0.0]}, "rn": {"time": [0.0], "charge": [0.0]}}
+       }
+     }
+   }
+
+Only comparator 1 is shown above, and ``comparators`` must hold every comparator from 1 to segments - 1. When only a few comparators are measured, ``same_for_all`` replaces ``comparators`` and holds the three states of one comparator, which are then used for every k. ``source`` is optional free text.
+
+Calls
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Call
+     - Returns
+   * - ``read_charges(path, segments=32)``
+     - a charge table from a JSON file in the format above
+   * - ``charges_from(comparators, segments=32)``
+     - a charge table from Python data shaped like the ``comparators`` entry, keyed by int or str
+   * - ``same_for_all(states, segments=32)``
+     - a charge table that gives every comparator one set of three states
+   * - ``kick_shift(charges, r_seg, c_tap, window, segments=32, points=1001)``
+     - a ``KickShift`` result
+
+``r_seg`` is in ohm. ``c_tap`` is in F, either one value for every tap, one value per tap used on both strings, or a 2 x (segments - 1) array whose first row is rp_1 upward and whose second row is rn_1 upward. ``window`` is the start and end of the decision window in s from the clock edge, and ``points`` is the number of evenly spaced read times in it. ``segments`` may also be 8 or 16 for flash3 and flash4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Result
+     - Meaning
+   * - ``time``
+     - read times in the window, s
+   * - ``rp``, ``rn``
+     - deviation of rp_j and rn_j from their quiet values, in V, one row per threshold j with the states of that threshold
+   * - ``shift``
+     - ``rp - rn``, the threshold shift
+   * - ``peak_mv``
+     - largest magnitude of the shift of each threshold
+   * - ``kick_shift_mv``, ``worst_comparator``
+     - largest ``peak_mv`` and its threshold j
+
+Command
+~~~~~~~
+
+::
+
+   python -m nyatile.comparator.kick CHARGES.json --r-seg 100 --c-tap 0.25e-12 --window 0 1e-9
+
+The command prints ``kick_shift_mv = X`` and ``worst_comparator = j`` and exits with 0. ``--segments`` and ``--points`` take the values of the call. A file or a parameter that is refused gives one line on stderr beginning with ``error:`` and exit status 2.
+
+Refusals
+~~~~~~~~
+
+Each of the following is refused with a ``KickError`` that names the comparator, state and pin, or the parameter:
+
+- a missing comparator, state or pin, a comparator number outside 1 to segments - 1, or an unknown key
+- a NaN or infinite value, a value that is not a number, or an empty list
+- times that do not increase, or time and charge lists of unequal length
+- an empty file, a file that is not JSON, or JSON that is not an object of the format above
+- R_seg or any C_tap at or below 0, a C_tap list of the wrong length, or segments other than 8, 16 or 32
+- a window that ends before it starts, or before the first charge sample
+
+The tests check a step into one tap against Q / C_tap, the decay of a uniform step against tau1 within 2%, and an 8-segment case against ``scipy.integrate.solve_ivp`` on the same network within 1%.

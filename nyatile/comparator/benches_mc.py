@@ -1,0 +1,89 @@
+from ..cells.circuit import Circuit
+from ..cells.spice import subcircuit
+from .benches import CLOCK, netlist, tag, threshold
+from .benches_dc import zero_crossing
+
+TRAN = "tran 10p 4.5n 0 100p"
+READ = 4.4e-9               # s, the decision of the first rising edge is held by then
+WINDOW = 0.02               # V either side of the threshold searched
+STEPS = 12                  # bisection steps, 10 uV at the end
+
+
+def options(kit):
+    return ".options reltol=1e-4\n" if kit.name == "sky130A" else ""
+
+
+# OFFSET BY BISECTION
+
+def bisection(string, steps=STEPS, window=WINDOW):
+    """Control lines that find the input at which q of the read comparator turns high, one clock edge a trial.
+
+    The inputs are moved with alter rather than alterparam, because a reset re-evaluates every mismatch
+    expression of the kit models and takes several times the transient itself.
+    """
+    centre, vcm = threshold(string.read), string.candidate.vcm
+    return [f"let lo = {centre - window:.6f}", f"let hi = {centre + window:.6f}", "set keep = $curplot",
+            "let trial = 0", f"while trial < {steps}",
+            "  let mid = (lo + hi) / 2", f"  let plus = {vcm} + mid / 2", f"  let minus = {vcm} - mid / 2",
+            "  alter vip dc = $&plus", "  alter vim dc = $&minus", f"  {TRAN}",
+            f"  meas tran decided find v(q{tag(string.read)}) at={READ:.4g}",
+            "  let level = decided", "  set level = \"$&level\"", "  destroy $curplot", "  setplot $keep",
+            "  if $level > $vdd / 2", "    let hi = mid", "  else", "    let lo = mid", "  end",
+            "  let trial = trial + 1", "end",
+            f"let offset = (lo + hi) / 2 - {centre:.6f}", "print offset",
+            f"let lower_end = {centre - window:.6f}", f"let upper_end = {centre + window:.6f}",
+            "print lower_end upper_end",
+            f"alter vim dc = {vcm - centre / 2:.6f}"]
+
+
+def offset(string, vdd, window=WINDOW):
+    """One mismatch sample: the whole comparator's threshold, then the zero crossing of its latch input."""
+    lines = [f"set vdd = {vdd}"] + bisection(string, window=window)
+    lines += ["setplot $keep"] + zero_crossing(string, "preamp", span=0.025, step=1e-3, around="offset")
+    return options(string.kit) + netlist(string, clock=CLOCK) + ".control\n" + "\n".join(lines) + "\n.endc\n"
+
+
+# KICK CHARGES
+
+def kick(string, vdd, state):
+    """Charge into the read comparator's taps after the rising edge, the input set by the state."""
+    overdrive = {"above": 0.2, "below": -0.2, "balanced": 0.0}[state]
+    vin = threshold(string.read) + overdrive
+    k = tag(string.read)
+    lines = [TRAN, "linearize", f"let qrp = integ(i(vrp{k}))", f"let qrn = integ(i(vrn{k}))",
+             f"wrdata {state}.txt qrp qrn"]
+    body = options(string.kit) + netlist(string, clock=CLOCK, vin=vin)
+    return body + ".control\n" + "\n".join(lines) + "\n.endc\n"
+
+
+# PARTS ALONE
+
+def pair_spread(kit, device, current, count=30):
+    """Pairs of diode-connected devices at one current each, every device its own mismatch draw."""
+    circuit = Circuit("pairs", kit, ["vss"] + [f"g{index}" for index in range(2 * count)])
+    for index in range(2 * count):
+        for finger in range(device.fingers):
+            circuit.add(f"XM{index}_{finger}", "nmos", {"d": f"g{index}", "g": f"g{index}", "s": "vss", "b": "vss"},
+                        w=device.w, l=device.l)
+    lines = [subcircuit(circuit.check())]
+    lines += [f"i{index} 0 g{index} {current:.6g}" for index in range(2 * count)]
+    lines.append(f"xpairs 0 {' '.join(f'g{index}' for index in range(2 * count))} pairs")
+    control = ["op"] + [f"let pair{index} = v(g{2 * index}) - v(g{2 * index + 1})" for index in range(count)]
+    control += [f"print pair{index}" for index in range(count)]
+    return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n"
+
+
+def resistor_spread(kit, resistor, current, count=30):
+    """Pairs of load resistors at one current each, every resistor its own mismatch draw."""
+    from .circuit import Builder
+
+    circuit = Circuit("loads", kit, ["vss"] + [f"r{index}" for index in range(2 * count)])
+    builder = Builder(circuit)
+    for index in range(2 * count):
+        builder.resistor(f"R{index}_", resistor, f"r{index}", "vss")
+    lines = [subcircuit(circuit.check())]
+    lines += [f"i{index} 0 r{index} {current:.6g}" for index in range(2 * count)]
+    lines.append(f"xloads 0 {' '.join(f'r{index}' for index in range(2 * count))} loads")
+    control = ["op"] + [f"let ratio{index} = v(r{2 * index}) / v(r{2 * index + 1}) - 1" for index in range(count)]
+    control += [f"print ratio{index}" for index in range(count)]
+    return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n"

@@ -1,0 +1,81 @@
+from dataclasses import dataclass, replace
+
+from ..cells.circuit import Circuit
+from ..kits import get_kit
+from .circuit import Design, Device, NandLatch, Resistor, StaticStage, StrongArm
+
+
+@dataclass(frozen=True)
+class Candidate:
+    number: int
+    kit: str
+    design: Design
+    ibias: float           # A, into the reference diode, which has the size of the first tail
+    vcm: float             # V
+    dummies: int           # active dummy preamps per array end
+    below: int             # neighbours under comparator 31 in the end string of the benches
+    wiring: float = 5e-15  # F on each preamp output, an allowance for the drawn comparator
+
+
+def latch(kit, pair, nmos, pmos, tail_w=2.0):
+    short = kit.min_device["nmos"][1]
+    return StrongArm(pair, Device(tail_w, short), nmos, pmos, Device(0.5, short))
+
+
+def hold(kit):
+    short = kit.min_device["nmos"][1]
+    return NandLatch(Device(0.5, short), Device(0.5, short))
+
+
+# CANDIDATE 1, ONE AVERAGED STATIC STAGE
+
+def sky130_single():
+    kit = get_kit("sky130A")
+    load = Resistor(0.35, 45.0)
+    stage = StaticStage(Device(6.0, 1.0), Device(8.0, 2.0, 2), load, average=load)
+    design = Design("cmp_static1", (stage,), latch(kit, Device(4.0, 0.5), Device(4.0, 0.5), Device(2.0, 0.5)), hold(kit))
+    return Candidate(1, kit.name, design, ibias=7.5e-6, vcm=1.17, dummies=3, below=5)
+
+
+def ihp_single():
+    kit = get_kit("ihp-sg13g2")
+    load = Resistor(0.5, 43.0)
+    stage = StaticStage(Device(12.0, 0.5), Device(16.0, 4.0, 2), load, average=load)
+    design = Design("cmp_static1", (stage,), latch(kit, Device(8.0, 0.5), Device(6.0, 0.5), Device(3.0, 0.5)), hold(kit))
+    return Candidate(1, kit.name, design, ibias=7.5e-6, vcm=0.67, dummies=3, below=5)
+
+
+# CANDIDATE 2, AVERAGED STAGE AND A SECOND STATIC STAGE
+
+def sky130_two_stage():
+    first = sky130_single()
+    second = StaticStage(Device(3.0, 0.5), Device(8.0, 2.0, 2), Resistor(0.35, 45.0))
+    design = replace(first.design, name="cmp_static2", stages=first.design.stages + (second,))
+    return replace(first, number=2, design=design)
+
+
+def ihp_two_stage():
+    first = ihp_single()
+    second = StaticStage(Device(4.0, 0.5), Device(8.0, 2.0, 2), Resistor(0.5, 43.0))
+    design = replace(first.design, name="cmp_static2", stages=first.design.stages + (second,))
+    return replace(first, number=2, design=design)
+
+
+DESIGNS = {("sky130A", 1): sky130_single, ("ihp-sg13g2", 1): ihp_single,
+           ("sky130A", 2): sky130_two_stage, ("ihp-sg13g2", 2): ihp_two_stage}
+
+
+def candidate(kit_name, number):
+    try:
+        return DESIGNS[kit_name, number]()
+    except KeyError:
+        raise KeyError(f"no candidate {number} on kit {kit_name!r}") from None
+
+
+def bias_reference(kit, design):
+    """The diode-connected NMOS that sets the tail gate line, of the first tail's size."""
+    tail = design.stages[0].tail
+    circuit = Circuit(f"{design.name}_bias", kit, ["bias", "vss"])
+    for finger in range(1, tail.fingers + 1):
+        circuit.add(f"XB{finger}", "nmos", {"d": "bias", "g": "bias", "s": "vss", "b": "vss"}, w=tail.w, l=tail.l)
+    return circuit.check()

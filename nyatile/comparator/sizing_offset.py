@@ -1,0 +1,157 @@
+import math
+
+from ..kits import get_kit
+from ..kits.models import corner, supply
+from .benches import LSB, end_string, middle_string
+from .benches_dc import crossings
+from .benches_mc import offset, pair_spread, resistor_spread
+from .circuit import Device
+from .sizing_figures import SHARE_MV, StudyError, read, sigma, verdict
+
+SEEDS = range(1, 31)
+TABLE = ("tt", "ss_hot")
+SWEEP = ("ss_cold", "ff_hot", "sf_cold", "sf_hot", "fs_cold", "fs_hot")
+FAULT = "S1A"
+FAULT_WINDOW = 0.06
+SPREAD_MV = 12.0            # offset_spread: mean +- 3 sigma within this
+DNL_LSB = 0.5
+
+
+def job(name, kit, corner_name, body, seed=None):
+    from .sizing import Job
+    return Job(name, kit, corner_name, body, seed)
+
+
+def vdd(kit, corner_name):
+    return supply(get_kit(kit), corner(corner_name))
+
+
+def window(chosen):
+    return 0.02 if chosen.kit == "sky130A" else 0.04
+
+
+# MONTE CARLO
+
+def mc_jobs(chosen):
+    string = end_string(chosen)
+    return [job(f"mc_{name}_{seed}", chosen.kit, name, offset(string, vdd(chosen.kit, name), window(chosen)), seed)
+            for name in TABLE for seed in SEEDS]
+
+
+def sample(log, edge):
+    """Offsets of one sample in V; a threshold against the end of the search is refused."""
+    values = read(log, ["offset", "preamp", "lower_end", "upper_end"])
+    found = values["offset"] + (values["lower_end"] + values["upper_end"]) / 2
+    if min(found - values["lower_end"], values["upper_end"] - found) < edge:
+        raise StudyError(f"the threshold {values['offset'] * 1e3:.3f} mV lies at the end of the search")
+    return values["offset"], values["preamp"]
+
+
+def monte_carlo(chosen, logs, corner_name):
+    found = [sample(logs[f"mc_{corner_name}_{seed}"][0], 1e-4) for seed in SEEDS]
+    total = [1e3 * item[0] for item in found]
+    preamp = [1e3 * item[1] for item in found]
+    latch = [whole - part for whole, part in zip(total, preamp)]
+    cpu = [logs[f"mc_{corner_name}_{seed}"][1] for seed in SEEDS]
+    return {"total_mv": sigma(total), "mean_mv": sum(total) / len(total), "preamp_mv": sigma(preamp),
+            "latch_over_g_mv": sigma(latch), "samples": len(total), "cpu_s_per_sample": sum(cpu) / len(cpu)}
+
+
+# PARTS ALONE
+
+def part_jobs(chosen, currents):
+    stage = chosen.design.stages[0]
+    pair = Device(stage.pair.w, stage.pair.l, stage.pair.fingers)
+    jobs = []
+    for name in TABLE:
+        tail = currents[name]
+        for seed in (1, 2):
+            jobs.append(job(f"pairs_{name}_{seed}", chosen.kit, name, pair_spread(get_kit(chosen.kit), pair, tail / 2), seed))
+            jobs.append(job(f"loads_{name}_{seed}", chosen.kit, name,
+                            resistor_spread(get_kit(chosen.kit), stage.load, tail), seed))
+    return jobs
+
+
+def part_spread(logs, stem, name, corner_name):
+    values = []
+    for seed in (1, 2):
+        found = read(logs[f"{stem}_{corner_name}_{seed}"][0], [f"{name}{index}" for index in range(30)])
+        values += list(found.values())
+    return sigma(values)
+
+
+def shares(chosen, logs, corner_name, op, weights, mc):
+    """Each offset share in mV beside the Monte Carlo total; the method of each is in the record."""
+    pair = 1e3 * part_spread(logs, "pairs", "pair", corner_name)
+    ratio = part_spread(logs, "loads", "ratio", corner_name)
+    stage = op["stages"][0]
+    found = {"pair_a_mv": weights["k_a"] * pair, "pair_b_mv": weights["k_b"] * pair,
+             "loads_mv": weights["k_a"] * ratio * stage["drop_v"] / op["gain"] * 1e3,
+             "latch_over_g_mv": mc["latch_over_g_mv"], "pair_alone_mv": pair, "load_ratio": ratio}
+    found["pair_fit_mv"] = fitted_pair(chosen)
+    counted = found["pair_a_mv"] ** 2 + found["pair_b_mv"] ** 2 + found["loads_mv"] ** 2
+    found["tails_and_rest_mv"] = math.sqrt(max(0.0, mc["preamp_mv"] ** 2 - counted))
+    found["root_sum_mv"] = math.sqrt(counted + found["latch_over_g_mv"] ** 2)
+    budget = SHARE_MV[chosen.kit]
+    found["pass"] = {"pair_a": found["pair_a_mv"] <= budget["pair"], "pair_b": found["pair_b_mv"] <= budget["pair"],
+                     "loads": found["loads_mv"] <= budget["loads"], "latch": found["latch_over_g_mv"] <= budget["latch"],
+                     "total": mc["total_mv"] <= 2.5}
+    return found
+
+
+def fitted_pair(chosen):
+    """The mismatch fit's sigma of the pair device, at 4 uA and tt, beside the direct measurement."""
+    from .pelgrom import FitError, load_fit, sigma_mv
+
+    pair = chosen.design.stages[0].pair
+    try:
+        return sigma_mv(load_fit(chosen.kit), pair.w * pair.fingers, pair.l)
+    except FitError:
+        return None
+
+
+# HALF-WIDTH FAULTS
+
+def fault_jobs(chosen):
+    healthy, broken = end_string(chosen), end_string(chosen)
+    from dataclasses import replace
+    broken = replace(broken, fault=FAULT)
+    middle = middle_string(chosen)
+    ks = list(range(14, 19))
+    return [job("fault_healthy", chosen.kit, "tt", offset(healthy, vdd(chosen.kit, "tt"), FAULT_WINDOW)),
+            job("fault_offset", chosen.kit, "tt", offset(broken, vdd(chosen.kit, "tt"), FAULT_WINDOW)),
+            job("fault_middle_healthy", chosen.kit, "tt", crossings(middle, ks, span=0.04)),
+            job("fault_middle", chosen.kit, "tt", crossings(replace(middle, fault=FAULT), ks, span=0.04))]
+
+
+def code_width_sigma(mc, weights):
+    """Sigma of a code width in LSB, with the preamp offsets of neighbours correlated by averaging."""
+    preamp, latch = mc["preamp_mv"], mc["latch_over_g_mv"]
+    rho = weights["neighbour_correlation"]
+    return math.sqrt(2 * (preamp**2 * (1 - rho) + latch**2)) / (LSB * 1e3)
+
+
+def caught(shift_lsb, width_sigma, samples=30):
+    """Chance that at least one of the samples puts the changed code beyond the DNL limit."""
+    probability = 0.5 * (math.erfc((DNL_LSB - shift_lsb) / (width_sigma * math.sqrt(2)))
+                         + math.erfc((DNL_LSB + shift_lsb) / (width_sigma * math.sqrt(2))))
+    return 1 - (1 - probability) ** samples
+
+
+def faults(chosen, logs, mc, weights):
+    edge = 1e-4
+    shift = 1e3 * (sample(logs["fault_offset"][0], edge)[0] - sample(logs["fault_healthy"][0], edge)[0])
+    offset_fails = not verdict(abs(mc["mean_mv"] + shift) + 3 * mc["total_mv"], "max", SPREAD_MV)
+    ks = list(range(14, 19))
+    names = [f"cross_{k}" for k in ks]
+    healthy = read(logs["fault_middle_healthy"][0], names)
+    broken = read(logs["fault_middle"][0], names)
+    moved = {k: 1e3 * (broken[f"cross_{k}"] - healthy[f"cross_{k}"]) for k in ks}
+    widths = {f"{k}-{k + 1}": (moved[k + 1] - moved[k]) / (LSB * 1e3) for k in ks[:-1]}
+    largest = max(widths.values(), key=abs)
+    spread = code_width_sigma(mc, weights)
+    return {"half_width_input_offset": {"shift_mv": shift, "mean_plus_3_sigma_mv": abs(mc["mean_mv"] + shift) + 3 * mc["total_mv"],
+                                        "fails_row": offset_fails},
+            "half_width_input_dnl": {"threshold_shift_mv": {str(k): value for k, value in moved.items()},
+                                     "code_width_change_lsb": widths, "largest_lsb": largest,
+                                     "code_width_sigma_lsb": spread, "chance_caught": caught(largest, spread)}}

@@ -1,0 +1,184 @@
+import math
+
+import pytest
+
+from nyatile.comparator.benches import end_string, faulty, middle_string, netlist
+from nyatile.comparator.candidates import bias_reference, candidate
+from nyatile.comparator.sizing_figures import (DROP_V, LIMITS, POWER_MW, StudyError, check, read, spread, tau_eq,
+                                               verdict, worst)
+from nyatile.comparator.sizing_kick import nearest, waveform
+from nyatile.comparator.sizing_offset import caught, sample
+from nyatile.comparator.sizing_study import propose
+from nyatile.kits import KitError, get_kit
+
+NYQUIST = 47.66e6
+
+
+# TIME CONSTANT
+
+def test_tau_eq_returns_the_time_constant_of_a_single_pole():
+    tau = 1.3e-9
+    ratio = 1 / math.sqrt(1 + (2 * math.pi * NYQUIST * tau) ** 2)
+    assert tau_eq(ratio) == pytest.approx(tau, rel=1e-9)
+
+
+def test_two_equal_poles_of_1_1_ns_pass_and_of_1_7_ns_fail():
+    def ratio(tau):
+        return 1 / (1 + (2 * math.pi * NYQUIST * tau) ** 2)
+
+    assert check("tau_eq_ns", tau_eq(ratio(1.10e-9)) * 1e9)["pass"]
+    assert not check("tau_eq_ns", tau_eq(ratio(1.7e-9)) * 1e9)["pass"]
+
+
+@pytest.mark.parametrize("ratio", [0.0, -0.5, 1.0001, float("nan")])
+def test_tau_eq_refuses_a_ratio_no_pole_gives(ratio):
+    with pytest.raises(StudyError):
+        tau_eq(ratio)
+
+
+# READING
+
+LOG = "Doing analysis at TEMP = 27\ngain_dc = 3.04\ngain_nyquist = 2.91\n"
+
+
+def test_read_takes_the_named_figures():
+    assert read(LOG, ["gain_dc", "gain_nyquist"]) == {"gain_dc": 3.04, "gain_nyquist": 2.91}
+
+
+def test_read_refuses_a_missing_figure():
+    with pytest.raises(StudyError, match="no gain_nyquist"):
+        read(LOG.replace("gain_nyquist", "gain_other"), ["gain_dc", "gain_nyquist"])
+
+
+@pytest.mark.parametrize("text", ["2.9l", "nan", "inf", "--"])
+def test_read_refuses_a_garbled_figure(text):
+    with pytest.raises(StudyError, match="gain_nyquist"):
+        read(LOG.replace("2.91", text), ["gain_dc", "gain_nyquist"])
+
+
+def test_a_threshold_at_the_end_of_the_search_is_refused():
+    good = "offset = 0.0021\npreamp = 0.0011\nlower_end = 0.355\nupper_end = 0.395\n"
+    assert sample(good, 1e-4) == (0.0021, 0.0011)
+    with pytest.raises(StudyError, match="end of the search"):
+        sample(good.replace("0.0021", "0.01995"), 1e-4)
+
+
+def test_a_missing_charge_file_is_refused(tmp_path):
+    with pytest.raises(StudyError):
+        waveform(tmp_path / "above.txt")
+    (tmp_path / "below.txt").write_text("1e-9 2e-15\n")
+    with pytest.raises(StudyError):
+        waveform(tmp_path / "below.txt")
+
+
+# WORST AND LIMITS
+
+@pytest.mark.parametrize("figures", [{"tt": 1.2, "ss_hot": 1.9}, {"ss_hot": 1.9, "tt": 1.2}])
+def test_worst_picks_in_either_order(figures):
+    assert worst(figures, "max") == ("ss_hot", 1.9)
+    assert worst(figures, "min") == ("tt", 1.2)
+
+
+def test_worst_of_nothing_is_refused():
+    with pytest.raises(StudyError):
+        worst({}, "max")
+
+
+@pytest.mark.parametrize("currents", [{"tt": 7.0e-6, "ss_hot": 8.5e-6}, {"ss_hot": 8.5e-6, "tt": 7.0e-6}])
+def test_spread_is_highest_over_lowest_in_either_order(currents):
+    assert spread(currents) == pytest.approx(8.5 / 7.0)
+
+
+@pytest.mark.parametrize("row", sorted(LIMITS))
+def test_a_figure_just_past_its_limit_fails(row):
+    sense, limit = LIMITS[row]
+    step = 1e-6 * max(1.0, abs(limit))
+    assert check(row, limit)["pass"]
+    assert not check(row, limit - step if sense == "min" else limit + step)["pass"]
+
+
+@pytest.mark.parametrize("kit", sorted(POWER_MW))
+def test_power_and_load_drop_just_past_their_limits_fail(kit):
+    assert verdict(POWER_MW[kit], "max", POWER_MW[kit])
+    assert not verdict(POWER_MW[kit] + 1e-6, "max", POWER_MW[kit])
+    assert not verdict(DROP_V[kit] + 1e-6, "max", DROP_V[kit])
+
+
+def test_a_figure_that_is_not_a_number_cannot_pass():
+    with pytest.raises(StudyError):
+        verdict(float("nan"), "max", 1.7)
+
+
+def test_caught_grows_with_the_code_change():
+    assert caught(0.05, 0.06) < 0.01
+    assert caught(0.45, 0.06) > 0.99
+    assert caught(-0.45, 0.06) == pytest.approx(caught(0.45, 0.06))
+
+
+def sweep(low, high, tails):
+    points = [{"vcm": level, "pair_a_mv": 400.0, "pair_b_mv": 600.0, "tail_mv": tail} for level, tail in tails.items()]
+    return {"low": low, "high": high, "points": points}
+
+
+def test_vcm_proposal_takes_the_greatest_least_margin_in_either_order():
+    sweeps = {"ss_cold": sweep(1.0, 1.2, {1.0: 60.0, 1.1: 140.0, 1.2: 220.0}),
+              "ff_hot": sweep(0.9, 1.2, {1.0: 300.0, 1.1: 120.0, 1.2: 90.0})}
+    assert propose(sweeps) == pytest.approx({"low": 1.0, "high": 1.2, "vcm": 1.1})
+    assert propose(dict(reversed(sweeps.items()))) == propose(sweeps)
+
+
+def test_vcm_proposal_keeps_below_its_ceiling_and_refuses_a_span_that_is_empty():
+    sweeps = {"ss_cold": sweep(1.0, 1.2, {1.0: 60.0, 1.1: 140.0, 1.2: 220.0})}
+    assert propose(sweeps, top=1.1)["vcm"] == pytest.approx(1.1)
+    assert propose(sweeps, top=0.95)["vcm"] is None
+    assert propose({"ss_cold": sweep(None, None, {})})["vcm"] is None
+
+
+@pytest.mark.parametrize("k, measured", [(30, 31), (24, 31), (23, 16), (8, 1), (9, 16), (1, 1)])
+def test_a_comparator_takes_the_charges_of_the_nearest_measured_one(k, measured):
+    assert nearest(k) == measured
+
+
+# NETLISTS
+
+def test_end_string_joins_each_output_to_the_next_comparator(kit):
+    chosen = candidate(kit.name, 1)
+    text = netlist(end_string(chosen))
+    lines = [line.split() for line in text.split("\n") if line.startswith("xc")]
+    assert len(lines) == chosen.below + 1 + chosen.dummies
+    named = {words[0]: words for words in lines}
+    assert named["xc30"][-3:-1] == ["p1p_31", "p1n_31"]
+    top = f"xc{31 + chosen.dummies}"
+    assert named[top][-5:-1] == [f"p1p_{31 + chosen.dummies}", f"p1n_{31 + chosen.dummies}"] * 2
+
+
+def test_middle_string_is_centred_on_its_comparator(kit):
+    string = middle_string(candidate(kit.name, 1), 16, 3)
+    assert (string.first, string.last) == (13, 19)
+
+
+def test_fault_halves_one_input_device_only(kit):
+    design = candidate(kit.name, 1).design
+    circuit = faulty(kit, design, "S1A")
+    changed = {device.name: device.params["w"] for device in circuit.devices if device.name.startswith("S1")}
+    assert all(changed[name] == pytest.approx(design.stages[0].pair.w / 2) for name in changed if name.startswith("S1A"))
+    assert all(changed[name] == pytest.approx(design.stages[0].pair.w) for name in changed if name[:3] in ("S1B", "S1C", "S1D"))
+    for item in circuit.devices:
+        if item.name.startswith("S1") and "ad" in item.params:
+            assert item.params["ad"] == pytest.approx(item.params["w"] * kit.junction_length)
+            assert item.params["pd"] == pytest.approx(2 * (item.params["w"] + kit.junction_length))
+
+
+def test_bias_reference_has_the_first_tail_size(kit):
+    design = candidate(kit.name, 1).design
+    devices = bias_reference(kit, design).devices
+    tail = design.stages[0].tail
+    assert len(devices) == tail.fingers
+    assert {(device.params["w"], device.params["l"]) for device in devices} == {(tail.w, tail.l)}
+
+
+def test_unknown_candidate_and_kit_are_refused():
+    with pytest.raises(KeyError):
+        candidate("sky130A", 3)
+    with pytest.raises(KitError):
+        get_kit("nokit")
