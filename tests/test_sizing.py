@@ -182,3 +182,24 @@ def test_unknown_candidate_and_kit_are_refused():
         candidate("sky130A", 3)
     with pytest.raises(KitError):
         get_kit("nokit")
+
+
+# a record from an earlier sizing cannot be reproduced from the code
+@pytest.mark.parametrize("kit_name", ["sky130A", "ihp-sg13g2"])
+def test_static_records_hold_the_designs_of_the_code(kit_name):
+    import json
+    from pathlib import Path
+
+    from nyatile.comparator.candidates import candidate
+    record = json.loads((Path(__file__).parent.parent / "nyatile/comparator/data" / f"study_static_{kit_name}.json").read_text())
+    for number, figures in record["candidates"].items():
+        assert figures["design"] == repr(candidate(kit_name, int(number)).design)
+
+
+def test_fitted_pair_without_a_fit_is_refused(tmp_path, monkeypatch):
+    from nyatile.comparator import pelgrom, sizing_offset
+    from nyatile.comparator.candidates import candidate
+    monkeypatch.setattr(pelgrom, "DATA", tmp_path)
+    monkeypatch.setattr(pelgrom.load_fit, "__defaults__", (tmp_path,))
+    with pytest.raises(sizing_offset.StudyError, match="no fitted pair sigma"):
+        sizing_offset.fitted_pair(candidate("sky130A", 1))

@@ -106,8 +106,8 @@ def fitted_pair(chosen):
     pair = chosen.design.stages[0].pair
     try:
         return sigma_mv(load_fit(chosen.kit), pair.w * pair.fingers, pair.l)
-    except FitError:
-        return None
+    except FitError as error:
+        raise StudyError(f"no fitted pair sigma: {error}") from None
 
 
 # HALF-WIDTH FAULTS
