@@ -1,5 +1,4 @@
 import argparse
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -7,6 +6,7 @@ from pathlib import Path
 from ..kits import KITS, KitError, get_kit
 from .mismatch_runs import CHECK_GEOMETRY, CURRENT_UA, simulate
 from .ngspice import SimulationError
+from .provenance import ProvenanceError, provenance
 from .pelgrom import DATA, FitError, compare_readings, fit, load_fit, point, save_fit, sigma_mv
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -14,28 +14,6 @@ RUNS = ROOT / "build/pelgrom"
 TITLES = {"pelgrom": "area term only", "width": "with a width term", "length": "with a length term"}
 FAMILIES = {1.0: ("square", "o"), 2.0: ("W = 2 L", "D"), 4.0: ("W = 4 L", "s"), 15.0: ("W = 15 L", "^"),
             0.25: ("L = 4 W", "v")}
-
-
-def git(*words):
-    done = subprocess.run(["git", *words], capture_output=True, text=True, cwd=ROOT)
-    if done.returncode:
-        raise FitError(f"git {' '.join(words)} failed: {done.stderr.strip()}")
-    return done.stdout
-
-
-def loaded():
-    """The package files that this run has imported, with the deck template and the build files."""
-    modules = list(sys.modules.values())
-    files = {Path(module.__file__).resolve() for module in modules if getattr(module, "__file__", None)}
-    names = sorted(str(file.relative_to(ROOT)) for file in files if file.is_relative_to(ROOT / "nyatile"))
-    return names + ["nyatile/cells/templates", "Makefile", "pyproject.toml"]
-
-
-def provenance(argv):
-    changed = git("status", "--porcelain", "--", *loaded()).splitlines()
-    return {"command": " ".join(["python -m nyatile.comparator.mismatch", *argv]),
-            "commit": git("rev-parse", "--short", "HEAD").strip(),
-            "uncommitted": sorted(line[3:] for line in changed)}
 
 
 # ONE KIT
@@ -51,7 +29,7 @@ def study(kit_name, runs, argv):
     check = compare_readings(found["threshold_mv"], found["search_mv"])
     check.update({"w": CHECK_GEOMETRY[0], "l": CHECK_GEOMETRY[1], "fit_mv": sigma_mv(record, *CHECK_GEOMETRY)})
     record["check"] = check
-    record["run"] = provenance(argv) | {"wall_s": round(time.monotonic() - start, 1)}
+    record["run"] = provenance("nyatile.comparator.mismatch", argv) | {"wall_s": round(time.monotonic() - start, 1)}
     return record
 
 
@@ -142,7 +120,7 @@ def main(argv=None):
                 return 1
         if args.plot:
             print(f"wrote {plot(args.out, args.plot)}")
-    except (FitError, KitError, SimulationError) as refusal:
+    except (FitError, KitError, ProvenanceError, SimulationError) as refusal:
         print(f"mismatch: {refusal}", file=sys.stderr)
         return 2
     return 0

@@ -12,6 +12,7 @@ from ..kits.models import corner
 from . import sizing_study as study
 from .candidates import candidate
 from .ngspice import SimulationError, run
+from .provenance import ProvenanceError, provenance
 from .sizing_figures import StudyError
 
 RUNS = Path("build/study")
@@ -66,11 +67,12 @@ def main(argv=None):
         chosen = candidate(get_kit(args.kit).name, args.candidate)
         folder = RUNS / chosen.kit / f"candidate{chosen.number}"
         record = study.study(chosen, lambda jobs: run_all(jobs, folder), folder, args.quick)
-    except (StudyError, SimulationError, KeyError) as refusal:
+        record["run"] = provenance("nyatile.comparator.sizing", argv)
+    except (StudyError, SimulationError, ProvenanceError, KeyError) as refusal:
         print(f"sizing: {refusal}", file=sys.stderr)
         return 2
 
-    record["command"] = " ".join(["python -m nyatile.comparator.sizing", *argv])
+    record["command"] = record["run"]["command"]
     record["wall_s"] = round(time.monotonic() - start, 1)
     (folder / "figures.json").write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
     record["quick"] = args.quick
