@@ -47,6 +47,7 @@ study-static:
 		$(PYTHON) -m nyatile.comparator.sizing --kit $$kit --candidate 1 || exit 1; \
 		$(PYTHON) -m nyatile.comparator.sizing --kit $$kit --candidate 2 --quick || exit 1; \
 	done
+	$(PYTHON) -m nyatile.comparator.sizing_tables
 
 clean:
 	rm -rf build

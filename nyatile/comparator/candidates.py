@@ -41,7 +41,8 @@ def ihp_single():
     kit = get_kit("ihp-sg13g2")
     load = Resistor(0.5, 43.0)
     stage = StaticStage(Device(12.0, 0.5), Device(16.0, 4.0, 2), load, average=load)
-    design = Design("cmp_static1", (stage,), latch(kit, Device(8.0, 0.5), Device(6.0, 0.5), Device(3.0, 0.5)), hold(kit))
+    # small latch pair, strong cross pair: the pair's gate charge at the edge sets the kick
+    design = Design("cmp_static1", (stage,), latch(kit, Device(4.0, 0.5), Device(12.0, 0.5), Device(6.0, 0.5)), hold(kit))
     return Candidate(1, kit.name, design, ibias=7.5e-6, vcm=0.67, dummies=3, below=5)
 
 

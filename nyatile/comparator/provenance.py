@@ -1,4 +1,3 @@
-"""The command and commit that a study record came from, and the package files changed since."""
 import subprocess
 import sys
 from pathlib import Path
