@@ -286,9 +286,9 @@ This candidate ran with ``--quick``: operating point, gain and power only.
 ihp-sg13g2, candidate 1: one averaged static stage
 --------------------------------------------------
 
-Design (um): stage 1: inputs W 12 L 0.5, tails W 16 L 4, 2 fingers, loads 0.5 by 43 um, averaging resistors 0.5 by 43 um; StrongARM: pair W 8 L 0.5, tail W 2 L 0.13, cross-coupled NMOS W 6 L 0.5 and PMOS W 3 L 0.5, reset W 0.5 L 0.13; SR latch: NMOS W 0.5 L 0.13, PMOS W 0.5 L 0.13; ibias 7.5 uA, vcm 0.67 V, 3 dummies per end.
+Design (um): stage 1: inputs W 12 L 0.5, tails W 16 L 4, 2 fingers, loads 0.5 by 43 um, averaging resistors 0.5 by 43 um; StrongARM: pair W 4 L 0.5, tail W 2 L 0.13, cross-coupled NMOS W 12 L 0.5 and PMOS W 6 L 0.5, reset W 0.5 L 0.13; SR latch: NMOS W 0.5 L 0.13, PMOS W 0.5 L 0.13; ibias 7.5 uA, vcm 0.67 V, 3 dummies per end.
 
-Run: ``python -m nyatile.comparator.sizing --kit ihp-sg13g2 --candidate 1`` at commit a246e59; wall time 686.1 s.
+Run: ``python -m nyatile.comparator.sizing --kit ihp-sg13g2 --candidate 1`` at commit c5e14c3; wall time 704.5 s.
 
 .. list-table:: Operating figures (power limit 0.7 mW)
    :header-rows: 1
@@ -302,17 +302,17 @@ Run: ``python -m nyatile.comparator.sizing --kit ihp-sg13g2 --candidate 1`` at c
      - 1.66
      - 2.20
    * - tau_eq (ns), limit 1.7
-     - 1.44
-     - 1.53
-     - 1.35
+     - 0.98
+     - 1.05
+     - 0.91
    * - tau_eq with the 5 fF wiring allowance (ns)
-     - 1.53
-     - 1.63
-     - 1.43
+     - 1.07
+     - 1.15
+     - 0.99
    * - hand tau from R_load and C_out (ns)
-     - 1.75
-     - 1.90
-     - 1.61
+     - 1.18
+     - 1.29
+     - 1.07
    * - power of every preamp stage with dummies (mW)
      - 0.660
      - 0.668
@@ -344,8 +344,8 @@ Run: ``python -m nyatile.comparator.sizing --kit ihp-sg13g2 --candidate 1`` at c
      - 4.2
      - 4.2
    * - stage 1, latch input
-     - 51.8
-     - 48.9
+     - 25.8
+     - 24.3
    * - stage 1, load
      - 2.1
      - 2.1
@@ -356,8 +356,8 @@ Run: ``python -m nyatile.comparator.sizing --kit ihp-sg13g2 --candidate 1`` at c
      - 7.3
      - 8.2
    * - stage 1, sum
-     - 79.5
-     - 77.1
+     - 53.5
+     - 52.5
    * - stage 1, wiring allowance (not in the sum)
      - 5.0
      - 5.0
@@ -381,20 +381,20 @@ Run: ``python -m nyatile.comparator.sizing --kit ihp-sg13g2 --candidate 1`` at c
      - 0.71
      - 0.85
    * - StrongARM and SR latch over G, limit 1.1
-     - 2.64 (miss)
-     - 3.07 (miss)
+     - 2.60 (miss)
+     - 2.81 (miss)
    * - root sum of the shares
-     - 3.15
-     - 3.52
+     - 3.11
+     - 3.29
    * - preamp alone, Monte Carlo
      - 1.85
      - 1.92
    * - Monte Carlo total, 30 samples, design target 2.5 at tt
-     - 2.70 (miss)
-     - 3.22 (miss)
+     - 2.63 (miss)
+     - 2.88 (miss)
    * - Monte Carlo mean
-     - -1.15
-     - -0.96
+     - -1.04
+     - -1.02
    * - one pair alone, measured, before averaging
      - 2.27
      - 2.23
@@ -412,20 +412,20 @@ Run: ``python -m nyatile.comparator.sizing --kit ihp-sg13g2 --candidate 1`` at c
      - tt
      - ss_hot
    * - kick_shift_mv, limit 2.5
-     - 4.14 (miss)
-     - 4.55 (miss)
+     - 1.53
+     - 1.60
    * - comparator with the largest shift
      - 28
-     - 27
+     - 28
    * - comparator 31, largest charge at rp (fC)
-     - 3.7
-     - 3.6
+     - 2.0
+     - 1.8
    * - comparator 16, largest charge at rp (fC)
-     - 3.0
-     - 2.7
+     - 1.7
+     - 1.5
    * - comparator 1, largest charge at rp (fC)
-     - 2.9
-     - 2.5
+     - 1.7
+     - 1.5
 
 .. list-table:: Figures over the corners
    :header-rows: 1
@@ -433,7 +433,7 @@ Run: ``python -m nyatile.comparator.sizing --kit ihp-sg13g2 --candidate 1`` at c
    * - Figure
      - Value
    * - hand tau against tau_eq at tt, limit 30%
-     - 17.5%
+     - 16.8%
    * - tail current spread over the corners, limit 1.2
      - 1.181
    * - least saturation margin of comparator 31 over the corners, limit 50 mV
@@ -447,15 +447,15 @@ Run: ``python -m nyatile.comparator.sizing --kit ihp-sg13g2 --candidate 1`` at c
    * - references of the top dummy beyond vrefp
      - 25.0 mV
    * - half-width pair device, offset shift at comparator 31
-     - 7.15 mV
+     - 10.58 mV
    * - half-width fault, mean plus 3 sigma against 12 mV
-     - 14.09 mV, fails offset_spread
+     - 17.42 mV, fails offset_spread
    * - half-width pair device in comparator 16, largest code width change
-     - 0.622 LSB against a code width sigma of 0.163
+     - 0.622 LSB against a code width sigma of 0.161
    * - chance that 30 samples catch it past 0.5 LSB
      - 1.0000
    * - CI cost of the comparator lines
-     - 17.3 CPU minutes (63 runs of 16.5 s)
+     - 17.0 CPU minutes (63 runs of 16.2 s)
 
 .. list-table:: vcm span per corner, where every margin of comparator 31 holds 50 mV and G 0.9 of its peak (V)
    :header-rows: 1
@@ -500,9 +500,9 @@ Run: ``python -m nyatile.comparator.sizing --kit ihp-sg13g2 --candidate 1`` at c
 ihp-sg13g2, candidate 2: an averaged static stage and a second static stage
 ---------------------------------------------------------------------------
 
-Design (um): stage 1: inputs W 12 L 0.5, tails W 16 L 4, 2 fingers, loads 0.5 by 43 um, averaging resistors 0.5 by 43 um; stage 2: inputs W 4 L 0.5, tails W 8 L 2, 2 fingers, loads 0.5 by 43 um; StrongARM: pair W 8 L 0.5, tail W 2 L 0.13, cross-coupled NMOS W 6 L 0.5 and PMOS W 3 L 0.5, reset W 0.5 L 0.13; SR latch: NMOS W 0.5 L 0.13, PMOS W 0.5 L 0.13; ibias 7.5 uA, vcm 0.67 V, 3 dummies per end.
+Design (um): stage 1: inputs W 12 L 0.5, tails W 16 L 4, 2 fingers, loads 0.5 by 43 um, averaging resistors 0.5 by 43 um; stage 2: inputs W 4 L 0.5, tails W 8 L 2, 2 fingers, loads 0.5 by 43 um; StrongARM: pair W 4 L 0.5, tail W 2 L 0.13, cross-coupled NMOS W 12 L 0.5 and PMOS W 6 L 0.5, reset W 0.5 L 0.13; SR latch: NMOS W 0.5 L 0.13, PMOS W 0.5 L 0.13; ibias 7.5 uA, vcm 0.67 V, 3 dummies per end.
 
-Run: ``python -m nyatile.comparator.sizing --kit ihp-sg13g2 --candidate 2 --quick`` at commit a246e59; wall time 41.6 s.
+Run: ``python -m nyatile.comparator.sizing --kit ihp-sg13g2 --candidate 2 --quick`` at commit c5e14c3; wall time 35.0 s.
 
 .. list-table:: Operating figures (power limit 0.7 mW)
    :header-rows: 1
@@ -512,21 +512,21 @@ Run: ``python -m nyatile.comparator.sizing --kit ihp-sg13g2 --candidate 2 --quic
      - ss_hot
      - ff_cold
    * - G, DC gain to the latch input
-     - 4.26
+     - 4.27
      - 3.26
      - 5.24
    * - tau_eq (ns), limit 1.7
-     - 1.70
-     - 1.83 (miss)
-     - 1.57
+     - 1.30
+     - 1.42
+     - 1.19
    * - tau_eq with the 5 fF wiring allowance (ns)
-     - 1.85 (miss)
-     - 1.99 (miss)
-     - 1.70 (miss)
+     - 1.46
+     - 1.59
+     - 1.33
    * - hand tau from R_load and C_out (ns)
-     - 1.71
-     - 1.87
-     - 1.58
+     - 1.30
+     - 1.44
+     - 1.19
    * - power of every preamp stage with dummies (mW)
      - 0.974 (miss)
      - 1.008 (miss)
