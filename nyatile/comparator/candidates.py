@@ -33,7 +33,7 @@ def sky130_single():
     kit = get_kit("sky130A")
     load = Resistor(0.35, 45.0)
     stage = StaticStage(Device(6.0, 1.0), Device(8.0, 2.0, 2), load, average=load)
-    design = Design("cmp_static1", (stage,), latch(kit, Device(4.0, 0.5), Device(4.0, 0.5), Device(2.0, 0.5)), hold(kit))
+    design = Design("cmp_static1", (stage,), latch(kit, Device(4.0, 0.5), Device(8.0, 0.5), Device(4.0, 0.5)), hold(kit))
     return Candidate(1, kit.name, design, ibias=7.5e-6, vcm=1.17, dummies=3, below=5)
 
 
