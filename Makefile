@@ -41,7 +41,7 @@ signoff: build-all
 study-clocked:
 	for kit in $(KITS); do $(PYTHON) -m nyatile.comparator.study_clocked --kit $$kit || exit 1; done
 
-# outside CI: the static preamp candidates on the schematic, about 25 minutes on two ngspice runs at a time
+# outside CI: the static preamp candidates on the schematic, about 27 minutes of wall time on two ngspice runs at a time
 study-static:
 	for kit in $(KITS); do \
 		$(PYTHON) -m nyatile.comparator.sizing --kit $$kit --candidate 1 || exit 1; \

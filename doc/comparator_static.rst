@@ -11,9 +11,9 @@ kit and its reason.
 sky130A, candidate 1: one averaged static stage
 -----------------------------------------------
 
-Design (um): stage 1: inputs W 6 L 1, tails W 8 L 2, 2 fingers, loads 0.35 by 45 um, averaging resistors 0.35 by 45 um; StrongARM: pair W 4 L 0.5, tail W 2 L 0.15, cross-coupled NMOS W 4 L 0.5 and PMOS W 2 L 0.5, reset W 0.5 L 0.15; SR latch: NMOS W 0.5 L 0.15, PMOS W 0.5 L 0.15; ibias 7.5 uA, vcm 1.17 V, 3 dummies per end.
+Design (um): stage 1: inputs W 6 L 1, tails W 8 L 2, 2 fingers, loads 0.35 by 45 um, averaging resistors 0.35 by 45 um; StrongARM: pair W 4 L 0.5, tail W 2 L 0.15, cross-coupled NMOS W 8 L 0.5 and PMOS W 4 L 0.5, reset W 0.5 L 0.15; SR latch: NMOS W 0.5 L 0.15, PMOS W 0.5 L 0.15; ibias 7.5 uA, vcm 1.17 V, 3 dummies per end.
 
-Run: ``python -m nyatile.comparator.sizing --kit sky130A --candidate 1`` at commit a246e59; wall time 1148.2 s.
+Run: ``python -m nyatile.comparator.sizing --kit sky130A --candidate 1`` at commit bf81e6e; wall time 825.1 s.
 
 .. list-table:: Operating figures (power limit 0.85 mW)
    :header-rows: 1
@@ -81,7 +81,7 @@ Run: ``python -m nyatile.comparator.sizing --kit sky130A --candidate 1`` at comm
      - 5.1
      - 6.0
    * - stage 1, sum
-     - 27.1
+     - 27.0
      - 28.1
    * - stage 1, wiring allowance (not in the sum)
      - 5.0
@@ -106,20 +106,20 @@ Run: ``python -m nyatile.comparator.sizing --kit sky130A --candidate 1`` at comm
      - 0.18
      - 0.00
    * - StrongARM and SR latch over G, limit 1.0
-     - 1.71 (miss)
-     - 2.19 (miss)
+     - 1.79 (miss)
+     - 1.76 (miss)
    * - root sum of the shares
-     - 2.27
-     - 2.67
+     - 2.33
+     - 2.34
    * - preamp alone, Monte Carlo
      - 1.51
      - 1.51
    * - Monte Carlo total, 30 samples, design target 2.5 at tt
-     - 2.26
-     - 2.87 (miss)
+     - 2.13
+     - 2.33
    * - Monte Carlo mean
-     - -0.89
-     - -0.04
+     - -1.27
+     - -0.59
    * - one pair alone, measured, before averaging
      - 1.95
      - 1.97
@@ -137,14 +137,14 @@ Run: ``python -m nyatile.comparator.sizing --kit sky130A --candidate 1`` at comm
      - tt
      - ss_hot
    * - kick_shift_mv, limit 2.5
-     - 0.53
-     - 0.91
+     - 0.48
+     - 0.80
    * - comparator with the largest shift
-     - 4
-     - 6
+     - 5
+     - 5
    * - comparator 31, largest charge at rp (fC)
      - 0.5
-     - 0.8
+     - 0.6
    * - comparator 16, largest charge at rp (fC)
      - 0.5
      - 0.5
@@ -158,7 +158,7 @@ Run: ``python -m nyatile.comparator.sizing --kit sky130A --candidate 1`` at comm
    * - Figure
      - Value
    * - hand tau against tau_eq at tt, limit 30%
-     - 5.3%
+     - 5.2%
    * - tail current spread over the corners, limit 1.2
      - 1.037
    * - least saturation margin of comparator 31 over the corners, limit 50 mV
@@ -172,15 +172,15 @@ Run: ``python -m nyatile.comparator.sizing --kit sky130A --candidate 1`` at comm
    * - references of the top dummy beyond vrefp
      - 25.0 mV
    * - half-width pair device, offset shift at comparator 31
-     - 9.32 mV
+     - 11.16 mV
    * - half-width fault, mean plus 3 sigma against 12 mV
-     - 15.20 mV, fails offset_spread
+     - 16.28 mV, fails offset_spread
    * - half-width pair device in comparator 16, largest code width change
-     - 0.476 LSB against a code width sigma of 0.109
+     - 0.476 LSB against a code width sigma of 0.113
    * - chance that 30 samples catch it past 0.5 LSB
      - 1.0000
    * - CI cost of the comparator lines
-     - 34.1 CPU minutes (63 runs of 32.5 s)
+     - 22.8 CPU minutes (63 runs of 21.7 s)
 
 .. list-table:: vcm span per corner, where every margin of comparator 31 holds 50 mV and G 0.9 of its peak (V)
    :header-rows: 1
@@ -225,9 +225,9 @@ Run: ``python -m nyatile.comparator.sizing --kit sky130A --candidate 1`` at comm
 sky130A, candidate 2: an averaged static stage and a second static stage
 ------------------------------------------------------------------------
 
-Design (um): stage 1: inputs W 6 L 1, tails W 8 L 2, 2 fingers, loads 0.35 by 45 um, averaging resistors 0.35 by 45 um; stage 2: inputs W 3 L 0.5, tails W 8 L 2, 2 fingers, loads 0.35 by 45 um; StrongARM: pair W 4 L 0.5, tail W 2 L 0.15, cross-coupled NMOS W 4 L 0.5 and PMOS W 2 L 0.5, reset W 0.5 L 0.15; SR latch: NMOS W 0.5 L 0.15, PMOS W 0.5 L 0.15; ibias 7.5 uA, vcm 1.17 V, 3 dummies per end.
+Design (um): stage 1: inputs W 6 L 1, tails W 8 L 2, 2 fingers, loads 0.35 by 45 um, averaging resistors 0.35 by 45 um; stage 2: inputs W 3 L 0.5, tails W 8 L 2, 2 fingers, loads 0.35 by 45 um; StrongARM: pair W 4 L 0.5, tail W 2 L 0.15, cross-coupled NMOS W 8 L 0.5 and PMOS W 4 L 0.5, reset W 0.5 L 0.15; SR latch: NMOS W 0.5 L 0.15, PMOS W 0.5 L 0.15; ibias 7.5 uA, vcm 1.17 V, 3 dummies per end.
 
-Run: ``python -m nyatile.comparator.sizing --kit sky130A --candidate 2 --quick`` at commit a246e59; wall time 29.5 s.
+Run: ``python -m nyatile.comparator.sizing --kit sky130A --candidate 2 --quick`` at commit bf81e6e; wall time 28.0 s.
 
 .. list-table:: Operating figures (power limit 0.85 mW)
    :header-rows: 1
