@@ -1,7 +1,7 @@
 Comparator
 ==========
 
-The comparator is a dual-pair preamp, a StrongARM latch and an SR latch. Its input pairs take the largest share of the offset budget, so their area is set from a fit of device mismatch, one per kit, which the sizing script reads.
+The comparator is a dual-pair preamp, a StrongARM latch and an SR latch. On both kits the preamp is one averaged static stage, chosen by the preamp study below. Its input pairs take the largest share of the offset budget, so their area is set from a fit of device mismatch, one per kit, which the sizing script reads.
 
 Mismatch fit
 ------------
@@ -236,7 +236,235 @@ The fit, its refusals (fewer than two gate areas, a garbled, NaN or unknown reco
 Preamp study
 ------------
 
-The static candidates (a single averaged static stage, and an averaged static stage with a second static stage) are sized by ``python -m nyatile.comparator.sizing`` (``make study-static``), which writes its figures to ``nyatile/comparator/data/study_static_KIT.json``. Their tables, the vcm sweeps and the choice per kit are not written up here yet, so no form is chosen on either kit and no comparator row is configured.
+The preamp form is chosen per kit from schematic figures before any comparator row is configured. A form is kept on a kit only if it meets the offset split with its Monte Carlo total (2.5 mV at tt), tau_eq of at most 1.7 ns at tt, ss_hot and ff_cold, kick_shift_mv of at most 2.5 mV, the power budget of every preamp stage counted with its dummies (0.85 mW on sky130A, 0.70 mW on ihp-sg13g2), and a CI cost that fits the budget. Whether the half-width faults still fail their rows is recorded, but it does not steer the choice.
+
+Choice
+~~~~~~
+
+We choose candidate 1, one averaged static stage, on both kits. It is the only candidate of the study whose power fits the budget on either kit, because candidate 2 below and the clocked candidates 3 and 2b (Clocked preamp candidates) take more than the budget leaves. On sky130A it meets every figure of the rule at tt. On ihp-sg13g2 it misses the offset total, and that miss stays open in signoff/pending.
+
+.. list-table:: Candidate 1 against the choice rule (study runs at bf81e6e on sky130A and c5e14c3 on ihp-sg13g2)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - sky130A
+     - ihp-sg13g2
+   * - Monte Carlo total at tt, 30 samples
+     - 2.5 mV
+     - 2.13 mV
+     - 2.63 mV, a miss
+   * - Monte Carlo total at ss_hot
+     - none, shown for the latch share
+     - 2.33 mV
+     - 2.88 mV
+   * - tau_eq, worst of tt, ss_hot and ff_cold
+     - 1.7 ns
+     - 1.43 ns (ss_hot)
+     - 1.05 ns (ss_hot)
+   * - kick_shift_mv, worst of tt and ss_hot
+     - 2.5 mV
+     - 0.80 mV (ss_hot)
+     - 1.60 mV (ss_hot)
+   * - power of every preamp stage with 3 dummies per end, worst
+     - 0.85 and 0.70 mW
+     - 0.835 mW
+     - 0.668 mW
+   * - CI cost of the comparator lines
+     - see below
+     - 22.8 CPU minutes
+     - 17.0 CPU minutes
+
+On sky130A the pairs take less than their share and the latch more. After averaging, pair A and pair B give 1.04 and 0.99 mV against 1.5 mV each, and the StrongARM and SR latch over G give 1.79 mV at tt and 1.76 mV at ss_hot against 1.0 mV, but the total is 2.13 mV at tt and 2.33 mV at ss_hot, within 2.5 mV. tau_eq with the 5 fF wiring allowance on each output is 1.68 ns at ss_hot, so the drawn comparator has about 1% of margin on the speed rule, and the layout must keep the preamp outputs short.
+
+On ihp-sg13g2 the headroom of 1.08 V holds G to 1.95 at tt and 1.66 at ss_hot, so the latch share over G is 2.60 mV and the total 2.63 mV at tt. Candidate 2 would lift G to about 4 but takes 1.008 mW against 0.70 mW. The miss is the first recorded attempt at it. It is named in the reason of flash_ihp:spec:dnl_yield, because 2.5 mV is the design target that the DNL yield needs (the offset_sigma row itself holds 4 mV). The total stays below the 3.0 mV at which 90% of converters hold their DNL (nyatile-flash architecture, Offset budget).
+
+The latch was sized twice on each kit. The first sizing had a StrongARM pair of W 8 L 0.5 and cross-coupled devices of W 6 and W 3 on ihp-sg13g2, and a pair of W 4 L 0.5 with cross-coupled devices of W 4 and W 2 on sky130A. Its figures come from ``make study-static`` at commit a246e59, whose records were committed in c7d45f3.
+
+- On ihp-sg13g2 kick_shift_mv was 4.14 mV at tt and 4.55 mV at ss_hot, with peak charges of 2.5 to 3.7 fC at each reference pin against 0.4 to 0.8 fC on sky130A. Charge that enters rp and rn alike does not shift rp_j - rn_j, because the two strings are alike, so only the difference of the two pins counts. Node probes on the kick deck, outside the study, showed where that difference comes from. When the clock rises, the StrongARM pair's gates draw channel charge from the preamp outputs, unequally when the input is off balance, and the preamp passes the difference on to the taps through the Cgd of its reference-side devices. Halving the StrongARM pair to W 4 cut kick_shift_mv to 1.53 mV at tt and 1.60 mV at ss_hot. Doubling the cross-coupled devices to W 12 and W 6 held the latch share (2.64 mV before, 2.60 mV after, at tt).
+- On sky130A the total was 2.26 mV at tt and 2.87 mV at ss_hot, with a latch share of 1.71 and 2.19 mV. Doubling the cross-coupled devices to W 8 and W 4 gave the figures above. A wider StrongARM pair would add latch input capacitance, which the speed rule does not leave room for.
+
+Both changes came from latch variants that were tried outside the study with its own bench functions, and only the two sizings above are recorded. Those runs also showed that the larger cross pair makes the latch slower to part at small overdrive. The recovery and crossing rows of the comparator will measure that, and it is not part of this study.
+
+CI cost is counted as the CPU seconds of one Monte Carlo sample of the study's offset deck (an end string of nine comparators with the dummies, twelve bisection trials) times 63 runs. These are 30 samples at tt, the three gated corners, and the 30 samples of the half-width offset fault, 22.8 and 17.0 CPU minutes in all. The CPU time of a sample moved with the load on the machine, from 21.7 s to 32.5 s on sky130A between the study's runs at a246e59 and bf81e6e, so these counts hold to about a third. The architecture note counts 10 and 4 CPU minutes for the comparator's offset and recovery and puts the comparator's fault re-run into a shared 52 and 56. The 33 runs without the fault come to 12.0 and 8.9 CPU minutes here, before recovery, so the averaged form adds about 6.9 CPU minutes to a count of 380 that already sat at the 20% margin. Signoff runs its own benches, so the real cost is measured when the comparator rows are configured. We name this as a risk to the CI budget. Every candidate of the study is averaged and runs the same end string, so none is cheaper.
+
+Static candidates
+~~~~~~~~~~~~~~~~~
+
+Candidate 1 is one cross-paired static stage. Each pair has its own tail mirrored from the bias line, the two pairs share poly loads to vdda, and averaging resistors of the load's size (R_avg / R_load of 1) join each output to the same output of the next comparator up. The strings of references run three comparators beyond each end to feed three active dummy preamps per end. A StrongARM latch and an SR latch follow. Candidate 2 adds a second static stage without averaging between the first stage and the latch. The study is run by
+
+.. code-block:: shell
+
+   make study-static
+
+which runs ``python -m nyatile.comparator.sizing --kit KIT --candidate 1`` and ``--candidate 2 --quick`` for both kits, writes its decks under build/study/KIT and its figures to nyatile/comparator/data/study_static_KIT.json, and writes every table of the candidates into the Static preamp candidates page with ``python -m nyatile.comparator.sizing_tables``. Each record names its command and commit. The figures in this section come from the target's commands run at commit bf81e6e on sky130A and c5e14c3 on ihp-sg13g2, as their records name. They took 855 s and 741 s of wall time, about 27 minutes for the whole target, with two ngspice runs at a time while other runs shared the machine.
+
+Method
+^^^^^^
+
+Every bench is an end string. Comparator 31 is read, with five comparators below it and the three dummies above, each on its own taps at the chosen vcm, with the inputs through 50 ohm, and a bench current source of 7.5 uA into the bias diode.
+
+- The operating point is solved with the clock held high and every latch set to the side that the input at threshold 31 gives it. G is the small-signal gain from the input to the latch input at 1 kHz, and tau_eq comes from the gain at 47.66 MHz over G, as the architecture note defines it.
+- C_out by part is read from the devices' operating-point capacitances, and the resistor parts from a probe of each resistor alone. The hand time constant is R_load times the sum of the parts, with R_load the load drop over half the stage current. It must lie within 30% of tau_eq at tt. It also gives tau_eq with the 5 fF wiring allowance, which is not in the sum.
+- Power is vdd times the stage current of 31 comparators and the dummies, and the bias current.
+- Each Monte Carlo sample (seeds 1 to 30 at tt and at ss_hot) finds the input at which comparator 31 turns high by bisection, one clock edge a trial, and then the zero crossing of its latch input. The latch share over G is the spread of their difference.
+- q is read 3.9 ns after the clock edge. A StrongARM that has not parted by then leaves q high, so each threshold holds the overdrive that the latch needs to decide in that time. This moves the mean (-1.27 mV at tt on sky130A and -1.04 mV on ihp-sg13g2), and it grows as the latch gets slower.
+- The pair share is the measured spread of one input pair alone at the stage's tail current, times the averaging weight of that pair. The weights are read from the gain of the latch input to every tap. The load share is the measured spread of two load resistors times the load drop over G.
+- The kick charges of comparators 31, 16 and 1 are measured in three states (input 200 mV above, 200 mV below, and at its threshold). The other comparators take the nearest measured one, and kick_shift_mv is read on the ladder model of Kick shift with 100 ohm segments, 0.25 pF a tap and a window of 1 ns after the edge.
+- End pull is the shift of threshold 31 with one to five dummies per end against nine, without mismatch.
+- The half-width fault of the offset row halves pair device S1A of comparator 31. The fault of the DNL row halves the same device in comparator 16 and reads thresholds 14 to 18, and the chance that 30 samples catch it comes from the code-width spread of the Monte Carlo.
+- vcm is swept with the references at ss_cold, ff_hot, sf_cold, sf_hot, fs_cold and fs_hot, and at tt. At each vcm the saturation margins of comparator 31 and its gain are read, and a vcm is good at a corner when every margin holds 50 mV and G holds 0.9 of its peak.
+
+Candidate 1
+^^^^^^^^^^^
+
+On sky130A the inputs are W 6 L 1 and the loads and averaging resistors are 0.35 by 45 um. On ihp-sg13g2 the inputs are W 12 L 0.5 and the resistors 0.5 by 43 um. Both run at 7.5 uA per tail. The full tables are in the Static preamp candidates page. The main figures follow.
+
+.. list-table:: Candidate 1 at tt and ss_hot (study runs at bf81e6e on sky130A and c5e14c3 on ihp-sg13g2)
+   :header-rows: 1
+
+   * - Figure
+     - sky130A tt
+     - sky130A ss_hot
+     - ihp-sg13g2 tt
+     - ihp-sg13g2 ss_hot
+   * - G
+     - 3.06
+     - 2.98
+     - 1.95
+     - 1.66
+   * - tau_eq (ns)
+     - 1.17
+     - 1.43
+     - 0.98
+     - 1.05
+   * - tau_eq with the wiring allowance (ns)
+     - 1.39
+     - 1.68
+     - 1.07
+     - 1.15
+   * - hand time constant (ns)
+     - 1.24
+     - 1.50
+     - 1.18
+     - 1.29
+   * - C_out, pair drains and Cgd (fF)
+     - 8.1
+     - 9.0
+     - 21.5
+     - 22.0
+   * - C_out, latch input (fF)
+     - 16.5
+     - 16.1
+     - 25.8
+     - 24.3
+   * - C_out, load and averaging resistors (fF)
+     - 2.4
+     - 3.0
+     - 6.2
+     - 6.3
+   * - R_load at the operating point (kohm)
+     - 45.7
+     - 53.4
+     - 22.0
+     - 24.6
+   * - pair A share (mV)
+     - 1.04
+     - 1.05
+     - 1.26
+     - 1.24
+   * - pair B share (mV)
+     - 0.99
+     - 1.00
+     - 1.13
+     - 1.13
+   * - loads share (mV)
+     - 0.41
+     - 0.50
+     - 0.28
+     - 0.37
+   * - tails and the rest (mV)
+     - 0.18
+     - 0.00
+     - 0.71
+     - 0.85
+   * - StrongARM and SR latch over G (mV)
+     - 1.79
+     - 1.76
+     - 2.60
+     - 2.81
+   * - Monte Carlo total, 30 samples (mV)
+     - 2.13
+     - 2.33
+     - 2.63
+     - 2.88
+   * - power with dummies (mW)
+     - 0.827
+     - 0.835
+     - 0.660
+     - 0.668
+   * - kick_shift_mv
+     - 0.48
+     - 0.80
+     - 1.53
+     - 1.60
+   * - least saturation margin, pair A (mV)
+     - 473
+     - 357
+     - 214
+     - 132
+
+The hand time constant lies 5.2% above tau_eq at tt on sky130A and 16.8% above it on ihp-sg13g2, within the 30% that the study allows.
+
+Both kits need three dummies per end. Their end pull on threshold 31 is 0.024 LSB on sky130A and 0.017 LSB on ihp-sg13g2, and the top dummy's references lie 25 mV beyond vrefp and vrefn. The tail current spreads by 1.04 over the corners on sky130A and 1.18 on ihp-sg13g2, against 1.2. The load drop at 120% ibias is at most 0.48 V on sky130A (limit 0.58 V) and 0.241 V on ihp-sg13g2 (limit 0.25 V), both at ff_high_rc.
+
+The half-width offset fault moves comparator 31 by 11.2 mV on sky130A and 10.6 mV on ihp-sg13g2, so its mean plus three sigma is 16.3 and 17.4 mV against 12 mV, and it still fails offset_spread on both kits. Averaging spreads the DNL fault over the neighbours. Threshold 16 moves by 17.3 and 21.3 mV, and the widest code changes by 0.48 and 0.62 LSB, so 30 samples catch it past 0.5 LSB with a chance of more than 0.9999 on both kits.
+
+vcm
+^^^
+
+.. list-table:: vcm span of comparator 31, every margin at least 50 mV and G at least 0.9 of its peak (study runs at bf81e6e on sky130A and c5e14c3 on ihp-sg13g2)
+   :header-rows: 1
+
+   * - Corner
+     - sky130A
+     - ihp-sg13g2
+   * - ff_hot
+     - 0.950 to 1.400 V
+     - 0.550 to 0.670 V
+   * - fs_cold
+     - 1.050 to 1.400 V
+     - 0.600 to 0.800 V
+   * - fs_hot
+     - 1.000 to 1.400 V
+     - 0.550 to 0.690 V
+   * - sf_cold
+     - 0.975 to 1.400 V
+     - 0.640 to 0.800 V
+   * - sf_hot
+     - 0.950 to 1.400 V
+     - 0.580 to 0.750 V
+   * - ss_cold
+     - 1.025 to 1.400 V
+     - 0.670 to 0.800 V
+   * - tt
+     - 1.000 to 1.400 V
+     - 0.600 to 0.800 V
+   * - common span
+     - 1.050 to 1.175 V
+     - 0.670 to 0.670 V
+   * - proposal, and the ceiling from the references
+     - 1.175 V, 1.175 V
+     - 0.670 V, 0.755 V
+
+On sky130A every corner holds from 1.05 V up to the top of the sweep (1.40 V). The upper end is set instead by the references. The outermost dummies' taps reach vcm + 0.225 V, and we keep them 0.1 V below vdda, which gives 1.175 V. Across that span the least margin is the tail's, so the study proposes 1.175 V, and the candidate ran at 1.17 V.
+
+On ihp-sg13g2 the span closes to one point. At ss_cold the tail needs vcm of at least 0.67 V, and at ff_hot pair A keeps 50 mV only up to 0.67 V. The candidate runs there, with 52 mV of margin on pair A at ff_hot in the sweep and 54 mV in the operating point. This leaves no room for the drawn comparator's IR drop or for a common-mode error of vrefp and vrefn, and the comparator rows at ff_hot and ss_cold will show it.
+
+Candidate 2
+^^^^^^^^^^^
+
+Candidate 2 was run for its operating point, gain and power only (``--quick``), because its power already shows that it cannot close. The second stage (W 3 L 0.5 inputs on sky130A and W 4 L 0.5 on ihp-sg13g2, with its own loads and no averaging) lifts G at tt to 18.32 and 4.27, but every preamp stage then takes 1.519 and 1.008 mW at worst, against 0.85 and 0.70 mW. Its tau_eq on sky130A is also 2.27 ns at ss_hot. It is dropped on both kits.
 
 Clocked preamp candidates
 ~~~~~~~~~~~~~~~~~~~~~~~~~
