@@ -297,7 +297,7 @@ Candidate 1 is one cross-paired static stage. Each pair has its own tail mirrore
 
    make study-static
 
-which runs ``python -m nyatile.comparator.sizing --kit KIT --candidate 1`` and ``--candidate 2 --quick`` for both kits, writes its decks under build/study/KIT and its figures to nyatile/comparator/data/study_static_KIT.json, and writes every table of the candidates into the Static preamp candidates page with ``python -m nyatile.comparator.sizing_tables``. Each record names its command and commit. The figures in this section come from the target's commands run at commit bf81e6e on sky130A and c5e14c3 on ihp-sg13g2, as their records name. They took 855 s and 741 s of wall time, about 27 minutes for the whole target, with two ngspice runs at a time while other runs shared the machine.
+which runs ``python -m nyatile.comparator.sizing --kit KIT --candidate 1`` and ``--candidate 2 --quick`` for both kits, writes its decks under build/study/KIT and its figures to nyatile/comparator/data/study_static_KIT.json, and writes every table of the candidates into the Tables section below with ``python -m nyatile.comparator.sizing_tables``. Each record names its command and commit. The figures in this section come from the target's commands run at commit bf81e6e on sky130A and c5e14c3 on ihp-sg13g2, as their records name. They took 855 s and 741 s of wall time, about 27 minutes for the whole target, with two ngspice runs at a time while other runs shared the machine.
 
 Method
 ^^^^^^
@@ -308,7 +308,7 @@ Every bench is an end string. Comparator 31 is read, with five comparators below
 - C_out by part is read from the devices' operating-point capacitances, and the resistor parts from a probe of each resistor alone. The hand time constant is R_load times the sum of the parts, with R_load the load drop over half the stage current. It must lie within 30% of tau_eq at tt. It also gives tau_eq with the 5 fF wiring allowance, which is not in the sum.
 - Power is vdd times the stage current of 31 comparators and the dummies, and the bias current.
 - Each Monte Carlo sample (seeds 1 to 30 at tt and at ss_hot) finds the input at which comparator 31 turns high by bisection, one clock edge a trial, and then the zero crossing of its latch input. The latch share over G is the spread of their difference.
-- q is read 3.9 ns after the clock edge. A StrongARM that has not parted by then leaves q high, so each threshold holds the overdrive that the latch needs to decide in that time. This moves the mean (-1.27 mV at tt on sky130A and -1.04 mV on ihp-sg13g2), and it grows as the latch gets slower.
+- q is read 3.9 ns after the clock edge. A StrongARM that has not parted by then leaves q high, so each threshold holds the overdrive that the latch needs to decide in that time. This is part of the mean (-1.27 mV at tt on sky130A and -1.04 mV on ihp-sg13g2), and it grows as the latch gets slower.
 - The pair share is the measured spread of one input pair alone at the stage's tail current, times the averaging weight of that pair. The weights are read from the gain of the latch input to every tap. The load share is the measured spread of two load resistors times the load drop over G.
 - The kick charges of comparators 31, 16 and 1 are measured in three states (input 200 mV above, 200 mV below, and at its threshold). The other comparators take the nearest measured one, and kick_shift_mv is read on the ladder model of Kick shift with 100 ohm segments, 0.25 pF a tap and a window of 1 ns after the edge.
 - End pull is the shift of threshold 31 with one to five dummies per end against nine, without mismatch.
@@ -318,7 +318,7 @@ Every bench is an end string. Comparator 31 is read, with five comparators below
 Candidate 1
 ^^^^^^^^^^^
 
-On sky130A the inputs are W 6 L 1 and the loads and averaging resistors are 0.35 by 45 um. On ihp-sg13g2 the inputs are W 12 L 0.5 and the resistors 0.5 by 43 um. Both run at 7.5 uA per tail. The full tables are in the Static preamp candidates page. The main figures follow.
+On sky130A the inputs are W 6 L 1 and the loads and averaging resistors are 0.35 by 45 um. On ihp-sg13g2 the inputs are W 12 L 0.5 and the resistors 0.5 by 43 um. Both run at 7.5 uA per tail. The full tables are in the Tables section below. The main figures follow.
 
 .. list-table:: Candidate 1 at tt and ss_hot (study runs at bf81e6e on sky130A and c5e14c3 on ihp-sg13g2)
    :header-rows: 1
@@ -465,6 +465,13 @@ Candidate 2
 ^^^^^^^^^^^
 
 Candidate 2 was run for its operating point, gain and power only (``--quick``), because its power already shows that it cannot close. The second stage (W 3 L 0.5 inputs on sky130A and W 4 L 0.5 on ihp-sg13g2, with its own loads and no averaging) lifts G at tt to 18.32 and 4.27, but every preamp stage then takes 1.519 and 1.008 mW at worst, against 0.85 and 0.70 mW. Its tau_eq on sky130A is also 2.27 ns at ss_hot. It is dropped on both kits.
+
+Tables
+^^^^^^
+
+Every table of the static candidates follows, per kit and candidate, each naming the run that made it. A figure marked (miss) fails its limit.
+
+.. include:: comparator_static.rst
 
 Clocked preamp candidates
 ~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -1,17 +1,16 @@
-Static preamp candidates
-========================
-
 .. Written by ``python -m nyatile.comparator.sizing_tables`` from the study records
-   nyatile/comparator/data/study_static_KIT.json. Change the generator or the records, not this file.
-
-This page holds the figures of the static preamp study (``make study-static``) for each kit and candidate.
-Each candidate names the run that made its figures. The Comparator page gives the methods, the choice per
-kit and its reason.
+   nyatile/comparator/data/study_static_KIT.json, and included in the comparator notes.
+   Change the generator or the records, not this file.
 
 sky130A, candidate 1: one averaged static stage
------------------------------------------------
+"""""""""""""""""""""""""""""""""""""""""""""""
 
-Design (um): stage 1: inputs W 6 L 1, tails W 8 L 2, 2 fingers, loads 0.35 by 45 um, averaging resistors 0.35 by 45 um; StrongARM: pair W 4 L 0.5, tail W 2 L 0.15, cross-coupled NMOS W 8 L 0.5 and PMOS W 4 L 0.5, reset W 0.5 L 0.15; SR latch: NMOS W 0.5 L 0.15, PMOS W 0.5 L 0.15; ibias 7.5 uA, vcm 1.17 V, 3 dummies per end.
+Design, sizes in um:
+
+- stage 1: inputs W 6 L 1, tails W 8 L 2, 2 fingers, loads 0.35 by 45, averaging resistors 0.35 by 45
+- StrongARM: pair W 4 L 0.5, tail W 2 L 0.15, cross-coupled NMOS W 8 L 0.5 and PMOS W 4 L 0.5, reset W 0.5 L 0.15
+- SR latch: NMOS W 0.5 L 0.15, PMOS W 0.5 L 0.15
+- ibias 7.5 uA, vcm 1.17 V, 3 dummies per end
 
 Run: ``python -m nyatile.comparator.sizing --kit sky130A --candidate 1`` at commit bf81e6e; wall time 825.1 s.
 
@@ -223,9 +222,15 @@ Run: ``python -m nyatile.comparator.sizing --kit sky130A --candidate 1`` at comm
      - vcm 1.175, ceiling 1.175
 
 sky130A, candidate 2: an averaged static stage and a second static stage
-------------------------------------------------------------------------
+""""""""""""""""""""""""""""""""""""""""""""""""""""""""""""""""""""""""
 
-Design (um): stage 1: inputs W 6 L 1, tails W 8 L 2, 2 fingers, loads 0.35 by 45 um, averaging resistors 0.35 by 45 um; stage 2: inputs W 3 L 0.5, tails W 8 L 2, 2 fingers, loads 0.35 by 45 um; StrongARM: pair W 4 L 0.5, tail W 2 L 0.15, cross-coupled NMOS W 8 L 0.5 and PMOS W 4 L 0.5, reset W 0.5 L 0.15; SR latch: NMOS W 0.5 L 0.15, PMOS W 0.5 L 0.15; ibias 7.5 uA, vcm 1.17 V, 3 dummies per end.
+Design, sizes in um:
+
+- stage 1: inputs W 6 L 1, tails W 8 L 2, 2 fingers, loads 0.35 by 45, averaging resistors 0.35 by 45
+- stage 2: inputs W 3 L 0.5, tails W 8 L 2, 2 fingers, loads 0.35 by 45
+- StrongARM: pair W 4 L 0.5, tail W 2 L 0.15, cross-coupled NMOS W 8 L 0.5 and PMOS W 4 L 0.5, reset W 0.5 L 0.15
+- SR latch: NMOS W 0.5 L 0.15, PMOS W 0.5 L 0.15
+- ibias 7.5 uA, vcm 1.17 V, 3 dummies per end
 
 Run: ``python -m nyatile.comparator.sizing --kit sky130A --candidate 2 --quick`` at commit bf81e6e; wall time 28.0 s.
 
@@ -284,9 +289,14 @@ Run: ``python -m nyatile.comparator.sizing --kit sky130A --candidate 2 --quick``
 This candidate ran with ``--quick``: operating point, gain and power only.
 
 ihp-sg13g2, candidate 1: one averaged static stage
---------------------------------------------------
+""""""""""""""""""""""""""""""""""""""""""""""""""
 
-Design (um): stage 1: inputs W 12 L 0.5, tails W 16 L 4, 2 fingers, loads 0.5 by 43 um, averaging resistors 0.5 by 43 um; StrongARM: pair W 4 L 0.5, tail W 2 L 0.13, cross-coupled NMOS W 12 L 0.5 and PMOS W 6 L 0.5, reset W 0.5 L 0.13; SR latch: NMOS W 0.5 L 0.13, PMOS W 0.5 L 0.13; ibias 7.5 uA, vcm 0.67 V, 3 dummies per end.
+Design, sizes in um:
+
+- stage 1: inputs W 12 L 0.5, tails W 16 L 4, 2 fingers, loads 0.5 by 43, averaging resistors 0.5 by 43
+- StrongARM: pair W 4 L 0.5, tail W 2 L 0.13, cross-coupled NMOS W 12 L 0.5 and PMOS W 6 L 0.5, reset W 0.5 L 0.13
+- SR latch: NMOS W 0.5 L 0.13, PMOS W 0.5 L 0.13
+- ibias 7.5 uA, vcm 0.67 V, 3 dummies per end
 
 Run: ``python -m nyatile.comparator.sizing --kit ihp-sg13g2 --candidate 1`` at commit c5e14c3; wall time 704.5 s.
 
@@ -498,9 +508,15 @@ Run: ``python -m nyatile.comparator.sizing --kit ihp-sg13g2 --candidate 1`` at c
      - vcm 0.670, ceiling 0.755
 
 ihp-sg13g2, candidate 2: an averaged static stage and a second static stage
----------------------------------------------------------------------------
+"""""""""""""""""""""""""""""""""""""""""""""""""""""""""""""""""""""""""""
 
-Design (um): stage 1: inputs W 12 L 0.5, tails W 16 L 4, 2 fingers, loads 0.5 by 43 um, averaging resistors 0.5 by 43 um; stage 2: inputs W 4 L 0.5, tails W 8 L 2, 2 fingers, loads 0.5 by 43 um; StrongARM: pair W 4 L 0.5, tail W 2 L 0.13, cross-coupled NMOS W 12 L 0.5 and PMOS W 6 L 0.5, reset W 0.5 L 0.13; SR latch: NMOS W 0.5 L 0.13, PMOS W 0.5 L 0.13; ibias 7.5 uA, vcm 0.67 V, 3 dummies per end.
+Design, sizes in um:
+
+- stage 1: inputs W 12 L 0.5, tails W 16 L 4, 2 fingers, loads 0.5 by 43, averaging resistors 0.5 by 43
+- stage 2: inputs W 4 L 0.5, tails W 8 L 2, 2 fingers, loads 0.5 by 43
+- StrongARM: pair W 4 L 0.5, tail W 2 L 0.13, cross-coupled NMOS W 12 L 0.5 and PMOS W 6 L 0.5, reset W 0.5 L 0.13
+- SR latch: NMOS W 0.5 L 0.13, PMOS W 0.5 L 0.13
+- ibias 7.5 uA, vcm 0.67 V, 3 dummies per end
 
 Run: ``python -m nyatile.comparator.sizing --kit ihp-sg13g2 --candidate 2 --quick`` at commit c5e14c3; wall time 35.0 s.
 

@@ -13,7 +13,10 @@ def test_the_page_is_the_one_the_records_write():
 
 def test_a_page_that_differs_from_the_records_fails_the_check(tmp_path, monkeypatch):
     page = tmp_path / "comparator_static.rst"
-    page.write_text(sizing_tables.TARGET.read_text().replace("0.35 by 45 um", "0.35 by 40 um"))
+    text = sizing_tables.TARGET.read_text()
+    changed = text.replace("loads 0.35 by 45", "loads 0.35 by 40", 1)
+    assert changed != text
+    page.write_text(changed)
     monkeypatch.setattr(sizing_tables, "TARGET", page)
     assert main(["--check"]) == 1
 

@@ -14,15 +14,9 @@ TABLE = ("tt", "ss_hot")
 GATED = ("tt", "ss_hot", "ff_cold")
 NAMES = {1: "one averaged static stage", 2: "an averaged static stage and a second static stage"}
 HEAD = """\
-Static preamp candidates
-========================
-
 .. Written by ``python -m nyatile.comparator.sizing_tables`` from the study records
-   nyatile/comparator/data/study_static_KIT.json. Change the generator or the records, not this file.
-
-This page holds the figures of the static preamp study (``make study-static``) for each kit and candidate.
-Each candidate names the run that made its figures. The Comparator page gives the methods, the choice per
-kit and its reason.
+   nyatile/comparator/data/study_static_KIT.json, and included in the comparator notes.
+   Change the generator or the records, not this file.
 """
 
 
@@ -73,14 +67,15 @@ def describe(record):
     words = []
     for index, stage in enumerate(chosen.design.stages, 1):
         load = stage.load
-        average = f", averaging resistors {stage.average.w:g} by {stage.average.l:g} um" if stage.average else ""
+        average = f", averaging resistors {stage.average.w:g} by {stage.average.l:g}" if stage.average else ""
         words.append(f"stage {index}: inputs {size(stage.pair)}, tails {size(stage.tail)}, "
-                     f"loads {load.w:g} by {load.l:g} um{average}")
+                     f"loads {load.w:g} by {load.l:g}{average}")
     latch, hold = chosen.design.latch, chosen.design.hold
     words.append(f"StrongARM: pair {size(latch.pair)}, tail {size(latch.tail)}, cross-coupled NMOS {size(latch.nmos)} "
                  f"and PMOS {size(latch.pmos)}, reset {size(latch.reset)}")
     words.append(f"SR latch: NMOS {size(hold.nmos)}, PMOS {size(hold.pmos)}")
-    return "; ".join(words) + f"; ibias {record['ibias_ua']:g} uA, vcm {record['vcm']:g} V, {record['dummies']} dummies per end."
+    words.append(f"ibias {record['ibias_ua']:g} uA, vcm {record['vcm']:g} V, {record['dummies']} dummies per end")
+    return "Design, sizes in um:\n\n" + "".join(f"- {line}\n" for line in words)
 
 
 def run_line(record):
@@ -203,7 +198,7 @@ def vcm_table(record):
 def candidate_section(record):
     number_ = record["candidate"]
     title = f"{record['kit']}, candidate {number_}: {NAMES.get(number_, 'candidate')}"
-    parts = [title + "\n" + "-" * len(title) + "\n", "Design (um): " + describe(record) + "\n", run_line(record) + "\n",
+    parts = [title + "\n" + '"' * len(title) + "\n", describe(record), run_line(record) + "\n",
              operating_table(record)]
     if record.get("quick"):
         parts.append("This candidate ran with ``--quick``: operating point, gain and power only.\n")
