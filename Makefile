@@ -30,6 +30,7 @@ margins: build-all
 test:
 	$(PYTHON) -m pytest -q
 
+# outside CI: the mismatch fit, about 46 s of wall time on three ngspice runs at a time
 pelgrom:
 	for kit in $(KITS); do $(PYTHON) -m nyatile.comparator.mismatch --kit $$kit || exit 1; done
 	$(PYTHON) -m nyatile.comparator.mismatch --plot doc/figures/pelgrom.png
@@ -37,7 +38,7 @@ pelgrom:
 signoff: build-all
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-# outside CI
+# outside CI: the clocked preamp candidates, about 27 s of wall time on two ngspice runs at a time
 study-clocked:
 	for kit in $(KITS); do $(PYTHON) -m nyatile.comparator.study_clocked --kit $$kit || exit 1; done
 
