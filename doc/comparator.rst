@@ -385,7 +385,7 @@ On sky130A the inputs are W 6 L 1 and the loads and averaging resistors are 0.35
      - 0.37
    * - tails and the rest (mV)
      - 0.18
-     - 0.00
+     - not resolved
      - 0.71
      - 0.85
    * - StrongARM and SR latch over G (mV)
@@ -413,6 +413,8 @@ On sky130A the inputs are W 6 L 1 and the loads and averaging resistors are 0.35
      - 357
      - 214
      - 132
+
+The rest of the preamp spread, after pair A, pair B and the loads, is not resolved on sky130A at ss_hot, because those three shares already come to 1.53 mV against a Monte Carlo preamp spread of 1.51 mV, within the sampling error of 30 samples.
 
 The hand time constant lies 5.2% above tau_eq at tt on sky130A and 16.8% above it on ihp-sg13g2, within the 30% that the study allows.
 

@@ -103,7 +103,7 @@ Run: ``python -m nyatile.comparator.sizing --kit sky130A --candidate 1`` at comm
      - 0.50
    * - tails and the rest of the preamp
      - 0.18
-     - 0.00
+     - not resolved, the counted shares exceed the preamp spread
    * - StrongARM and SR latch over G, limit 1.0
      - 1.79 (miss)
      - 1.76 (miss)

@@ -203,3 +203,15 @@ def test_fitted_pair_without_a_fit_is_refused(tmp_path, monkeypatch):
     monkeypatch.setattr(pelgrom.load_fit, "__defaults__", (tmp_path,))
     with pytest.raises(sizing_offset.StudyError, match="no fitted pair sigma"):
         sizing_offset.fitted_pair(candidate("sky130A", 1))
+
+
+# PREAMP REST
+
+def test_the_rest_of_the_preamp_spread_is_what_the_counted_shares_leave():
+    from nyatile.comparator.sizing_offset import rest
+    assert rest(1.5, 1.2**2) == pytest.approx(0.9)
+
+
+def test_counted_shares_above_the_preamp_spread_leave_no_figure_rather_than_zero():
+    from nyatile.comparator.sizing_offset import rest
+    assert rest(1.5, 1.6**2) is None

@@ -58,6 +58,17 @@ def kick(string, vdd, state):
 
 # PARTS ALONE
 
+def spread_deck(circuit, current, count, figure):
+    """Each node of the circuit fed with one current; figure gives the printed value of pair index."""
+    nodes = circuit.ports[1:]
+    lines = [subcircuit(circuit.check())]
+    lines += [f"i{index} 0 {node} {current:.6g}" for index, node in enumerate(nodes)]
+    lines.append(f"x{circuit.name} 0 {' '.join(nodes)} {circuit.name}")
+    control = ["op"] + [f"let {figure(index)}" for index in range(count)]
+    control += [f"print {figure(index).split()[0]}" for index in range(count)]
+    return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n"
+
+
 def pair_spread(kit, device, current, count=30):
     """Pairs of diode-connected devices at one current each, every device its own mismatch draw."""
     circuit = Circuit("pairs", kit, ["vss"] + [f"g{index}" for index in range(2 * count)])
@@ -65,12 +76,7 @@ def pair_spread(kit, device, current, count=30):
         for finger in range(device.fingers):
             circuit.add(f"XM{index}_{finger}", "nmos", {"d": f"g{index}", "g": f"g{index}", "s": "vss", "b": "vss"},
                         w=device.w, l=device.l)
-    lines = [subcircuit(circuit.check())]
-    lines += [f"i{index} 0 g{index} {current:.6g}" for index in range(2 * count)]
-    lines.append(f"xpairs 0 {' '.join(f'g{index}' for index in range(2 * count))} pairs")
-    control = ["op"] + [f"let pair{index} = v(g{2 * index}) - v(g{2 * index + 1})" for index in range(count)]
-    control += [f"print pair{index}" for index in range(count)]
-    return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n"
+    return spread_deck(circuit, current, count, lambda index: f"pair{index} = v(g{2 * index}) - v(g{2 * index + 1})")
 
 
 def resistor_spread(kit, resistor, current, count=30):
@@ -81,9 +87,5 @@ def resistor_spread(kit, resistor, current, count=30):
     builder = Builder(circuit)
     for index in range(2 * count):
         builder.resistor(f"R{index}_", resistor, f"r{index}", "vss")
-    lines = [subcircuit(circuit.check())]
-    lines += [f"i{index} 0 r{index} {current:.6g}" for index in range(2 * count)]
-    lines.append(f"xloads 0 {' '.join(f'r{index}' for index in range(2 * count))} loads")
-    control = ["op"] + [f"let ratio{index} = v(r{2 * index}) / v(r{2 * index + 1}) - 1" for index in range(count)]
-    control += [f"print ratio{index}" for index in range(count)]
-    return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n"
+    return spread_deck(circuit, current, count,
+                       lambda index: f"ratio{index} = v(r{2 * index}) / v(r{2 * index + 1}) - 1")

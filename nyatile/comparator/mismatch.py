@@ -21,6 +21,7 @@ FAMILIES = {1.0: ("square", "o"), 2.0: ("W = 2 L", "D"), 4.0: ("W = 4 L", "s"), 
 def study(kit_name, runs, argv):
     kit = get_kit(kit_name)
     start = time.monotonic()
+    run_by = provenance("nyatile.comparator.mismatch", argv)
     found = simulate(kit.name, runs / kit.name)
 
     record = {"kit": kit.name, "device": kit.device("nmos").model, "corner": "tt", "current_ua": CURRENT_UA,
@@ -29,7 +30,7 @@ def study(kit_name, runs, argv):
     check = compare_readings(found["threshold_mv"], found["search_mv"])
     check.update({"w": CHECK_GEOMETRY[0], "l": CHECK_GEOMETRY[1], "fit_mv": sigma_mv(record, *CHECK_GEOMETRY)})
     record["check"] = check
-    record["run"] = provenance("nyatile.comparator.mismatch", argv) | {"wall_s": round(time.monotonic() - start, 1)}
+    record["run"] = run_by | {"wall_s": round(time.monotonic() - start, 1)}
     return record
 
 

@@ -4,7 +4,6 @@ import resource
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass
 from pathlib import Path
 
 from ..kits import get_kit
@@ -18,15 +17,6 @@ from .sizing_figures import StudyError
 RUNS = Path("build/study")
 DATA = Path(__file__).parent / "data"
 WORKERS = 2                 # ngspice runs at once
-
-
-@dataclass(frozen=True)
-class Job:
-    name: str
-    kit: str
-    corner: str
-    body: str
-    seed: int = None
 
 
 def execute(job, folder):
@@ -66,8 +56,9 @@ def main(argv=None):
     try:
         chosen = candidate(get_kit(args.kit).name, args.candidate)
         folder = RUNS / chosen.kit / f"candidate{chosen.number}"
+        run_by = provenance("nyatile.comparator.sizing", argv)
         record = study.study(chosen, lambda jobs: run_all(jobs, folder), folder, args.quick)
-        record["run"] = provenance("nyatile.comparator.sizing", argv)
+        record["run"] = run_by
     except (StudyError, SimulationError, ProvenanceError, KeyError) as refusal:
         print(f"sizing: {refusal}", file=sys.stderr)
         return 2

@@ -1,6 +1,9 @@
 import math
 import re
+from dataclasses import dataclass
 
+from ..kits import get_kit
+from ..kits.models import corner, supply
 from .benches import MODEL, NYQUIST
 
 NUMBER = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
@@ -22,6 +25,19 @@ DROP_V = {"sky130A": 0.58, "ihp-sg13g2": 0.25}
 
 class StudyError(ValueError):
     pass
+
+
+@dataclass(frozen=True)
+class Job:
+    name: str
+    kit: str
+    corner: str
+    body: str
+    seed: int = None
+
+
+def vdd(kit, corner_name):
+    return supply(get_kit(kit), corner(corner_name))
 
 
 # READING

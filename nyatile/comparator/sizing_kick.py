@@ -2,23 +2,16 @@ import json
 
 import numpy as np
 
-from ..kits import get_kit
-from ..kits.models import corner, supply
 from .benches import EDGE, end_string, middle_string
 from .benches_mc import kick
 from .kick import STATES, charges_from, kick_shift
-from .sizing_figures import StudyError, check
+from .sizing_figures import Job, StudyError, check, vdd
 
 MEASURED = (31, 16, 1)
 R_SEG = 100.0               # ohm
 C_TAP = 0.25e-12            # F
 WINDOW = (0.0, 1e-9)        # s from the rising edge
 CORNERS = ("tt", "ss_hot")
-
-
-def job(name, kit, corner_name, body, seed=None):
-    from .sizing import Job
-    return Job(name, kit, corner_name, body, seed)
 
 
 def string_of(chosen, k):
@@ -28,10 +21,10 @@ def string_of(chosen, k):
 def kick_jobs(chosen):
     jobs = []
     for name in CORNERS:
-        vdd = supply(get_kit(chosen.kit), corner(name))
+        supply_v = vdd(chosen.kit, name)
         for k in MEASURED:
             for state in STATES:
-                jobs.append(job(f"kick_{name}_{k}_{state}", chosen.kit, name, kick(string_of(chosen, k), vdd, state)))
+                jobs.append(Job(f"kick_{name}_{k}_{state}", chosen.kit, name, kick(string_of(chosen, k), supply_v, state)))
     return jobs
 
 

@@ -1,12 +1,11 @@
 import math
 
 from ..kits import get_kit
-from ..kits.models import corner, supply
 from .benches import LSB, end_string, middle_string
 from .benches_dc import crossings
 from .benches_mc import offset, pair_spread, resistor_spread
 from .circuit import Device
-from .sizing_figures import SHARE_MV, StudyError, read, sigma, verdict
+from .sizing_figures import SHARE_MV, Job, StudyError, read, sigma, vdd, verdict
 
 SEEDS = range(1, 31)
 TABLE = ("tt", "ss_hot")
@@ -17,15 +16,6 @@ SPREAD_MV = 12.0            # offset_spread: mean +- 3 sigma within this
 DNL_LSB = 0.5
 
 
-def job(name, kit, corner_name, body, seed=None):
-    from .sizing import Job
-    return Job(name, kit, corner_name, body, seed)
-
-
-def vdd(kit, corner_name):
-    return supply(get_kit(kit), corner(corner_name))
-
-
 def window(chosen):
     return 0.02 if chosen.kit == "sky130A" else 0.04
 
@@ -34,7 +24,7 @@ def window(chosen):
 
 def mc_jobs(chosen):
     string = end_string(chosen)
-    return [job(f"mc_{name}_{seed}", chosen.kit, name, offset(string, vdd(chosen.kit, name), window(chosen)), seed)
+    return [Job(f"mc_{name}_{seed}", chosen.kit, name, offset(string, vdd(chosen.kit, name), window(chosen)), seed)
             for name in TABLE for seed in SEEDS]
 
 
@@ -66,8 +56,8 @@ def part_jobs(chosen, currents):
     for name in TABLE:
         tail = currents[name]
         for seed in (1, 2):
-            jobs.append(job(f"pairs_{name}_{seed}", chosen.kit, name, pair_spread(get_kit(chosen.kit), pair, tail / 2), seed))
-            jobs.append(job(f"loads_{name}_{seed}", chosen.kit, name,
+            jobs.append(Job(f"pairs_{name}_{seed}", chosen.kit, name, pair_spread(get_kit(chosen.kit), pair, tail / 2), seed))
+            jobs.append(Job(f"loads_{name}_{seed}", chosen.kit, name,
                             resistor_spread(get_kit(chosen.kit), stage.load, tail), seed))
     return jobs
 
@@ -90,13 +80,19 @@ def shares(chosen, logs, corner_name, op, weights, mc):
              "latch_over_g_mv": mc["latch_over_g_mv"], "pair_alone_mv": pair, "load_ratio": ratio}
     found["pair_fit_mv"] = fitted_pair(chosen)
     counted = found["pair_a_mv"] ** 2 + found["pair_b_mv"] ** 2 + found["loads_mv"] ** 2
-    found["tails_and_rest_mv"] = math.sqrt(max(0.0, mc["preamp_mv"] ** 2 - counted))
+    found["tails_and_rest_mv"] = rest(mc["preamp_mv"], counted)
     found["root_sum_mv"] = math.sqrt(counted + found["latch_over_g_mv"] ** 2)
     budget = SHARE_MV[chosen.kit]
     found["pass"] = {"pair_a": found["pair_a_mv"] <= budget["pair"], "pair_b": found["pair_b_mv"] <= budget["pair"],
                      "loads": found["loads_mv"] <= budget["loads"], "latch": found["latch_over_g_mv"] <= budget["latch"],
                      "total": mc["total_mv"] <= 2.5}
     return found
+
+
+def rest(preamp_mv, counted):
+    """The preamp spread that the counted shares leave, or None where they already exceed it."""
+    left = preamp_mv**2 - counted
+    return math.sqrt(left) if left >= 0 else None
 
 
 def fitted_pair(chosen):
@@ -118,10 +114,10 @@ def fault_jobs(chosen):
     broken = replace(broken, fault=FAULT)
     middle = middle_string(chosen)
     ks = list(range(14, 19))
-    return [job("fault_healthy", chosen.kit, "tt", offset(healthy, vdd(chosen.kit, "tt"), FAULT_WINDOW)),
-            job("fault_offset", chosen.kit, "tt", offset(broken, vdd(chosen.kit, "tt"), FAULT_WINDOW)),
-            job("fault_middle_healthy", chosen.kit, "tt", crossings(middle, ks, span=0.04)),
-            job("fault_middle", chosen.kit, "tt", crossings(replace(middle, fault=FAULT), ks, span=0.04))]
+    return [Job("fault_healthy", chosen.kit, "tt", offset(healthy, vdd(chosen.kit, "tt"), FAULT_WINDOW)),
+            Job("fault_offset", chosen.kit, "tt", offset(broken, vdd(chosen.kit, "tt"), FAULT_WINDOW)),
+            Job("fault_middle_healthy", chosen.kit, "tt", crossings(middle, ks, span=0.04)),
+            Job("fault_middle", chosen.kit, "tt", crossings(replace(middle, fault=FAULT), ks, span=0.04))]
 
 
 def code_width_sigma(mc, weights):

@@ -1,12 +1,10 @@
 import math
 
-from ..kits import get_kit
-from ..kits.models import corner, supply
 from . import sizing_kick, sizing_offset
 from .benches import LSB, TAP, characterise, end_string, probe_lines, tag
 from .benches_dc import common_mode, crossings, weights
-from .sizing_figures import (DROP_V, LIMITS, POWER_MW, check, device, margin, output_parts, read, spread,
-                             tau_eq, verdict, worst)
+from .sizing_figures import (DROP_V, LIMITS, POWER_MW, Job, check, device, margin, output_parts, read, spread,
+                             tau_eq, vdd, verdict, worst)
 
 GATED = ("tt", "ss_hot", "ff_cold")
 CROSSINGS = ("ss_cold", "ff_hot", "sf_cold", "sf_hot", "fs_cold", "fs_hot", "ss_low_rc", "ff_high_rc",
@@ -20,22 +18,13 @@ VCM_LEVELS = {"sky130A": [0.80 + 0.025 * step for step in range(25)],
               "ihp-sg13g2": [0.55 + 0.01 * step for step in range(26)]}
 
 
-def job(name, kit, corner_name, body, seed=None):
-    from .sizing import Job
-    return Job(name, kit, corner_name, body, seed)
-
-
-def vdd(kit, corner_name):
-    return supply(get_kit(kit), corner(corner_name))
-
-
 # OPERATING POINT
 
 def op_jobs(chosen):
     string = end_string(chosen)
-    jobs = [job(f"op_{name}", chosen.kit, name, characterise(string, vdd(chosen.kit, name)))
+    jobs = [Job(f"op_{name}", chosen.kit, name, characterise(string, vdd(chosen.kit, name)))
             for name in GATED + CROSSINGS]
-    jobs += [job(f"op_{name}", chosen.kit, base, characterise(string, vdd(chosen.kit, base), scale))
+    jobs += [Job(f"op_{name}", chosen.kit, base, characterise(string, vdd(chosen.kit, base), scale))
              for name, (base, scale) in IBIAS.items()]
     return jobs
 
@@ -95,7 +84,7 @@ def power_mw(chosen, figures, supply_v, scale=1.0):
 
 def weight_jobs(chosen):
     string = end_string(chosen)
-    return [job(f"weights_{name}", chosen.kit, name, weights(string)) for name in TABLE]
+    return [Job(f"weights_{name}", chosen.kit, name, weights(string)) for name in TABLE]
 
 
 def averaging(chosen, log):
@@ -118,9 +107,9 @@ def end_pull_jobs(chosen):
     jobs = []
     for dummies in range(1, 6):
         string = end_string(chosen, dummies=dummies, below=max(chosen.below, dummies + 2))
-        jobs.append(job(f"endpull_{dummies}", chosen.kit, "tt", crossings(string, [31])))
+        jobs.append(Job(f"endpull_{dummies}", chosen.kit, "tt", crossings(string, [31])))
     reference = end_string(chosen, dummies=9, below=9)
-    jobs.append(job("endpull_reference", chosen.kit, "tt", crossings(reference, [31])))
+    jobs.append(Job("endpull_reference", chosen.kit, "tt", crossings(reference, [31])))
     return jobs
 
 
@@ -139,7 +128,7 @@ def end_pull(chosen, logs):
 
 def vcm_jobs(chosen):
     string = end_string(chosen)
-    return [job(f"vcm_{name}", chosen.kit, name, common_mode(string, VCM_LEVELS[chosen.kit]))
+    return [Job(f"vcm_{name}", chosen.kit, name, common_mode(string, VCM_LEVELS[chosen.kit]))
             for name in ("tt",) + sizing_offset.SWEEP]
 
 

@@ -5,6 +5,7 @@ from pathlib import Path
 
 from ..kits import KITS
 from .candidates import candidate
+from .sizing_offset import rest
 from .sizing_figures import POWER_MW, SHARE_MV, StudyError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -124,6 +125,12 @@ def capacitance_table(record):
     return table("C_out by part, fF on one output", ["Part", *TABLE], rows)
 
 
+def rest_cell(shares, mc):
+    counted = sum(shares[key] ** 2 for key in ("pair_a_mv", "pair_b_mv", "loads_mv"))
+    left = rest(mc["preamp_mv"], counted)
+    return number(left) if left is not None else "not resolved, the counted shares exceed the preamp spread"
+
+
 def shares_table(record):
     budget = SHARE_MV[record["kit"]]
     shares, mc = record["shares"], record["monte_carlo"]
@@ -133,7 +140,7 @@ def shares_table(record):
                                                    for name in TABLE],
             [f"loads, limit {budget['loads']}"] + [number(shares[name]["loads_mv"]) + mark(shares[name]["pass"]["loads"])
                                                    for name in TABLE],
-            ["tails and the rest of the preamp"] + [number(shares[name]["tails_and_rest_mv"]) for name in TABLE],
+            ["tails and the rest of the preamp"] + [rest_cell(shares[name], mc[name]) for name in TABLE],
             [f"StrongARM and SR latch over G, limit {budget['latch']}"]
             + [number(shares[name]["latch_over_g_mv"]) + mark(shares[name]["pass"]["latch"]) for name in TABLE],
             ["root sum of the shares"] + [number(shares[name]["root_sum_mv"]) for name in TABLE],
