@@ -32,23 +32,23 @@ test:
 
 # outside CI: the mismatch fit, about 46 s of wall time on three ngspice runs at a time
 pelgrom:
-	for kit in $(KITS); do $(PYTHON) -m nyatile.comparator.mismatch --kit $$kit || exit 1; done
-	$(PYTHON) -m nyatile.comparator.mismatch --plot doc/figures/pelgrom.png
+	for kit in $(KITS); do $(PYTHON) -m nyatile.comparator.study.mismatch.run --kit $$kit || exit 1; done
+	$(PYTHON) -m nyatile.comparator.study.mismatch.run --plot doc/figures/pelgrom.png
 
 signoff: build-all
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # outside CI: the clocked preamp candidates, about 27 s of wall time on two ngspice runs at a time
 study-clocked:
-	for kit in $(KITS); do $(PYTHON) -m nyatile.comparator.study_clocked --kit $$kit || exit 1; done
+	for kit in $(KITS); do $(PYTHON) -m nyatile.comparator.study.clocked.run --kit $$kit || exit 1; done
 
 # outside CI: the static preamp candidates on the schematic, about 27 minutes of wall time on two ngspice runs at a time
 study-static:
 	for kit in $(KITS); do \
-		$(PYTHON) -m nyatile.comparator.sizing --kit $$kit --candidate 1 || exit 1; \
-		$(PYTHON) -m nyatile.comparator.sizing --kit $$kit --candidate 2 --quick || exit 1; \
+		$(PYTHON) -m nyatile.comparator.study.static.run --kit $$kit --candidate 1 || exit 1; \
+		$(PYTHON) -m nyatile.comparator.study.static.run --kit $$kit --candidate 2 --quick || exit 1; \
 	done
-	$(PYTHON) -m nyatile.comparator.sizing_tables
+	$(PYTHON) -m nyatile.comparator.study.static.tables
 
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
-.. Written by ``python -m nyatile.comparator.sizing_tables`` from the study records
-   nyatile/comparator/data/study_static_KIT.json, and included in the comparator notes.
+.. Written by ``python -m nyatile.comparator.study.static.tables`` from the study records
+   nyatile/comparator/study/data/study_static_KIT.json, and included in the comparator notes.
    Change the generator or the records, not this file.
 
 sky130A, candidate 1: one averaged static stage

@@ -4,7 +4,7 @@ import re
 import pytest
 
 from nyatile.cells.spice import subcircuit
-from nyatile.comparator import study_clocked as study
+from nyatile.comparator.study.clocked import run as study
 from nyatile.comparator.circuit import comparator
 
 

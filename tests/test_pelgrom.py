@@ -3,9 +3,9 @@ import math
 
 import pytest
 
-from nyatile.comparator.mismatch import main
-from nyatile.comparator.mismatch_runs import GEOMETRIES, check_geometry, diode_bench, search_bench, simulate
-from nyatile.comparator.pelgrom import (KEEP_SECOND_TERM, FitError, check_points, choose, compare_readings, fit,
+from nyatile.comparator.study.mismatch.run import main
+from nyatile.comparator.study.mismatch.benches import GEOMETRIES, check_geometry, diode_bench, search_bench, simulate
+from nyatile.comparator.study.mismatch.fit import (KEEP_SECOND_TERM, FitError, check_points, choose, compare_readings, fit,
                                         load_fit, point, save_fit, sigma_mv)
 from nyatile.kits import KitError
 

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.linalg import eigh_tridiagonal
 
-from .kick_charges import (STATES, ChargeTable, KickError, charges_from, comparator_count, decision_window,
+from .charges import (STATES, ChargeTable, KickError, charges_from, comparator_count, decision_window,
                            positive, read_charges, same_for_all, tap_capacitance)
 
 CHUNK = 4096                # grid times per block of the modal drive, to bound memory

@@ -49,6 +49,8 @@ class Kit:
     res_unit: tuple = ()        # w and l of the ladder's unit segment of about 100 ohm
     res_wide: tuple = ()        # w and l of a long, narrower segment
     junction_length: float = 0  # contacted source or drain of one finger, um; 0 where the model sizes its own junctions
+    operating_point: dict = field(default_factory=dict)   # ngspice's names for the nmos model's operating point
+    transient_options: str = ""  # ngspice options of the studies' transient decks
 
     def has(self, name):
         return name in self.layers

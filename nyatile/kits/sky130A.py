@@ -154,4 +154,8 @@ KIT = Kit(
     res_wide=(2.85, 2.0),
     # the models take no junction unless ad, as, pd and ps are given
     junction_length=0.29,
+    operating_point={"prefix": "m", "inner": "msky130_fd_pr__nfet_01v8", "id": "id", "vdsat": "vdsat",
+                     "junction": ("capbd",), "cgd": ("cgdo",), "gate": ("cgg", "cgso", "cgdo", "cgbo")},
+    # as the sign-off configuration sets it for sky130A
+    transient_options=".options reltol=1e-4\n",
 )

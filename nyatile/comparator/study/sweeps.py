@@ -1,4 +1,4 @@
-from .benches import MODEL, TAP, netlist, tag, threshold
+from .string import TAP, netlist, tag, threshold
 
 
 # ZERO CROSSINGS
@@ -37,11 +37,10 @@ def weights(string):
     return netlist(string) + ".control\n" + "\n".join(lines) + "\n.endc\n"
 
 
-
 # COMMON MODE
 
 def margin_lines(string, point):
-    names = MODEL[string.kit.name]
+    names = string.kit.operating_point
     fingers = string.design.stages[0].tail.fingers
     lines = []
     for short, device in (("a", "S1A1"), ("b", "S1B1"), ("c", "S1C1"), ("d", "S1D1"),

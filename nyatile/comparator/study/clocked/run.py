@@ -5,12 +5,12 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from ..kits import get_kit
-from ..kits.models import corner
-from .clocked_benches import OVERDRIVE, energy_deck, energy_figures, probed, worst
-from .clocked_designs import (COMPARATORS, DATA, PERIOD, WORKERS, StudyError, averaged_then_clocked, integrating,
-                              pair_offset_mv, references, setting, split_side)
-from .ngspice import run
+from ....kits import get_kit
+from ....kits.models import corner
+from ..ngspice import run
+from .benches import OVERDRIVE, energy_deck, energy_figures, probed, worst
+from .designs import (COMPARATORS, DATA, PERIOD, WORKERS, StudyError, averaged_then_clocked, integrating,
+                      pair_offset_mv, references, setting, split_side)
 
 # the tests reach the designs and benches through this module
 __all__ = ["StudyError", "averaged_then_clocked", "budget_energy_fj", "energy_figures", "fitting_area", "integrating",
@@ -137,12 +137,12 @@ def study(kit, root):
         "static_clocked": static_clocked_figures(kit, results),
         "seconds_per_deck": sum(figure["seconds"] for figure in results.values()) / len(results),
         "wall_seconds": time.perf_counter() - started,
-        "command": f"python -m nyatile.comparator.study_clocked --kit {kit.name}",
+        "command": f"python -m nyatile.comparator.study.clocked.run --kit {kit.name}",
     }
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m nyatile.comparator.study_clocked",
+    parser = argparse.ArgumentParser(prog="python -m nyatile.comparator.study.clocked.run",
                                      description="Energy, gain and delay of the clocked preamp candidates.")
     parser.add_argument("--kit", required=True, help="sky130A or ihp-sg13g2")
     arguments = parser.parse_args(argv)

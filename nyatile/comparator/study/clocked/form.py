@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from .circuit import Device
+from ...circuit import Device
 
 
 @dataclass(frozen=True)

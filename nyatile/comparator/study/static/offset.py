@@ -1,19 +1,14 @@
 import math
 
-from ..kits import get_kit
-from .benches import LSB, end_string, middle_string
-from .benches_dc import crossings
-from .benches_mc import offset, pair_spread, resistor_spread
-from .circuit import Device
-from .sizing_figures import SHARE_MV, Job, StudyError, read, sigma, vdd, verdict
+from ....kits import get_kit
+from ...circuit import Device
+from ..mismatch.fit import FitError, load_fit, sigma_mv
+from ..spreads import pair_spread, resistor_spread
+from ..string import LSB, end_string
+from ..transient import offset
+from .figures import SHARE_MV, TABLE, Job, StudyError, read, sigma, vdd
 
 SEEDS = range(1, 31)
-TABLE = ("tt", "ss_hot")
-SWEEP = ("ss_cold", "ff_hot", "sf_cold", "sf_hot", "fs_cold", "fs_hot")
-FAULT = "S1A"
-FAULT_WINDOW = 0.06
-SPREAD_MV = 12.0            # offset_spread: mean +- 3 sigma within this
-DNL_LSB = 0.5
 
 
 def window(chosen):
@@ -97,8 +92,6 @@ def rest(preamp_mv, counted):
 
 def fitted_pair(chosen):
     """The mismatch fit's sigma of the pair device, at 4 uA and tt, beside the direct measurement."""
-    from .pelgrom import FitError, load_fit, sigma_mv
-
     pair = chosen.design.stages[0].pair
     try:
         return sigma_mv(load_fit(chosen.kit), pair.w * pair.fingers, pair.l)
@@ -106,48 +99,8 @@ def fitted_pair(chosen):
         raise StudyError(f"no fitted pair sigma: {error}") from None
 
 
-# HALF-WIDTH FAULTS
-
-def fault_jobs(chosen):
-    healthy, broken = end_string(chosen), end_string(chosen)
-    from dataclasses import replace
-    broken = replace(broken, fault=FAULT)
-    middle = middle_string(chosen)
-    ks = list(range(14, 19))
-    return [Job("fault_healthy", chosen.kit, "tt", offset(healthy, vdd(chosen.kit, "tt"), FAULT_WINDOW)),
-            Job("fault_offset", chosen.kit, "tt", offset(broken, vdd(chosen.kit, "tt"), FAULT_WINDOW)),
-            Job("fault_middle_healthy", chosen.kit, "tt", crossings(middle, ks, span=0.04)),
-            Job("fault_middle", chosen.kit, "tt", crossings(replace(middle, fault=FAULT), ks, span=0.04))]
-
-
 def code_width_sigma(mc, weights):
     """Sigma of a code width in LSB, with the preamp offsets of neighbours correlated by averaging."""
     preamp, latch = mc["preamp_mv"], mc["latch_over_g_mv"]
     rho = weights["neighbour_correlation"]
     return math.sqrt(2 * (preamp**2 * (1 - rho) + latch**2)) / (LSB * 1e3)
-
-
-def caught(shift_lsb, width_sigma, samples=30):
-    """Chance that at least one of the samples puts the changed code beyond the DNL limit."""
-    probability = 0.5 * (math.erfc((DNL_LSB - shift_lsb) / (width_sigma * math.sqrt(2)))
-                         + math.erfc((DNL_LSB + shift_lsb) / (width_sigma * math.sqrt(2))))
-    return 1 - (1 - probability) ** samples
-
-
-def faults(chosen, logs, mc, weights):
-    edge = 1e-4
-    shift = 1e3 * (sample(logs["fault_offset"][0], edge)[0] - sample(logs["fault_healthy"][0], edge)[0])
-    offset_fails = not verdict(abs(mc["mean_mv"] + shift) + 3 * mc["total_mv"], "max", SPREAD_MV)
-    ks = list(range(14, 19))
-    names = [f"cross_{k}" for k in ks]
-    healthy = read(logs["fault_middle_healthy"][0], names)
-    broken = read(logs["fault_middle"][0], names)
-    moved = {k: 1e3 * (broken[f"cross_{k}"] - healthy[f"cross_{k}"]) for k in ks}
-    widths = {f"{k}-{k + 1}": (moved[k + 1] - moved[k]) / (LSB * 1e3) for k in ks[:-1]}
-    largest = max(widths.values(), key=abs)
-    spread = code_width_sigma(mc, weights)
-    return {"half_width_input_offset": {"shift_mv": shift, "mean_plus_3_sigma_mv": abs(mc["mean_mv"] + shift) + 3 * mc["total_mv"],
-                                        "fails_row": offset_fails},
-            "half_width_input_dnl": {"threshold_shift_mv": {str(k): value for k, value in moved.items()},
-                                     "code_width_change_lsb": widths, "largest_lsb": largest,
-                                     "code_width_sigma_lsb": spread, "chance_caught": caught(largest, spread)}}

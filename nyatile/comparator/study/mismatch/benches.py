@@ -2,12 +2,12 @@ import math
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from ..cells.circuit import Circuit
-from ..cells.spice import subcircuit
-from ..kits import get_kit
-from ..kits.models import corner
-from .ngspice import run, values
-from .pelgrom import FitError
+from ....cells.circuit import Circuit
+from ....cells.spice import subcircuit
+from ....kits import get_kit
+from ....kits.models import corner
+from ..ngspice import run, values
+from .fit import FitError
 
 CURRENT_UA = 4.0            # per device
 SEEDS = range(1, 101)
@@ -28,11 +28,6 @@ COMMON_MODE = {"sky130A": 1.1, "ihp-sg13g2": 0.72}
 LOAD_OHM = 50e3
 TAIL_UA = 8.0
 SWEEP_MV = (-20.0, 20.0, 0.25)
-# the threshold of the device inside each kit's model subcircuit (an M card, or the PSP OSDI device)
-THRESHOLD = {
-    "sky130A": "@m.x1.xm{}.msky130_fd_pr__nfet_01v8[vth]",
-    "ihp-sg13g2": "@n.x1.xm{}.nsg13_lv_nmos[vth]",
-}
 
 
 def check_geometry(kit, w, l):
@@ -73,7 +68,9 @@ def diode_bench(kit, geometries):
 def search_bench(kit, w, l):
     """A pair with an 8 uA tail and ideal loads, its offset found by a sweep and its thresholds read at balance."""
     low, high, step = (value / 1000 for value in SWEEP_MV)
-    threshold = THRESHOLD[kit.name]
+    # the threshold of the device inside the kit's model subcircuit (an M card, or the PSP OSDI device)
+    names = kit.operating_point
+    threshold = f"@{names['prefix']}.x1.xm{{}}.{names['inner']}[vth]"
     cards = [
         pair(kit, "pair", w, l),
         "x1 d1 d2 g1 g2 s 0 pair",

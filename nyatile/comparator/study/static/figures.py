@@ -2,9 +2,15 @@ import math
 import re
 from dataclasses import dataclass
 
-from ..kits import get_kit
-from ..kits.models import corner, supply
-from .benches import MODEL, NYQUIST
+from ....kits import get_kit
+from ....kits.models import corner, supply
+from ..string import NYQUIST
+
+GATED = ("tt", "ss_hot", "ff_cold")
+CROSSINGS = ("ss_cold", "ff_hot", "sf_cold", "sf_hot", "fs_cold", "fs_hot", "ss_low_rc", "ff_high_rc",
+             "tt_nominal_supply")
+TABLE = ("tt", "ss_hot")    # the corners of the Monte Carlo and the offset shares
+SWEEP = ("ss_cold", "ff_hot", "sf_cold", "sf_hot", "fs_cold", "fs_hot")   # the vcm sweeps besides tt
 
 NUMBER = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 
@@ -111,17 +117,17 @@ def sigma(values):
 # OPERATING POINT
 
 def device(values, kit, short, key):
-    names = MODEL[kit]
+    names = get_kit(kit).operating_point
     key = {"id": names["id"], "vdsat": names["vdsat"]}.get(key, key)
     return values[f"{short}_{key}"]
 
 
 def gate(values, kit, short):
-    return sum(values[f"{short}_{key}"] for key in MODEL[kit]["gate"])
+    return sum(values[f"{short}_{key}"] for key in get_kit(kit).operating_point["gate"])
 
 
 def drain(values, kit, short):
-    names = MODEL[kit]
+    names = get_kit(kit).operating_point
     junction = sum(values[f"{short}_{key}"] for key in names["junction"])
     overlap = sum(values[f"{short}_{key}"] for key in names["cgd"]) + abs(values[f"{short}_cgd"])
     return junction, overlap

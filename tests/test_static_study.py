@@ -2,13 +2,15 @@ import math
 
 import pytest
 
-from nyatile.comparator.benches import end_string, faulty, middle_string, netlist
-from nyatile.comparator.candidates import bias_reference, candidate
-from nyatile.comparator.sizing_figures import (DROP_V, LIMITS, POWER_MW, StudyError, check, read, spread, tau_eq,
-                                               verdict, worst)
-from nyatile.comparator.sizing_kick import nearest, waveform
-from nyatile.comparator.sizing_offset import caught, sample
-from nyatile.comparator.sizing_study import propose
+from nyatile.comparator.designs import bias_reference
+from nyatile.comparator.study.static.candidates import candidate
+from nyatile.comparator.study.static.common_mode import propose
+from nyatile.comparator.study.static.faults import caught
+from nyatile.comparator.study.static.figures import (DROP_V, LIMITS, POWER_MW, StudyError, check, read, spread, tau_eq,
+                                                     verdict, worst)
+from nyatile.comparator.study.static.kickback import nearest, waveform
+from nyatile.comparator.study.static.offset import sample
+from nyatile.comparator.study.string import end_string, middle_string, netlist
 from nyatile.kits import KitError, get_kit
 
 NYQUIST = 47.66e6
@@ -157,18 +159,6 @@ def test_middle_string_is_centred_on_its_comparator(kit):
     assert (string.first, string.last) == (13, 19)
 
 
-def test_fault_halves_one_input_device_only(kit):
-    design = candidate(kit.name, 1).design
-    circuit = faulty(kit, design, "S1A")
-    changed = {device.name: device.params["w"] for device in circuit.devices if device.name.startswith("S1")}
-    assert all(changed[name] == pytest.approx(design.stages[0].pair.w / 2) for name in changed if name.startswith("S1A"))
-    assert all(changed[name] == pytest.approx(design.stages[0].pair.w) for name in changed if name[:3] in ("S1B", "S1C", "S1D"))
-    for item in circuit.devices:
-        if item.name.startswith("S1") and "ad" in item.params:
-            assert item.params["ad"] == pytest.approx(item.params["w"] * kit.junction_length)
-            assert item.params["pd"] == pytest.approx(2 * (item.params["w"] + kit.junction_length))
-
-
 def test_bias_reference_has_the_first_tail_size(kit):
     design = candidate(kit.name, 1).design
     devices = bias_reference(kit, design).devices
@@ -190,28 +180,28 @@ def test_static_records_hold_the_designs_of_the_code(kit_name):
     import json
     from pathlib import Path
 
-    from nyatile.comparator.candidates import candidate
-    record = json.loads((Path(__file__).parent.parent / "nyatile/comparator/data" / f"study_static_{kit_name}.json").read_text())
+    record = json.loads((Path(__file__).parent.parent / "nyatile/comparator/study/data"
+                         / f"study_static_{kit_name}.json").read_text())
     for number, figures in record["candidates"].items():
         assert figures["design"] == repr(candidate(kit_name, int(number)).design)
 
 
 def test_fitted_pair_without_a_fit_is_refused(tmp_path, monkeypatch):
-    from nyatile.comparator import pelgrom, sizing_offset
-    from nyatile.comparator.candidates import candidate
-    monkeypatch.setattr(pelgrom, "DATA", tmp_path)
-    monkeypatch.setattr(pelgrom.load_fit, "__defaults__", (tmp_path,))
-    with pytest.raises(sizing_offset.StudyError, match="no fitted pair sigma"):
-        sizing_offset.fitted_pair(candidate("sky130A", 1))
+    from nyatile.comparator.study.mismatch import fit
+    from nyatile.comparator.study.static import offset
+    monkeypatch.setattr(fit, "DATA", tmp_path)
+    monkeypatch.setattr(fit.load_fit, "__defaults__", (tmp_path,))
+    with pytest.raises(offset.StudyError, match="no fitted pair sigma"):
+        offset.fitted_pair(candidate("sky130A", 1))
 
 
 # PREAMP REST
 
 def test_the_rest_of_the_preamp_spread_is_what_the_counted_shares_leave():
-    from nyatile.comparator.sizing_offset import rest
+    from nyatile.comparator.study.static.offset import rest
     assert rest(1.5, 1.2**2) == pytest.approx(0.9)
 
 
 def test_counted_shares_above_the_preamp_spread_leave_no_figure_rather_than_zero():
-    from nyatile.comparator.sizing_offset import rest
+    from nyatile.comparator.study.static.offset import rest
     assert rest(1.5, 1.6**2) is None

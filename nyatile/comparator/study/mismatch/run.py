@@ -3,13 +3,12 @@ import sys
 import time
 from pathlib import Path
 
-from ..kits import KITS, KitError, get_kit
-from .mismatch_runs import CHECK_GEOMETRY, CURRENT_UA, simulate
-from .ngspice import SimulationError
-from .provenance import ProvenanceError, provenance
-from .pelgrom import DATA, FitError, compare_readings, fit, load_fit, point, save_fit, sigma_mv
+from ....kits import KITS, KitError, get_kit
+from ..ngspice import SimulationError
+from ..provenance import ROOT, ProvenanceError, provenance
+from .benches import CHECK_GEOMETRY, CURRENT_UA, simulate
+from .fit import DATA, FitError, compare_readings, fit, load_fit, point, save_fit, sigma_mv
 
-ROOT = Path(__file__).resolve().parents[2]
 RUNS = ROOT / "build/pelgrom"
 TITLES = {"pelgrom": "area term only", "width": "with a width term", "length": "with a length term"}
 FAMILIES = {1.0: ("square", "o"), 2.0: ("W = 2 L", "D"), 4.0: ("W = 4 L", "s"), 15.0: ("W = 15 L", "^"),
@@ -21,7 +20,7 @@ FAMILIES = {1.0: ("square", "o"), 2.0: ("W = 2 L", "D"), 4.0: ("W = 4 L", "s"), 
 def study(kit_name, runs, argv):
     kit = get_kit(kit_name)
     start = time.monotonic()
-    run_by = provenance("nyatile.comparator.mismatch", argv)
+    run_by = provenance("nyatile.comparator.study.mismatch.run", argv)
     found = simulate(kit.name, runs / kit.name)
 
     record = {"kit": kit.name, "device": kit.device("nmos").model, "corner": "tt", "current_ua": CURRENT_UA,
@@ -103,7 +102,7 @@ def plot(folder, target):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    parser = argparse.ArgumentParser(prog="python -m nyatile.comparator.mismatch")
+    parser = argparse.ArgumentParser(prog="python -m nyatile.comparator.study.mismatch.run")
     parser.add_argument("--kit", help="run the Monte Carlo and the fit on one kit")
     parser.add_argument("--out", type=Path, default=DATA, help="folder of the fit records")
     parser.add_argument("--runs", type=Path, default=RUNS, help="folder of the ngspice runs")

@@ -5,9 +5,9 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import nnls
 
-from ..kits import get_kit
+from ....kits import get_kit
 
-DATA = Path(__file__).parent / "data"
+DATA = Path(__file__).resolve().parents[1] / "data"
 
 # sigma^2 in mV^2 from W and L in um
 FORMS = {

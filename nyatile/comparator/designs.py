@@ -1,4 +1,4 @@
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 
 from ..cells.circuit import Circuit
 from ..kits import get_kit
@@ -27,7 +27,7 @@ def hold(kit):
     return NandLatch(Device(0.5, short), Device(0.5, short))
 
 
-# CANDIDATE 1, ONE AVERAGED STATIC STAGE
+# ONE AVERAGED STATIC STAGE, CHOSEN ON BOTH KITS
 
 def sky130_single():
     kit = get_kit("sky130A")
@@ -46,31 +46,15 @@ def ihp_single():
     return Candidate(1, kit.name, design, ibias=7.5e-6, vcm=0.67, dummies=3, below=5)
 
 
-# CANDIDATE 2, AVERAGED STAGE AND A SECOND STATIC STAGE
-
-def sky130_two_stage():
-    first = sky130_single()
-    second = StaticStage(Device(3.0, 0.5), Device(8.0, 2.0, 2), Resistor(0.35, 45.0))
-    design = replace(first.design, name="cmp_static2", stages=first.design.stages + (second,))
-    return replace(first, number=2, design=design)
+DESIGNS = {"sky130A": sky130_single, "ihp-sg13g2": ihp_single}
 
 
-def ihp_two_stage():
-    first = ihp_single()
-    second = StaticStage(Device(4.0, 0.5), Device(8.0, 2.0, 2), Resistor(0.5, 43.0))
-    design = replace(first.design, name="cmp_static2", stages=first.design.stages + (second,))
-    return replace(first, number=2, design=design)
-
-
-DESIGNS = {("sky130A", 1): sky130_single, ("ihp-sg13g2", 1): ihp_single,
-           ("sky130A", 2): sky130_two_stage, ("ihp-sg13g2", 2): ihp_two_stage}
-
-
-def candidate(kit_name, number):
+def chosen(kit_name):
+    """The comparator design that the preamp study chose on a kit."""
     try:
-        return DESIGNS[kit_name, number]()
+        return DESIGNS[kit_name]()
     except KeyError:
-        raise KeyError(f"no candidate {number} on kit {kit_name!r}") from None
+        raise KeyError(f"no comparator design on kit {kit_name!r}") from None
 
 
 def bias_reference(kit, design):

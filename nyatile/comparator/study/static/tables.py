@@ -3,20 +3,17 @@ import json
 import sys
 from pathlib import Path
 
-from ..kits import KITS
+from ....kits import KITS
+from ..provenance import DATA, ROOT
 from .candidates import candidate
-from .sizing_offset import rest
-from .sizing_figures import POWER_MW, SHARE_MV, StudyError
+from .figures import GATED, POWER_MW, SHARE_MV, TABLE, StudyError
+from .offset import rest
 
-ROOT = Path(__file__).resolve().parents[2]
-DATA = Path(__file__).parent / "data"
 TARGET = ROOT / "doc" / "comparator_static.rst"
-TABLE = ("tt", "ss_hot")
-GATED = ("tt", "ss_hot", "ff_cold")
 NAMES = {1: "one averaged static stage", 2: "an averaged static stage and a second static stage"}
 HEAD = """\
-.. Written by ``python -m nyatile.comparator.sizing_tables`` from the study records
-   nyatile/comparator/data/study_static_KIT.json, and included in the comparator notes.
+.. Written by ``python -m nyatile.comparator.study.static.tables`` from the study records
+   nyatile/comparator/study/data/study_static_KIT.json, and included in the comparator notes.
    Change the generator or the records, not this file.
 """
 
@@ -222,17 +219,17 @@ def document(records):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m nyatile.comparator.sizing_tables")
+    parser = argparse.ArgumentParser(prog="python -m nyatile.comparator.study.static.tables")
     parser.add_argument("--check", action="store_true", help="fail when the page differs from the records")
     args = parser.parse_args(sys.argv[1:] if argv is None else argv)
     try:
         text = document({name: load(name) for name in KITS})
     except (StudyError, KeyError, TypeError, ValueError) as error:
-        print(f"sizing_tables: {error}", file=sys.stderr)
+        print(f"tables: {error}", file=sys.stderr)
         return 2
     if args.check:
         if not TARGET.exists() or TARGET.read_text() != text:
-            print(f"sizing_tables: {TARGET} differs from the records", file=sys.stderr)
+            print(f"tables: {TARGET} differs from the records", file=sys.stderr)
             return 1
         return 0
     TARGET.write_text(text)

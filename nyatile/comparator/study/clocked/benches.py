@@ -1,10 +1,10 @@
 import math
 
-from ..cells.spice import subcircuit
-from ..kits.models import corner, supply
-from .circuit import comparator
-from .clocked import ClockedStage, integrating_nodes
-from .clocked_designs import COMPARATORS, EDGE, PERIOD, StudyError, clocked_index, references, setting, threshold
+from ....cells.spice import subcircuit
+from ....kits.models import corner, supply
+from ...circuit import comparator
+from .designs import COMPARATORS, EDGE, PERIOD, StudyError, clocked_index, references, setting, threshold
+from .form import ClockedStage, integrating_nodes
 
 
 # PROBED CIRCUIT

@@ -2,7 +2,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from ..kits.models import header, pdk_root, spiceinit
+from ...kits.models import header, pdk_root, spiceinit
 
 VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"

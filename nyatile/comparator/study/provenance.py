@@ -2,7 +2,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[2]
+ROOT = Path(__file__).resolve().parents[3]
+DATA = Path(__file__).parent / "data"
 
 
 class ProvenanceError(RuntimeError):
@@ -17,11 +18,11 @@ def git(*words):
 
 
 def loaded():
-    """The package files that this run has imported, with the deck template and the build files."""
+    """The package files that this run has imported, with the deck template, the fault patches and the build files."""
     modules = list(sys.modules.values())
     files = {Path(module.__file__).resolve() for module in modules if getattr(module, "__file__", None)}
     names = sorted(str(file.relative_to(ROOT)) for file in files if file.is_relative_to(ROOT / "nyatile"))
-    return names + ["nyatile/cells/templates", "Makefile", "pyproject.toml"]
+    return names + ["nyatile/cells/templates", "tests/faults", "Makefile", "pyproject.toml"]
 
 
 def provenance(program, argv):

@@ -2,9 +2,9 @@ import json
 
 import pytest
 
-from nyatile.comparator import sizing_tables
-from nyatile.comparator.sizing_figures import StudyError
-from nyatile.comparator.sizing_tables import DATA, describe, load, main, table
+from nyatile.comparator.study.static import tables
+from nyatile.comparator.study.static.figures import StudyError
+from nyatile.comparator.study.static.tables import DATA, describe, load, main, table
 
 
 def test_the_page_is_the_one_the_records_write():
@@ -13,11 +13,11 @@ def test_the_page_is_the_one_the_records_write():
 
 def test_a_page_that_differs_from_the_records_fails_the_check(tmp_path, monkeypatch):
     page = tmp_path / "comparator_static.rst"
-    text = sizing_tables.TARGET.read_text()
+    text = tables.TARGET.read_text()
     changed = text.replace("loads 0.35 by 45", "loads 0.35 by 40", 1)
     assert changed != text
     page.write_text(changed)
-    monkeypatch.setattr(sizing_tables, "TARGET", page)
+    monkeypatch.setattr(tables, "TARGET", page)
     assert main(["--check"]) == 1
 
 
@@ -53,6 +53,6 @@ def test_a_table_writes_one_item_per_cell():
 def test_a_failed_figure_is_marked_a_miss_and_a_met_one_is_not():
     record = json.loads((DATA / "study_static_sky130A.json").read_text())["candidates"]["1"]
     record["operating"]["tau_eq"]["tt"]["pass"] = False
-    text = sizing_tables.operating_table(record)
+    text = tables.operating_table(record)
     row = text.split("tau_eq (ns), limit 1.7")[1].splitlines()[1:4]
     assert "(miss)" in row[0] and "(miss)" not in row[1] + row[2]

@@ -2,10 +2,10 @@ import json
 
 import numpy as np
 
-from .benches import EDGE, end_string, middle_string
-from .benches_mc import kick
-from .kick import STATES, charges_from, kick_shift
-from .sizing_figures import Job, StudyError, check, vdd
+from ...kick import STATES, charges_from, kick_shift
+from ..string import EDGE, end_string, middle_string
+from ..transient import kick
+from .figures import Job, StudyError, check, vdd
 
 MEASURED = (31, 16, 1)
 R_SEG = 100.0               # ohm

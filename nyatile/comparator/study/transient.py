@@ -1,16 +1,10 @@
-from ..cells.circuit import Circuit
-from ..cells.spice import subcircuit
-from .benches import CLOCK, netlist, tag, threshold
-from .benches_dc import zero_crossing
+from .string import CLOCK, netlist, tag, threshold
+from .sweeps import zero_crossing
 
 TRAN = "tran 10p 4.5n 0 100p"
 READ = 4.4e-9               # s, the decision of the first rising edge is held by then
 WINDOW = 0.02               # V either side of the threshold searched
 STEPS = 12                  # bisection steps, 10 uV at the end
-
-
-def options(kit):
-    return ".options reltol=1e-4\n" if kit.name == "sky130A" else ""
 
 
 # OFFSET BY BISECTION
@@ -40,7 +34,7 @@ def offset(string, vdd, window=WINDOW):
     """One mismatch sample: the whole comparator's threshold, then the zero crossing of its latch input."""
     lines = [f"set vdd = {vdd}"] + bisection(string, window=window)
     lines += ["setplot $keep"] + zero_crossing(string, "preamp", span=0.025, step=1e-3, around="offset")
-    return options(string.kit) + netlist(string, clock=CLOCK) + ".control\n" + "\n".join(lines) + "\n.endc\n"
+    return string.kit.transient_options + netlist(string, clock=CLOCK) + ".control\n" + "\n".join(lines) + "\n.endc\n"
 
 
 # KICK CHARGES
@@ -52,40 +46,5 @@ def kick(string, vdd, state):
     k = tag(string.read)
     lines = [TRAN, "linearize", f"let qrp = integ(i(vrp{k}))", f"let qrn = integ(i(vrn{k}))",
              f"wrdata {state}.txt qrp qrn"]
-    body = options(string.kit) + netlist(string, clock=CLOCK, vin=vin)
+    body = string.kit.transient_options + netlist(string, clock=CLOCK, vin=vin)
     return body + ".control\n" + "\n".join(lines) + "\n.endc\n"
-
-
-# PARTS ALONE
-
-def spread_deck(circuit, current, count, figure):
-    """Each node of the circuit fed with one current; figure gives the printed value of pair index."""
-    nodes = circuit.ports[1:]
-    lines = [subcircuit(circuit.check())]
-    lines += [f"i{index} 0 {node} {current:.6g}" for index, node in enumerate(nodes)]
-    lines.append(f"x{circuit.name} 0 {' '.join(nodes)} {circuit.name}")
-    control = ["op"] + [f"let {figure(index)}" for index in range(count)]
-    control += [f"print {figure(index).split()[0]}" for index in range(count)]
-    return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n"
-
-
-def pair_spread(kit, device, current, count=30):
-    """Pairs of diode-connected devices at one current each, every device its own mismatch draw."""
-    circuit = Circuit("pairs", kit, ["vss"] + [f"g{index}" for index in range(2 * count)])
-    for index in range(2 * count):
-        for finger in range(device.fingers):
-            circuit.add(f"XM{index}_{finger}", "nmos", {"d": f"g{index}", "g": f"g{index}", "s": "vss", "b": "vss"},
-                        w=device.w, l=device.l)
-    return spread_deck(circuit, current, count, lambda index: f"pair{index} = v(g{2 * index}) - v(g{2 * index + 1})")
-
-
-def resistor_spread(kit, resistor, current, count=30):
-    """Pairs of load resistors at one current each, every resistor its own mismatch draw."""
-    from .circuit import Builder
-
-    circuit = Circuit("loads", kit, ["vss"] + [f"r{index}" for index in range(2 * count)])
-    builder = Builder(circuit)
-    for index in range(2 * count):
-        builder.resistor(f"R{index}_", resistor, f"r{index}", "vss")
-    return spread_deck(circuit, current, count,
-                       lambda index: f"ratio{index} = v(r{2 * index}) / v(r{2 * index + 1}) - 1")

@@ -1,0 +1,105 @@
+from dataclasses import dataclass, field
+
+from ...cells.spice import subcircuit
+from ...kits import get_kit
+from ..circuit import comparator
+from ..designs import bias_reference
+
+LSB = 0.025
+TAP = 0.0125
+NYQUIST = 47.66e6
+CLOCK = "pulse(0 {vdd} 0.5n 50p 50p 4.95n 10n)"
+EDGE = 0.5e-9               # s, the operating point is already the reset state
+
+
+def threshold(k):
+    return (k - 16) * LSB
+
+
+def tag(k):
+    return f"{k}" if k >= 0 else f"m{-k}"
+
+
+@dataclass(frozen=True)
+class String:
+    """Comparators first to last of the array, each on its own taps, the averaged outputs joined."""
+    candidate: object
+    first: int
+    last: int
+    read: int = 31                     # the comparator whose figures are read
+    shifts: dict = field(default_factory=dict)   # comparator -> extra volts on its rp tap
+
+    @property
+    def kit(self):
+        return get_kit(self.candidate.kit)
+
+    @property
+    def indices(self):
+        return range(self.first, self.last + 1)
+
+    @property
+    def design(self):
+        return self.candidate.design
+
+    def output(self, k, side, stage=None):
+        stage = stage or len(self.design.stages)
+        node = f"p{stage}{side}"
+        return f"{node}_{tag(k)}" if self.averaged(stage) else f"xc{tag(k)}.{node}"
+
+    def averaged(self, stage):
+        return getattr(self.design.stages[stage - 1], "average", None) is not None
+
+    def device(self, name, k=None):
+        """The model instance of a comparator device, as ngspice names it."""
+        names = self.kit.operating_point
+        return f"@{names['prefix']}.xc{tag(self.read if k is None else k)}.x{name.lower()}.{names['inner']}"
+
+
+def end_string(candidate, read=31, dummies=None, below=None):
+    """Comparator 31 with its dummies above, or comparator 1 with its dummies below."""
+    dummies = candidate.dummies if dummies is None else dummies
+    below = candidate.below if below is None else below
+    if read >= 16:
+        return String(candidate, read - below, 31 + dummies, read)
+    return String(candidate, 1 - dummies, read + below, read)
+
+
+def middle_string(candidate, read=16, span=None):
+    span = candidate.below if span is None else span
+    return String(candidate, read - span, read + span, read)
+
+
+# NETLIST
+
+def instance(string, k):
+    design = string.design
+    words = ["vinp", "vinn", f"rp{tag(k)}", f"rn{tag(k)}", "clk", "bias", f"q{tag(k)}", f"qb{tag(k)}", "vdda", "0"]
+    for index, stage in enumerate(design.stages, 1):
+        if getattr(stage, "average", None) is None:
+            continue
+        after = k + 1 if k < string.last else k
+        words += [f"p{index}p_{tag(k)}", f"p{index}n_{tag(k)}", f"p{index}p_{tag(after)}", f"p{index}n_{tag(after)}"]
+    return f"xc{tag(k)} {' '.join(words)} {design.name}"
+
+
+def taps(string, k):
+    shift = string.shifts.get(k, 0.0)
+    return [f"vrp{tag(k)} rp{tag(k)} 0 {{vcm - 0.2 + {k * TAP:.6g} + {shift:.6g}}}",
+            f"vrn{tag(k)} rn{tag(k)} 0 {{vcm + 0.2 - {k * TAP:.6g}}}"]
+
+
+def netlist(string, clock="0", ibias_scale=1.0, vin=None, ac=False):
+    """Subcircuits, sources and instances of a string; vin and vcm are parameters of the deck."""
+    kit, candidate = string.kit, string.candidate
+    reference = bias_reference(kit, candidate.design)
+    vin = threshold(string.read) if vin is None else vin
+    drive = (" ac 0.5", " ac 0.5 180") if ac else ("", "")
+    lines = [subcircuit(comparator(kit, candidate.design)), subcircuit(reference)]
+    lines += [f".param vcm={candidate.vcm} vin={vin:.9g} ibias={candidate.ibias * ibias_scale:.6g}",
+              "vdd vdda 0 {vdd}", "ib vdda bias {ibias}", f"xbias bias 0 {reference.name}",
+              f"vip sp 0 dc {{vcm + vin/2}}{drive[0]}", "rip sp vinp 50",
+              f"vim sn 0 dc {{vcm - vin/2}}{drive[1]}", "rim sn vinn 50",
+              f"vclk clk 0 {clock.format(vdd='{vdd}')}"]
+    for k in string.indices:
+        lines += taps(string, k) + [instance(string, k)]
+    return "\n".join(lines) + "\n"
