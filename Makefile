@@ -3,7 +3,7 @@ KITS = sky130A ihp-sg13g2
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= $(shell test -x .venv/bin/python && echo .venv/bin/python || echo python3)
 
-.PHONY: all venv build build-all test rings rings-all margins pelgrom signoff study-clocked study-static clean
+.PHONY: all venv build build-all test rings rings-all margins pelgrom signoff study-clocked study-static study-faults clean
 
 all: build-all
 
@@ -48,6 +48,11 @@ study-static:
 		$(PYTHON) -m nyatile.comparator.study.static.run --kit $$kit --candidate 1 || exit 1; \
 		$(PYTHON) -m nyatile.comparator.study.static.run --kit $$kit --candidate 2 --quick || exit 1; \
 	done
+	$(PYTHON) -m nyatile.comparator.study.static.tables
+
+# outside CI: the fault benches of the static study alone, from patched copies of the package, about 45 s of wall time
+study-faults:
+	for kit in $(KITS); do $(PYTHON) -m nyatile.comparator.study.static.run --kit $$kit --candidate 1 --faults || exit 1; done
 	$(PYTHON) -m nyatile.comparator.study.static.tables
 
 clean:

@@ -6,7 +6,7 @@ The comparator is a dual-pair preamp, a StrongARM latch and an SR latch. On both
 Mismatch fit
 ------------
 
-The fit gives the sigma of the input-referred offset of an NMOS pair of W by L um. It is read with ``load_fit(kit)`` and ``sigma_mv(fit, w, l)`` from ``nyatile.comparator.pelgrom``, and the records are ``nyatile/comparator/data/pelgrom_KIT.json``. A belongs to the difference of the two devices (the usual Pelgrom A_VT) and is sqrt(2) times the figure of one device.
+The fit gives the sigma of the input-referred offset of an NMOS pair of W by L um. It is read with ``load_fit(kit)`` and ``sigma_mv(fit, w, l)`` from ``nyatile.comparator.study.mismatch.fit``, and the records are ``nyatile/comparator/study/data/pelgrom_KIT.json``. A belongs to the difference of the two devices (the usual Pelgrom A_VT) and is sqrt(2) times the figure of one device.
 
 Data
 ~~~~
@@ -16,7 +16,7 @@ Data
 - One seed is one ngspice run with one thread, holding all 17 pairs, and each device draws its own mismatch. Three runs go side by side.
 - The geometries cover four aspect families (W/L of 1, 4, 15 and 1/4) at about 1, 4, 16 and 36 um2, and W 2 L 1 is added for comparison with the architecture note.
 
-Every figure in this section comes from one run of ``make pelgrom`` on a clean working tree at commit 3d6ddd4. The target runs ``python -m nyatile.comparator.mismatch --kit sky130A``, the same for ihp-sg13g2, and then ``python -m nyatile.comparator.mismatch --plot doc/figures/pelgrom.png``. Each record names its command and commit.
+Every figure in this section comes from one run of ``make pelgrom`` on a clean working tree at commit 3d6ddd4. The target runs ``python -m nyatile.comparator.study.mismatch.run --kit sky130A``, the same for ihp-sg13g2, and then the same module with ``--plot doc/figures/pelgrom.png``. Each record names its command and commit. At that commit the module was ``nyatile.comparator.mismatch``, which is the name the records give.
 
 Fit
 ~~~
@@ -297,7 +297,7 @@ Candidate 1 is one cross-paired static stage. Each pair has its own tail mirrore
 
    make study-static
 
-which runs ``python -m nyatile.comparator.sizing --kit KIT --candidate 1`` and ``--candidate 2 --quick`` for both kits, writes its decks under build/study/KIT and its figures to nyatile/comparator/data/study_static_KIT.json, and writes every table of the candidates into the Tables section below with ``python -m nyatile.comparator.sizing_tables``. Each record names its command and commit. The figures in this section come from the target's commands run at commit bf81e6e on sky130A and c5e14c3 on ihp-sg13g2, as their records name. They took 855 s and 741 s of wall time, about 27 minutes for the whole target, with two ngspice runs at a time while other runs shared the machine.
+which runs ``python -m nyatile.comparator.study.static.run --kit KIT --candidate 1`` and ``--candidate 2 --quick`` for both kits, writes its decks under build/study/KIT and its figures to nyatile/comparator/study/data/study_static_KIT.json, and writes every table of the candidates into the Tables section below with ``python -m nyatile.comparator.study.static.tables``. Each record names its command and commit. The figures in this section come from the target's commands run at commit bf81e6e on sky130A and c5e14c3 on ihp-sg13g2, as their records name, when the study was the module ``nyatile.comparator.sizing``. The fault figures are the exception. They come from ``python -m nyatile.comparator.study.static.run --kit KIT --candidate 1 --faults`` at commit 7a622fa (the commands of ``make study-faults``), which reran the four fault benches alone on each kit with the patches below, in 27 s and 14 s of wall time. They took 855 s and 741 s of wall time, about 27 minutes for the whole target, with two ngspice runs at a time while other runs shared the machine.
 
 Method
 ^^^^^^
@@ -312,7 +312,7 @@ Every bench is an end string. Comparator 31 is read, with five comparators below
 - The pair share is the measured spread of one input pair alone at the stage's tail current, times the averaging weight of that pair. The weights are read from the gain of the latch input to every tap. The load share is the measured spread of two load resistors times the load drop over G.
 - The kick charges of comparators 31, 16 and 1 are measured in three states (input 200 mV above, 200 mV below, and at its threshold). The other comparators take the nearest measured one, and kick_shift_mv is read on the ladder model of Kick shift with 100 ohm segments, 0.25 pF a tap and a window of 1 ns after the edge.
 - End pull is the shift of threshold 31 with one to five dummies per end against nine, without mismatch.
-- The half-width fault of the offset row halves pair device S1A of comparator 31. The fault of the DNL row halves the same device in comparator 16 and reads thresholds 14 to 18, and the chance that 30 samples catch it comes from the code-width spread of the Monte Carlo.
+- The faults are patches in tests/faults that the study applies to a copy of the package, which then writes the same benches as the clean package. The package itself draws no faulty device. The patch of the offset fault (half_width_input_offset) halves input device S1A in the comparator's circuit description, so every comparator of the end string has it, as every instance of the cell will in the converter. The patch of the DNL study (half_width_read_comparator) gives only comparator 16 of a middle string a copy with S1A at half width, and thresholds 14 to 18 are read. The chance that 30 samples catch the DNL fault comes from the code-width spread of the Monte Carlo.
 - vcm is swept with the references at ss_cold, ff_hot, sf_cold, sf_hot, fs_cold and fs_hot, and at tt. At each vcm the saturation margins of comparator 31 and its gain are read, and a vcm is good at a corner when every margin holds 50 mV and G holds 0.9 of its peak.
 
 Candidate 1
@@ -420,7 +420,7 @@ The hand time constant lies 5.2% above tau_eq at tt on sky130A and 16.8% above i
 
 Both kits need three dummies per end. Their end pull on threshold 31 is 0.024 LSB on sky130A and 0.017 LSB on ihp-sg13g2, and the top dummy's references lie 25 mV beyond vrefp and vrefn. The tail current spreads by 1.04 over the corners on sky130A and 1.18 on ihp-sg13g2, against 1.2. The load drop at 120% ibias is at most 0.48 V on sky130A (limit 0.58 V) and 0.241 V on ihp-sg13g2 (limit 0.25 V), both at ff_high_rc.
 
-The half-width offset fault moves comparator 31 by 11.2 mV on sky130A and 10.6 mV on ihp-sg13g2, so its mean plus three sigma is 16.3 and 17.4 mV against 12 mV, and it still fails offset_spread on both kits. Averaging spreads the DNL fault over the neighbours. Threshold 16 moves by 17.3 and 21.3 mV, and the widest code changes by 0.48 and 0.62 LSB, so 30 samples catch it past 0.5 LSB with a chance of more than 0.9999 on both kits.
+The half-width offset fault moves comparator 31 by 28.4 mV on sky130A and 33.7 mV on ihp-sg13g2, so its mean plus three sigma is 33.6 and 40.5 mV against 12 mV, and it fails offset_spread on both kits. Because every comparator carries it, averaging does not dilute it. With S1A halved in comparator 31 alone, as the study first ran it at bf81e6e and c5e14c3, the shift was 11.2 and 10.6 mV. Averaging spreads the DNL fault over the neighbours. Threshold 16 moves by 17.3 and 21.3 mV, and the widest code changes by 0.48 and 0.62 LSB, so 30 samples catch it past 0.5 LSB with a chance of more than 0.9999 on both kits.
 
 vcm
 ^^^
@@ -491,9 +491,10 @@ module, and the study is run by
 
    make study-clocked
 
-which runs ``python -m nyatile.comparator.study_clocked --kit KIT`` for both kits, writes its decks
-under build/study/KIT/clocked and its figures to nyatile/comparator/data/study_clocked_KIT.json. Every
-figure below comes from that command at commit 02700e1. It took 27 s of wall time for both kits, with two
+which runs ``python -m nyatile.comparator.study.clocked.run --kit KIT`` for both kits, writes its decks
+under build/study/KIT/clocked and its figures to nyatile/comparator/study/data/study_clocked_KIT.json.
+Every figure below comes from that command at commit 02700e1, when the module was
+``nyatile.comparator.study_clocked``. It took 27 s of wall time for both kits, with two
 ngspice runs at a time.
 
 Method

@@ -170,16 +170,18 @@ Run: ``python -m nyatile.comparator.sizing --kit sky130A --candidate 1`` at comm
      - 3, 3
    * - references of the top dummy beyond vrefp
      - 25.0 mV
-   * - half-width pair device, offset shift at comparator 31
-     - 11.16 mV
+   * - S1A at half width in every comparator, offset shift at comparator 31
+     - 28.45 mV
    * - half-width fault, mean plus 3 sigma against 12 mV
-     - 16.28 mV, fails offset_spread
+     - 33.56 mV, fails offset_spread
    * - half-width pair device in comparator 16, largest code width change
      - 0.476 LSB against a code width sigma of 0.113
    * - chance that 30 samples catch it past 0.5 LSB
      - 1.0000
    * - CI cost of the comparator lines
      - 22.8 CPU minutes (63 runs of 21.7 s)
+
+The fault figures are from their own run, on the Monte Carlo figures above. Run: ``python -m nyatile.comparator.study.static.run --kit sky130A --candidate 1 --faults`` at commit 7a622fa; wall time 27.4 s.
 
 .. list-table:: vcm span per corner, where every margin of comparator 31 holds 50 mV and G 0.9 of its peak (V)
    :header-rows: 1
@@ -456,16 +458,18 @@ Run: ``python -m nyatile.comparator.sizing --kit ihp-sg13g2 --candidate 1`` at c
      - 3, 3
    * - references of the top dummy beyond vrefp
      - 25.0 mV
-   * - half-width pair device, offset shift at comparator 31
-     - 10.58 mV
+   * - S1A at half width in every comparator, offset shift at comparator 31
+     - 33.66 mV
    * - half-width fault, mean plus 3 sigma against 12 mV
-     - 17.42 mV, fails offset_spread
+     - 40.51 mV, fails offset_spread
    * - half-width pair device in comparator 16, largest code width change
      - 0.622 LSB against a code width sigma of 0.161
    * - chance that 30 samples catch it past 0.5 LSB
      - 1.0000
    * - CI cost of the comparator lines
      - 17.0 CPU minutes (63 runs of 16.2 s)
+
+The fault figures are from their own run, on the Monte Carlo figures above. Run: ``python -m nyatile.comparator.study.static.run --kit ihp-sg13g2 --candidate 1 --faults`` at commit 7a622fa; wall time 14.4 s.
 
 .. list-table:: vcm span per corner, where every margin of comparator 31 holds 50 mV and G 0.9 of its peak (V)
    :header-rows: 1

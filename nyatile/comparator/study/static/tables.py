@@ -177,7 +177,7 @@ def rest_table(record):
             ["end pull on comparator 31 by dummies per end (LSB), limit 0.05", pulls],
             ["dummies per end, needed and used", f"{ends['dummies_needed']}, {ends['dummies_used']}"],
             ["references of the top dummy beyond vrefp", f"{ends['reference_beyond_mv']:.1f} mV"],
-            ["half-width pair device, offset shift at comparator 31", f"{offset_fault['shift_mv']:.2f} mV"],
+            ["S1A at half width in every comparator, offset shift at comparator 31", f"{offset_fault['shift_mv']:.2f} mV"],
             ["half-width fault, mean plus 3 sigma against 12 mV",
              f"{offset_fault['mean_plus_3_sigma_mv']:.2f} mV, "
              f"{'fails' if offset_fault['fails_row'] else 'does not fail'} offset_spread"],
@@ -207,7 +207,11 @@ def candidate_section(record):
     if record.get("quick"):
         parts.append("This candidate ran with ``--quick``: operating point, gain and power only.\n")
         return "\n".join(parts)
-    parts += [capacitance_table(record), shares_table(record), kick_table(record), rest_table(record), vcm_table(record)]
+    parts += [capacitance_table(record), shares_table(record), kick_table(record), rest_table(record)]
+    if "run" in record["faults"]:
+        parts.append("The fault figures are from their own run, on the Monte Carlo figures above. "
+                     + run_line(record["faults"]) + "\n")
+    parts.append(vcm_table(record))
     return "\n".join(parts)
 
 
