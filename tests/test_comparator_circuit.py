@@ -65,3 +65,23 @@ def test_sky130_devices_carry_their_junctions_and_ihp_leaves_them_to_the_model(s
 def test_junction_length_is_the_drawn_contacted_region(sky130):
     region = sky130.rule("licon_size") + 2 * max(sky130.rule("licon_gate_space"), sky130.rule("diff_licon_end"))
     assert sky130.junction_length == pytest.approx(region, abs=0.005)
+
+
+# PACKAGE LAYOUT
+
+def test_the_cell_modules_do_not_reach_into_the_studies():
+    import re
+    from pathlib import Path
+
+    folder = Path(__file__).resolve().parents[1] / "nyatile" / "comparator"
+    for path in folder.glob("*.py"):
+        assert not re.search(r"^from \.study|^from \.+comparator\.study|import .*study", path.read_text(), re.M), path.name
+
+
+def test_the_string_netlister_calls_down_into_the_cell_only():
+    from pathlib import Path
+
+    text = (Path(__file__).resolve().parents[1] / "nyatile/comparator/study/string.py").read_text()
+    siblings = [line for line in text.split("\n") if line.startswith("from .") and not line.startswith("from ..")]
+    assert siblings == []
+    assert "from ..circuit import comparator" in text
