@@ -32,6 +32,7 @@ test:
 
 # outside CI: the mismatch fit, about 46 s of wall time on three ngspice runs at a time
 pelgrom:
+	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet -e '.[study]'
 	for kit in $(KITS); do $(PYTHON) -m nyatile.comparator.study.mismatch.run --kit $$kit || exit 1; done
 	$(PYTHON) -m nyatile.comparator.study.mismatch.run --plot doc/figures/pelgrom.png
 
