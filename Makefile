@@ -30,6 +30,12 @@ margins: build-all
 test:
 	$(PYTHON) -m pytest -q
 
+# outside CI: twelve random accepted cells a kit (seed 20261224), their rings and the kits' DRC, about 3.5 minutes of wall time
+draw-random:
+	for kit in $(KITS); do $(PYTHON) -m nyatile.cells.random_draw --kit $$kit --out build/random/$$kit || exit 1; done
+	for kit in $(KITS); do $(PYTHON) -m nyatile.cells.ring_check build/random/$$kit || exit 1; done
+	for kit in $(KITS); do signoff run build/random/$$kit/random.toml --only drc || exit 1; done
+
 # outside CI: the mismatch fit, about 46 s of wall time on three ngspice runs at a time
 pelgrom:
 	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet -e '.[study]'

@@ -48,23 +48,29 @@ Each call checks its parameters against the kit description before it draws anyt
    * - ``kind``
      - the transistor kinds of the kit description (nmos and pmos on both kits)
    * - ``w``, ``l``
-     - a finite number above zero, at least the kit minimum of that device, on the kit grid of 5 nm
+     - a finite number above zero, from the kit minimum of that device to the largest size below, on the kit grid of 5 nm
    * - ``w`` of ``res_strip``
      - on sky130A one of the widths that have their own res_high_po model (0.35, 0.69, 1.41, 2.85 and 5.73 um), on ihp-sg13g2 any width from 0.5 um
-   * - ``fingers``, ``units`` of ``cc_pair``
-     - an even whole number of at least 2
-   * - ``units`` of ``mirror``, ``segments``
-     - a whole number of at least 1
+   * - ``fingers``
+     - an even whole number from 2 to 256
+   * - ``units`` of ``cc_pair``
+     - an even whole number from 2 to 32
+   * - ``units`` of ``mirror``
+     - a whole number from 1 to 64, and at most 256 fingers in the row (two fingers a unit, ``units`` times the sum of the ratio)
+   * - ``segments``
+     - a whole number from 1 to 128
    * - ``dummies``
-     - a whole number of at least 0
+     - a whole number from 0 to 8
    * - ``ratio``
-     - two whole numbers of at least 1
+     - two whole numbers from 1 to 64
    * - ``rows``
-     - 1 or 2
+     - the whole number 1 or 2
    * - ``tie``
      - strip or ring, and ring alone for a pair in two rows
 
-The least sizes are those of the kit description.
+A whole number may be of any integer type but bool (a numpy integer is taken), and a float such as 2.0 is refused for every count. A size may be any real number (a Fraction or a numpy float is taken), and it is converted once to a float, so the netlist is the same as for the float.
+
+The least sizes are those of the kit description, and the largest are the same on both kits. The upper bounds follow from the converter with margin. Comparator devices reach 16 um a finger and 4 um long, the preamp loads 45 um of resistor, both ladder strings with five dummy taps an end 84 segments, and the mirrors about 1:32. The largest cell that they allow (256 fingers of 100 um by 20 um in a ring, or a two-row pair of 32 units) took 1.1 to 4.3 s in ``layout()`` when the bounds were set, timed once on each kit. A size above its bound is refused before the grid is checked.
 
 .. list-table::
    :header-rows: 1
@@ -78,8 +84,11 @@ The least sizes are those of the kit description.
    * - ihp-sg13g2
      - 0.3 by 0.13 um
      - 0.5 by 0.5 um
+   * - largest, both kits
+     - 100 by 20 um
+     - 20 by 100 um
 
-A limit that follows from the drawing, such as the reach of a tap strip, is refused with a ``LayoutError`` when ``layout()`` is called. ``python -m nyatile.cells.build`` draws every cell of the library in memory before it writes any file. A refusal from either error, or an unknown kit name, is printed as one line on standard error, the command exits 2, and no file is written.
+A limit that follows from the drawing, such as the reach of a tap strip, is refused with a ``LayoutError`` when ``layout()`` is called. ``python -m nyatile.cells.build`` draws every cell of the library in memory before it writes any file. A refusal from either error, or an unknown kit name, is printed as one line on standard error, the command exits 2, and no file is written. The command also refuses an empty ``--out``, an ``--out`` that names a file (or /dev/null), a folder under which it cannot write, and a folder where one of the views or a stale ring manifest is something other than a file. Each of these is checked before any cell is drawn, except a folder that cannot be made (such as /proc/x), which is found when it is made, before any view is written.
 
 Drawing
 -------
@@ -268,6 +277,7 @@ Checks
 
 - ``python -m nyatile.cells.ring_check build/KIT`` reads each ring that a generator recorded and requires every one of its layers (tap, implant where the kit has one, li1 where the kit has it, and met1) to close on its own, so a gap bridged only by another layer still fails. A missing or unreadable file, a missing layer or an empty folder fails.
 - ``python -m nyatile.cells.rule_margins --kit ihp-sg13g2 build/ihp-sg13g2`` (``make margins``) measures two ihp-sg13g2 rules on every layout, taking layers and values from the kit description, and prints the worst margin of each per cell. For LU.b it is the largest distance from any point of N+ Activ outside NWell to the nearest substrate tie, found by bisection on a tie grown by a polygon just outside the circle, so the figure errs high by less than 5 nm. The wide-line rules (M1.e, M1.f, Mn.e, Mn.f and TM2.bR) are measured between edges of the wide parts of a line and any facing metal over the free parallel run, searched to 2 um beyond the rule space. A cell with no N+ outside a well or no wide line says so in words. A negative margin exits 1, and an unreadable input or a kit whose description lacks the rules exits 2. It is a measurement beside the kit's DRC, which stays the sign-off. The deck checks LU.b more loosely than this, flagging only N+ shapes that no grown tie touches at all.
+- ``make draw-random``, outside CI, draws twelve cells a kit with parameters taken at random (seed 20261224) from the accepted ranges, every family at least once, with ``python -m nyatile.cells.random_draw``. It writes them to ``build/random/KIT`` with a sign-off configuration, runs the guard-ring check on them and then ``signoff run build/random/KIT/random.toml --only drc``. Sizes and counts are spread evenly on a log scale, so the small cells and those near the upper bounds both come up. The whole target takes about 3.5 minutes, most of it Magic's DRC on sky130A.
 - The fault spacing_cut draws the resistor segments 0.15 um apart, below the poly spacing of either kit, and must fail DRC (poly.2 on sky130A, Gat.b on ihp-sg13g2). The fault guard_ring_gap stops the bottom side of each ring short, and the guard-ring check must report the gap. Both run on both kits.
 
 At commit e6b745d every ihp-sg13g2 cell has its worst N+ within 6.0 um of a tie (mos_array_nmos_long, margin 14.0 um), and no cell has a line wide enough for the wide-line rules, so that figure reads "no wide line" on every cell. The widest lines are the 0.3 um met2 straps and the 0.26 um met1 columns.

@@ -1,4 +1,5 @@
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -7,6 +8,8 @@ from .circuit import CircuitError
 from .layout import LayoutError
 from .primitives import cc_pair, mirror, mos_array, res_strip
 from .spice import subcircuit
+
+VIEWS = (".spice", ".gds", ".rings.json")
 
 
 def library(kit):
@@ -32,20 +35,56 @@ def library(kit):
     ]
 
 
+class BuildError(ValueError):
+    pass
+
+
+def refuse_out(out, allowed):
+    raise BuildError(f"out = {str(out)!r} is refused: {allowed}")
+
+
+def check_out(out, names):
+    """Refuses, before any cell is drawn, a folder that the views could not be written into."""
+    if not str(out):
+        refuse_out(out, "name the folder for the cells, such as build/sky130A")
+    out = Path(out)
+    if out.exists() and not out.is_dir():
+        refuse_out(out, "a file of that name is there, and the cells need a folder")
+
+    existing = next(folder for folder in (out, *out.parents) if folder.exists())
+    if not existing.is_dir() or not os.access(existing, os.W_OK | os.X_OK):
+        refuse_out(out, f"{str(existing)!r} cannot be written")
+
+    # every view and every stale manifest must be a file if it is there at all
+    targets = [out / f"{name}{suffix}" for name in names for suffix in VIEWS]
+    targets += sorted(out.glob("*.rings.json")) if out.is_dir() else []
+    for target in targets:
+        if (target.exists() or target.is_symlink()) and not target.is_file():
+            what = "a folder" if target.is_dir() else "not a file"
+            refuse_out(out, f"{str(target)!r} is {what}, where a view is written")
+
+
+def write(views, out):
+    """The views of each cell, the stale ring manifests gone first; a failure is a BuildError."""
+    out = Path(out)
+    try:
+        out.mkdir(parents=True, exist_ok=True)
+        for stale in out.glob("*.rings.json"):
+            stale.unlink()
+        for name, netlist, canvas in views:
+            (out / f"{name}.spice").write_text(netlist)
+            canvas.write(out / f"{name}.gds")
+    except OSError as failure:
+        refuse_out(out, f"{str(failure.filename)!r} cannot be written ({failure.strerror})")
+
+
 def build(kit_name, out):
     """Every cell of the library drawn in memory first, so a refused cell leaves no file behind."""
     kit = get_kit(kit_name)
-    views = []
-    for primitive in library(kit):
-        views.append((primitive.name, subcircuit(primitive.circuit), primitive.layout()))
-
-    out = Path(out)
-    out.mkdir(parents=True, exist_ok=True)
-    for stale in out.glob("*.rings.json"):
-        stale.unlink()
-    for name, netlist, canvas in views:
-        (out / f"{name}.spice").write_text(netlist)
-        canvas.write(out / f"{name}.gds")
+    primitives = library(kit)
+    check_out(out, [primitive.name for primitive in primitives])
+    views = [(primitive.name, subcircuit(primitive.circuit), primitive.layout()) for primitive in primitives]
+    write(views, out)
     return [name for name, _, _ in views]
 
 
@@ -56,7 +95,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         names = build(args.kit, args.out)
-    except (CircuitError, KitError, LayoutError) as refusal:
+    except (BuildError, CircuitError, KitError, LayoutError) as refusal:
         print(f"build: {refusal}", file=sys.stderr)
         return 2
     for name in names:

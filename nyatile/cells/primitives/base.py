@@ -11,6 +11,18 @@ TRANSISTORS = ("nmos", "pmos")
 TIES = ("strip", "ring")
 CELL_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*\Z")
 
+# UPPER BOUNDS
+LARGEST_SIZE = {                # w and l in um
+    "nmos": (100.0, 20.0),      # comparator devices reach 16 um a finger and 4 um long
+    "pmos": (100.0, 20.0),
+    "res": (20.0, 100.0),       # preamp loads reach 45 um long and the sky130A ladder unit 5.73 um wide
+}
+MOST_FINGERS = 256              # a row, dummies aside, above the 238 fingers of 0.42 um in 100 um of gate
+MOST_PAIR_UNITS = 32            # 64 fingers a device, twice a 16 um input device in fingers of 0.5 um
+MOST_RATIO_STEP = 64            # either side of a mirror ratio, twice the 1:32 that the converter may need
+MOST_SEGMENTS = 128             # both ladder strings, 32 segments and five dummy taps an end each, need 84
+MOST_DUMMIES = 8                # a side, where the library draws at most two
+
 
 @dataclass
 class Primitive:
@@ -44,20 +56,41 @@ def check_kind(kit, kind):
         refuse("kind", kind, f"the transistor kinds of {kit.name} are {', '.join(kinds)}")
 
 
+def whole(value):
+    """Any integer type counts, numpy's among them, but neither bool nor a float such as 2.0."""
+    return isinstance(value, Integral) and not isinstance(value, bool)
+
+
 def check_finite(parameter, value):
-    if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value) or value <= 0:
-        refuse(parameter, value, "a size is a finite number of um above zero")
+    """The size as a float, taken once here, so a Fraction or numpy number is written like any other."""
+    allowed = "a size is a finite number of um above zero"
+    if isinstance(value, bool) or not isinstance(value, Real):
+        refuse(parameter, value, allowed)
+    try:
+        size = float(value)
+    except OverflowError:
+        refuse(parameter, value, allowed)
+    if not math.isfinite(size) or size <= 0:
+        refuse(parameter, value, allowed)
+    return size
 
 
 def check_size(kit, kind, w, l):
-    check_finite("w", w)
-    check_finite("l", l)
-    w_min, l_min = kit.min_device[kind]
-    for parameter, value, least, what in (("w", w, w_min, "width"), ("l", l, l_min, "length")):
+    """w and l as floats, each within its range and on the kit grid."""
+    w = check_finite("w", w)
+    l = check_finite("l", l)
+    least_w, least_l = kit.min_device[kind]
+    most_w, most_l = LARGEST_SIZE[kind]
+    for parameter, value, least, most, what in (("w", w, least_w, most_w, "width"),
+                                                ("l", l, least_l, most_l, "length")):
+        # The upper bound goes before the grid, whose nanometre arithmetic overflows on a huge size.
+        if value > most + 1e-9:
+            refuse(parameter, value, f"the {kind} {what} on {kit.name} runs from {least} to {most:g} um")
         if value < least - 1e-9:
             refuse(parameter, value, f"the least {kind} {what} on {kit.name} is {least} um")
         if nm(value) % nm(kit.grid):
             refuse(parameter, value, f"sizes on {kit.name} lie on its {kit.grid} um grid")
+    return w, l
 
 
 def check_res_width(kit, w):
@@ -67,9 +100,12 @@ def check_res_width(kit, w):
         refuse("w", w, f"the resistor widths of {kit.name} are {', '.join(f'{width:g}' for width in widths)} um")
 
 
-def check_count(parameter, value, least, even=False):
-    if isinstance(value, bool) or not isinstance(value, Integral) or value < least or (even and value % 2):
-        refuse(parameter, value, f"{parameter} is {'an even' if even else 'a whole'} number of at least {least}")
+def check_count(parameter, value, least, most, even=False):
+    """The count as an int, refused unless it is a whole number from least to most."""
+    if not whole(value) or not least <= value <= most or (even and value % 2):
+        number = "an even" if even else "a whole"
+        refuse(parameter, value, f"{parameter} is {number} number of at least {least} and at most {most}")
+    return int(value)
 
 
 def check_tie(tie, allowed=TIES):
@@ -83,9 +119,10 @@ def check_name(name):
 
 
 def check_transistor(kit, kind, w, l, tie, name):
-    """The checks that every transistor primitive makes before its counts."""
+    """The checks that every transistor primitive makes before its counts; returns w and l as floats."""
     check_kit(kit)
     check_kind(kit, kind)
-    check_size(kit, kind, w, l)
+    w, l = check_size(kit, kind, w, l)
     check_tie(tie)
     check_name(name)
+    return w, l

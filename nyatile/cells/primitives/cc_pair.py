@@ -1,6 +1,7 @@
 from ..circuit import Circuit
 from ..layout import Canvas, nm
-from .base import Primitive, check_count, check_tie, check_transistor, refuse
+from .base import (MOST_DUMMIES, MOST_PAIR_UNITS, Primitive, check_count, check_tie, check_transistor, refuse,
+                   whole)
 from .mos_row import draw_mos_row, draw_row_cell, dummy_row, finger_row
 from .rings import ring_around
 
@@ -14,11 +15,12 @@ def cc_pair(kit, kind="nmos", w=1.0, l=0.5, units=2, dummies=1, rows=1, tie="rin
     One row is drawn ABBA. Two rows are drawn as a two-dimensional common centroid, the second row
     the complement of the first, with a dummy row above and below, so the dummies ring the array.
     """
-    check_transistor(kit, kind, w, l, tie, name)
-    check_count("units", units, 2, even=True)
-    check_count("dummies", dummies, 0)
-    if isinstance(rows, bool) or rows not in (1, 2):
-        refuse("rows", rows, "a pair is drawn in one or two rows")
+    w, l = check_transistor(kit, kind, w, l, tie, name)
+    units = check_count("units", units, 2, MOST_PAIR_UNITS, even=True)
+    dummies = check_count("dummies", dummies, 0, MOST_DUMMIES)
+    if not whole(rows) or rows not in (1, 2):
+        refuse("rows", rows, "a pair is drawn in one or two rows, given as the whole number 1 or 2")
+    rows = int(rows)
     if rows == 2:
         check_tie(tie, ("ring",))
     name = name or f"cc_{kind}_w{nm(w)}_l{nm(l)}_u{units}" + ("_2d" if rows == 2 else "")

@@ -1,6 +1,6 @@
 from ..circuit import Circuit
 from ..layout import nm
-from .base import Primitive, check_count, check_transistor, refuse
+from .base import MOST_DUMMIES, MOST_FINGERS, MOST_RATIO_STEP, Primitive, check_count, check_transistor, refuse, whole
 from .mos_row import draw_row_cell, finger_row
 
 
@@ -20,10 +20,11 @@ def mirror_order(reference, output):
 
 def mirror(kit, kind="nmos", w=1.0, l=1.0, ratio=(1, 2), units=1, dummies=1, tie="ring", name=None):
     """A diode-connected reference and an output at ratio, interdigitated; units are two fingers each."""
-    check_transistor(kit, kind, w, l, tie, name)
-    check_count("units", units, 1)
-    check_count("dummies", dummies, 0)
-    check_ratio(ratio)
+    w, l = check_transistor(kit, kind, w, l, tie, name)
+    units = check_count("units", units, 1, MOST_FINGERS // 4)
+    dummies = check_count("dummies", dummies, 0, MOST_DUMMIES)
+    ratio = check_ratio(ratio)
+    check_row(ratio, units)
     reference, output = ratio[0] * units, ratio[1] * units
     name = name or f"mirror_{kind}_w{nm(w)}_l{nm(l)}_r{ratio[0]}to{ratio[1]}"
     circuit = Circuit(name, kit, ["ref", "out", "s", "b"])
@@ -38,9 +39,19 @@ def mirror(kit, kind="nmos", w=1.0, l=1.0, ratio=(1, 2), units=1, dummies=1, tie
 
 
 def check_ratio(ratio):
-    allowed = "the ratio is two whole numbers of at least 1, reference to output, such as (1, 2)"
+    """The ratio as a tuple of two ints."""
+    allowed = (f"the ratio is two whole numbers of at least 1 and at most {MOST_RATIO_STEP}, "
+               "reference to output, such as (1, 2)")
     if not isinstance(ratio, (tuple, list)) or len(ratio) != 2:
         refuse("ratio", ratio, allowed)
-    for part in ratio:
-        if isinstance(part, bool) or not isinstance(part, int) or part < 1:
-            refuse("ratio", ratio, allowed)
+    if not all(whole(part) and 1 <= part <= MOST_RATIO_STEP for part in ratio):
+        refuse("ratio", ratio, allowed)
+    return int(ratio[0]), int(ratio[1])
+
+
+def check_row(ratio, units):
+    """A unit is two fingers, and the reference and output units share one row."""
+    most = MOST_FINGERS // (2 * sum(ratio))
+    if units > most:
+        refuse("units", units, f"a mirror row holds at most {MOST_FINGERS} fingers, "
+                               f"so with ratio {ratio} units is at most {most}")

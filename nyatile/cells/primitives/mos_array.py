@@ -1,13 +1,13 @@
 from ..circuit import Circuit
 from ..layout import nm
-from .base import Primitive, check_count, check_transistor
+from .base import MOST_DUMMIES, MOST_FINGERS, Primitive, check_count, check_transistor
 from .mos_row import draw_row_cell, finger_row
 
 
 def mos_array(kit, kind="nmos", w=1.0, l=0.15, fingers=2, dummies=1, tie="strip", name=None):
-    check_transistor(kit, kind, w, l, tie, name)
-    check_count("fingers", fingers, 2, even=True)
-    check_count("dummies", dummies, 0)
+    w, l = check_transistor(kit, kind, w, l, tie, name)
+    fingers = check_count("fingers", fingers, 2, MOST_FINGERS, even=True)
+    dummies = check_count("dummies", dummies, 0, MOST_DUMMIES)
     name = name or f"mos_{kind}_w{nm(w)}_l{nm(l)}_f{fingers}"
     circuit = Circuit(name, kit, ["d", "g", "s", "b"])
     regions = ["s" if index % 2 == 0 else "d" for index in range(fingers + 1)]

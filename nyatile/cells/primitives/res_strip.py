@@ -1,6 +1,7 @@
 from ..circuit import Circuit
 from ..layout import LayoutError, nm
-from .base import Primitive, check_count, check_kit, check_name, check_res_width, check_size
+from .base import (MOST_DUMMIES, MOST_SEGMENTS, Primitive, check_count, check_kit, check_name, check_res_width,
+                   check_size)
 from .drawing import columns_for, cuts, widened
 from .rings import guard_ring
 
@@ -12,11 +13,11 @@ def res_strip(kit, w=None, l=None, segments=4, dummies=1, name=None):
     check_kit(kit)
     w = kit.res_unit[0] if w is None else w
     l = kit.res_unit[1] if l is None else l
-    check_size(kit, "res", w, l)
+    w, l = check_size(kit, "res", w, l)
     check_res_width(kit, w)
     check_name(name)
-    check_count("segments", segments, 1)
-    check_count("dummies", dummies, 0)
+    segments = check_count("segments", segments, 1, MOST_SEGMENTS)
+    dummies = check_count("dummies", dummies, 0, MOST_DUMMIES)
     name = name or f"res_w{nm(w)}_l{nm(l)}_s{segments}"
     taps = [f"t{index}" for index in range(segments + 1)]
     circuit = Circuit(name, kit, taps + ["b"])
