@@ -70,7 +70,7 @@ Each call checks its parameters against the kit description before it draws anyt
 
 A whole number may be of any integer type but bool (a numpy integer is taken), and a float such as 2.0 is refused for every count. A size may be any real number (a Fraction or a numpy float is taken), and it is converted once to a float, so the netlist is the same as for the float.
 
-The least sizes are those of the kit description, and the largest are the same on both kits. The upper bounds follow from the converter with margin. Comparator devices reach 16 um a finger and 4 um long, the preamp loads 45 um of resistor, both ladder strings with five dummy taps an end 84 segments, and the mirrors about 1:32. The largest cell that they allow (256 fingers of 100 um by 20 um in a ring, or a two-row pair of 32 units) took 1.1 to 4.3 s in ``layout()`` when the bounds were set, timed once on each kit. A size above its bound is refused before the grid is checked.
+The least sizes are those of the kit description, and the largest are the same on both kits. The upper bounds follow from the converter with margin. Comparator devices reach 16 um a finger and 4 um long, the preamp loads 45 um of resistor, both ladder strings with five dummy taps an end 84 segments, and the mirrors about 1:32. The refusal tests draw the largest cell of each bound on both kits, as well as the refusal one step beyond it. A size above its bound is refused before the grid is checked.
 
 .. list-table::
    :header-rows: 1

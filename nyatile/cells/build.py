@@ -78,14 +78,19 @@ def write(views, out):
         refuse_out(out, f"{str(failure.filename)!r} cannot be written ({failure.strerror})")
 
 
+def views(primitives):
+    """Netlist and drawing of each cell, in memory."""
+    return [(primitive.name, subcircuit(primitive.circuit), primitive.layout()) for primitive in primitives]
+
+
 def build(kit_name, out):
     """Every cell of the library drawn in memory first, so a refused cell leaves no file behind."""
     kit = get_kit(kit_name)
     primitives = library(kit)
     check_out(out, [primitive.name for primitive in primitives])
-    views = [(primitive.name, subcircuit(primitive.circuit), primitive.layout()) for primitive in primitives]
-    write(views, out)
-    return [name for name, _, _ in views]
+    drawn = views(primitives)
+    write(drawn, out)
+    return [name for name, _, _ in drawn]
 
 
 def main(argv=None):

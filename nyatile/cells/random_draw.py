@@ -5,13 +5,12 @@ import sys
 from pathlib import Path
 
 from ..kits import KitError, get_kit
-from .build import BuildError, check_out, write
+from .build import BuildError, check_out, views, write
 from .circuit import CircuitError
 from .layout import LayoutError
 from .primitives import cc_pair, mirror, mos_array, res_strip
 from .primitives.base import (LARGEST_SIZE, MOST_DUMMIES, MOST_FINGERS, MOST_PAIR_UNITS, MOST_RATIO_STEP,
                               MOST_SEGMENTS)
-from .spice import subcircuit
 
 SEED = 20261224
 COUNT = 12
@@ -134,10 +133,9 @@ def main(argv=None):
         kit = get_kit(args.kit)
         drawn = choices(kit, args.seed, args.count)
         check_out(args.out, [parameters["name"] for _, parameters in drawn])
-        primitives = [GENERATORS[family][0](kit, **parameters) for family, parameters in drawn]
-        views = [(primitive.name, subcircuit(primitive.circuit), primitive.layout()) for primitive in primitives]
-        write(views, args.out)
-        Path(args.out, "random.toml").write_text(signoff_config(kit, [name for name, _, _ in views], args.out))
+        cells = views([GENERATORS[family][0](kit, **parameters) for family, parameters in drawn])
+        write(cells, args.out)
+        Path(args.out, "random.toml").write_text(signoff_config(kit, [name for name, _, _ in cells], args.out))
     except (BuildError, CircuitError, KitError, LayoutError, OSError) as refusal:
         print(f"random_draw: {refusal}", file=sys.stderr)
         return 1

@@ -156,6 +156,6 @@ KIT = Kit(
     junction_length=0.29,
     operating_point={"prefix": "m", "inner": "msky130_fd_pr__nfet_01v8", "id": "id", "vdsat": "vdsat",
                      "junction": ("capbd",), "cgd": ("cgdo",), "gate": ("cgg", "cgso", "cgdo", "cgbo")},
-    # as the sign-off configuration sets it for sky130A
+    # the open rules give sky130A benches reltol=1e-4 (CI count)
     transient_options=".options reltol=1e-4\n",
 )

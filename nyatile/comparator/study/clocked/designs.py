@@ -1,9 +1,9 @@
 import math
 from dataclasses import dataclass, replace
-from pathlib import Path
 
 from ...circuit import Design, Device, NandLatch, Resistor, StaticStage, StrongArm
 from ..mismatch.fit import load_fit, sigma_mv
+from ..provenance import DATA
 from .form import ClockedStage
 
 LSB = 0.025
@@ -12,7 +12,6 @@ PERIOD = 10e-9
 EDGE = 2e-9                 # first rising clock edge of the energy deck
 COMPARATORS = 31
 WORKERS = 2
-DATA = Path(__file__).resolve().parents[1] / "data"
 
 
 class StudyError(ValueError):

@@ -6,8 +6,8 @@ import numpy as np
 from scipy.optimize import nnls
 
 from ....kits import get_kit
+from ..provenance import DATA
 
-DATA = Path(__file__).resolve().parents[1] / "data"
 
 # sigma^2 in mV^2 from W and L in um
 FORMS = {
