@@ -30,7 +30,7 @@ margins: build-all
 test:
 	$(PYTHON) -m pytest -q
 
-# outside CI: twelve random accepted cells a kit (seed 20261224), their rings and the kits' DRC, about 3.5 minutes of wall time
+# outside CI: twelve random accepted cells a kit (seed 20261224), their rings and the kits' DRC, 177 s of wall time at 858b060
 draw-random:
 	for kit in $(KITS); do $(PYTHON) -m nyatile.cells.random_draw --kit $$kit --out build/random/$$kit || exit 1; done
 	for kit in $(KITS); do $(PYTHON) -m nyatile.cells.ring_check build/random/$$kit || exit 1; done

@@ -277,7 +277,7 @@ Checks
 
 - ``python -m nyatile.cells.ring_check build/KIT`` reads each ring that a generator recorded and requires every one of its layers (tap, implant where the kit has one, li1 where the kit has it, and met1) to close on its own, so a gap bridged only by another layer still fails. A missing or unreadable file, a missing layer or an empty folder fails.
 - ``python -m nyatile.cells.rule_margins --kit ihp-sg13g2 build/ihp-sg13g2`` (``make margins``) measures two ihp-sg13g2 rules on every layout, taking layers and values from the kit description, and prints the worst margin of each per cell. For LU.b it is the largest distance from any point of N+ Activ outside NWell to the nearest substrate tie, found by bisection on a tie grown by a polygon just outside the circle, so the figure errs high by less than 5 nm. The wide-line rules (M1.e, M1.f, Mn.e, Mn.f and TM2.bR) are measured between edges of the wide parts of a line and any facing metal over the free parallel run, searched to 2 um beyond the rule space. A cell with no N+ outside a well or no wide line says so in words. A negative margin exits 1, and an unreadable input or a kit whose description lacks the rules exits 2. It is a measurement beside the kit's DRC, which stays the sign-off. The deck checks LU.b more loosely than this, flagging only N+ shapes that no grown tie touches at all.
-- ``make draw-random``, outside CI, draws twelve cells a kit with parameters taken at random (seed 20261224) from the accepted ranges, every family at least once, with ``python -m nyatile.cells.random_draw``. It writes them to ``build/random/KIT`` with a sign-off configuration, runs the guard-ring check on them and then ``signoff run build/random/KIT/random.toml --only drc``. Sizes and counts are spread evenly on a log scale, so the small cells and those near the upper bounds both come up. The whole target takes about 3.5 minutes, most of it Magic's DRC on sky130A.
+- ``make draw-random``, outside CI, draws twelve cells a kit with parameters taken at random (seed 20261224) from the accepted ranges, every family at least once, with ``python -m nyatile.cells.random_draw``. It writes them to ``build/random/KIT`` with a sign-off configuration, runs the guard-ring check on them and then ``signoff run build/random/KIT/random.toml --only drc``. Sizes and counts are spread evenly on a log scale, so the small cells and those near the upper bounds both come up. At commit 858b060 the target took 177 s of wall time, 156 s of it the DRC on sky130A, and every cell was clean in the ring check and in DRC on both kits.
 - The fault spacing_cut draws the resistor segments 0.15 um apart, below the poly spacing of either kit, and must fail DRC (poly.2 on sky130A, Gat.b on ihp-sg13g2). The fault guard_ring_gap stops the bottom side of each ring short, and the guard-ring check must report the gap. Both run on both kits.
 
 At commit e6b745d every ihp-sg13g2 cell has its worst N+ within 6.0 um of a tie (mos_array_nmos_long, margin 14.0 um), and no cell has a line wide enough for the wide-line rules, so that figure reads "no wide line" on every cell. The widest lines are the 0.3 um met2 straps and the 0.26 um met1 columns.
