@@ -84,4 +84,4 @@ def test_the_string_netlister_calls_down_into_the_cell_only():
     text = (Path(__file__).resolve().parents[1] / "nyatile/comparator/study/string.py").read_text()
     siblings = [line for line in text.split("\n") if line.startswith("from .") and not line.startswith("from ..")]
     assert siblings == []
-    assert "from ..circuit import comparator" in text
+    assert re.search(r"^from \.\.circuit import .*\bcomparator\b", text, re.M)

@@ -174,16 +174,27 @@ def test_unknown_candidate_and_kit_are_refused():
         get_kit("nokit")
 
 
-# a record from an earlier sizing cannot be reproduced from the code
+# a record from an earlier sizing cannot be reproduced from the code; a record written before a field with a
+# default was added reads as the same design
 @pytest.mark.parametrize("kit_name", ["sky130A", "ihp-sg13g2"])
 def test_static_records_hold_the_designs_of_the_code(kit_name):
     import json
     from pathlib import Path
 
+    from nyatile.comparator.designs import read_design
+
     record = json.loads((Path(__file__).parent.parent / "nyatile/comparator/study/data"
                          / f"study_static_{kit_name}.json").read_text())
     for number, figures in record["candidates"].items():
-        assert figures["design"] == repr(candidate(kit_name, int(number)).design)
+        assert read_design(figures["design"]) == candidate(kit_name, int(number)).design
+
+
+@pytest.mark.parametrize("text", ["", "Design(", "Device(1.0, 2.0)", "__import__('os')", "open('x')"])
+def test_a_garbled_design_string_is_refused(text):
+    from nyatile.comparator.designs import read_design
+
+    with pytest.raises(ValueError):
+        read_design(text)
 
 
 def test_fitted_pair_without_a_fit_is_refused(tmp_path, monkeypatch):

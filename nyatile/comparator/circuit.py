@@ -39,6 +39,16 @@ class StrongArm:
     nmos: Device           # cross-coupled
     pmos: Device
     reset: Device
+    reset_internal: bool = True    # reset devices on the internal nodes as well as on the outputs
+
+
+@dataclass(frozen=True)
+class Buffers:
+    """Inverters on each StrongARM output ahead of the NAND latch, so that both outputs carry the same load
+    whichever state the NAND latch holds."""
+    nmos: Device
+    pmos: Device
+    count: int = 2             # a side, even, so that the polarity is kept
 
 
 @dataclass(frozen=True)
@@ -54,6 +64,7 @@ class Design:
     latch: StrongArm
     hold: NandLatch
     extra_ports: tuple = field(default=())
+    buffers: Buffers = None
 
 
 # DEVICE HELPERS
@@ -62,6 +73,7 @@ class Builder:
     def __init__(self, circuit):
         self.circuit = circuit
         self.count = {}
+        self.rail = "vdda"     # the supply net of the part being drawn
 
     def name(self, stem):
         self.count[stem] = self.count.get(stem, 0) + 1
@@ -73,8 +85,10 @@ class Builder:
         if length:
             area, perimeter = device.w * length, 2 * (device.w + length)
             junctions = {"ad": area, "as": area, "pd": perimeter, "ps": perimeter}
+        d, s = (self.rail if net == "vdda" else net for net in (d, s))
+        body = self.rail if kind == "pmos" else SUPPLY[kind]
         for _ in range(device.fingers):
-            nets = {"d": d, "g": g, "s": s, "b": SUPPLY[kind]}
+            nets = {"d": d, "g": g, "s": s, "b": body}
             self.circuit.add(self.name(stem), kind, nets, w=device.w, l=device.l, **junctions)
 
     def resistor(self, stem, resistor, p, n):
@@ -118,8 +132,20 @@ def strong_arm(builder, latch, inp, inn, outp, outn):
     builder.mos("LN", "nmos", latch.nmos, outn, outp, "lxn")
     builder.mos("LP", "pmos", latch.pmos, outp, outn, "vdda")
     builder.mos("LP", "pmos", latch.pmos, outn, outp, "vdda")
-    for node in (outp, outn, "lxp", "lxn"):
+    for node in (outp, outn) + (("lxp", "lxn") if latch.reset_internal else ()):
         builder.mos("LR", "pmos", latch.reset, node, "clk", "vdda")
+
+
+def buffer_chain(builder, buffers, node):
+    """Inverters in a row from a StrongARM output; returns the last output."""
+    if buffers.count < 2 or buffers.count % 2:
+        raise CircuitError(f"{buffers.count} inverters a side would not keep the polarity, or give no buffer")
+    for index in range(1, buffers.count + 1):
+        out = f"{node}_b{index}"
+        builder.mos("BP", "pmos", buffers.pmos, out, node, "vdda")
+        builder.mos("BN", "nmos", buffers.nmos, out, node, "vss")
+        node = out
+    return node
 
 
 def nand(builder, hold, a, b, out):
@@ -142,14 +168,20 @@ def ports(design):
     return names + list(design.extra_ports)
 
 
-def comparator(kit, design):
-    """The comparator of a design as a circuit: preamp stages, StrongARM latch and NAND hold latch.
+RAILS = ("latch", "buffers", "hold")
+
+
+def comparator(kit, design, rails=False):
+    """The comparator of a design as a circuit: preamp stages, StrongARM latch, buffers and NAND hold latch.
 
     q is high when vinp - vinn lies above rp - rn. Stage outputs are p1p and p1n, p2p and p2n, and so on.
+    With rails, the latch, buffers and hold latch draw from ports vdda_latch, vdda_buffers and vdda_hold, so
+    that a bench reads each part's supply current; the cell itself has one vdda.
     """
     if not design.stages:
         raise CircuitError(f"{design.name}: a comparator needs at least one preamp stage")
-    circuit = Circuit(design.name, kit, ports(design))
+    names = ports(design) + ([f"vdda_{part}" for part in RAILS if part != "buffers" or design.buffers] if rails else [])
+    circuit = Circuit(design.name, kit, names)
     builder = Builder(circuit)
     inputs = ("vinp", "vinn", "rp", "rn")
     for index, stage in enumerate(design.stages, 1):
@@ -163,7 +195,14 @@ def comparator(kit, design):
 
     # the latch output that falls is the side whose input is higher
     last_p, last_n = inputs[0], inputs[1]
+    rail = (lambda part: f"vdda_{part}") if rails else (lambda part: "vdda")
+    builder.rail = rail("latch")
     strong_arm(builder, design.latch, last_p, last_n, "lp", "ln")
-    nand(builder, design.hold, "lp", "qb", "q")
-    nand(builder, design.hold, "ln", "q", "qb")
+    held = ("lp", "ln")
+    if design.buffers:
+        builder.rail = rail("buffers")
+        held = tuple(buffer_chain(builder, design.buffers, node) for node in held)
+    builder.rail = rail("hold")
+    nand(builder, design.hold, held[0], "qb", "q")
+    nand(builder, design.hold, held[1], "q", "qb")
     return circuit.check()

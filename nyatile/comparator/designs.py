@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 from ..cells.circuit import Circuit
 from ..kits import get_kit
-from .circuit import Design, Device, NandLatch, Resistor, StaticStage, StrongArm
+from .circuit import Buffers, Design, Device, NandLatch, Resistor, StaticStage, StrongArm
 
 
 @dataclass(frozen=True)
@@ -64,3 +64,18 @@ def bias_reference(kit, design):
     for finger in range(1, tail.fingers + 1):
         circuit.add(f"XB{finger}", "nmos", {"d": "bias", "g": "bias", "s": "vss", "b": "vss"}, w=tail.w, l=tail.l)
     return circuit.check()
+
+
+RECORDED = {cls.__name__: cls for cls in (Buffers, Design, Device, NandLatch, Resistor, StaticStage, StrongArm)}
+
+
+def read_design(text):
+    """The design that a record's design string names; a string written before a field with a default was
+    added reads as the same design. Anything but these classes and plain values is refused."""
+    try:
+        design = eval(text, {"__builtins__": {}}, dict(RECORDED))   # names of the circuit classes only
+    except Exception as error:
+        raise ValueError(f"the design string {text[:60]!r} does not read as a design: {error}") from None
+    if not isinstance(design, Design):
+        raise ValueError(f"the design string {text[:60]!r} does not name a Design")
+    return design

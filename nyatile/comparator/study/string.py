@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 from ...cells.spice import subcircuit
 from ...kits import get_kit
-from ..circuit import comparator
+from ..circuit import RAILS, comparator
 from ..designs import bias_reference
 
 LSB = 0.025
@@ -28,6 +28,7 @@ class String:
     last: int
     read: int = 31                     # the comparator whose figures are read
     shifts: dict = field(default_factory=dict)   # comparator -> extra volts on its rp tap
+    split: bool = False                # the read comparator's parts and clock on their own sources
 
     @property
     def kit(self):
@@ -79,7 +80,21 @@ def instance(string, k):
             continue
         after = k + 1 if k < string.last else k
         words += [f"p{index}p_{tag(k)}", f"p{index}n_{tag(k)}", f"p{index}p_{tag(after)}", f"p{index}n_{tag(after)}"]
+    if string.split:
+        words[4] = f"clk{tag(k)}" if k == string.read else "clk"
+        words += [f"vdda_{part}{tag(k)}" if k == string.read else "vdda" for part in rails(design)]
     return f"xc{tag(k)} {' '.join(words)} {design.name}"
+
+
+def rails(design):
+    return [part for part in RAILS if part != "buffers" or design.buffers]
+
+
+def split_sources(string, clock):
+    """The read comparator's own clock and part supplies, each a source whose current a bench reads."""
+    k = tag(string.read)
+    lines = [f"vclk{k} clk{k} 0 {clock.format(vdd='{vdd}')}"]
+    return lines + [f"v{part}{k} vdda_{part}{k} 0 {{vdd}}" for part in rails(string.design)]
 
 
 def taps(string, k):
@@ -88,18 +103,22 @@ def taps(string, k):
             f"vrn{tag(k)} rn{tag(k)} 0 {{vcm + 0.2 - {k * TAP:.6g}}}"]
 
 
-def netlist(string, clock="0", ibias_scale=1.0, vin=None, ac=False):
-    """Subcircuits, sources and instances of a string; vin and vcm are parameters of the deck."""
+def netlist(string, clock="0", ibias_scale=1.0, vin=None, ac=False, drive=None):
+    """Subcircuits, sources and instances of a string; vin and vcm are parameters of the deck.
+
+    drive, where given, replaces the two input sources vip (node sp) and vim (node sn) ahead of the 50 ohm.
+    """
     kit, candidate = string.kit, string.candidate
     reference = bias_reference(kit, candidate.design)
     vin = threshold(string.read) if vin is None else vin
-    drive = (" ac 0.5", " ac 0.5 180") if ac else ("", "")
-    lines = [subcircuit(comparator(kit, candidate.design)), subcircuit(reference)]
+    small = (" ac 0.5", " ac 0.5 180") if ac else ("", "")
+    drive = drive or [f"vip sp 0 dc {{vcm + vin/2}}{small[0]}", f"vim sn 0 dc {{vcm - vin/2}}{small[1]}"]
+    lines = [subcircuit(comparator(kit, candidate.design, rails=string.split)), subcircuit(reference)]
     lines += [f".param vcm={candidate.vcm} vin={vin:.9g} ibias={candidate.ibias * ibias_scale:.6g}",
               "vdd vdda 0 {vdd}", "ib vdda bias {ibias}", f"xbias bias 0 {reference.name}",
-              f"vip sp 0 dc {{vcm + vin/2}}{drive[0]}", "rip sp vinp 50",
-              f"vim sn 0 dc {{vcm - vin/2}}{drive[1]}", "rim sn vinn 50",
+              *drive, "rip sp vinp 50", "rim sn vinn 50",
               f"vclk clk 0 {clock.format(vdd='{vdd}')}"]
+    lines += split_sources(string, clock) if string.split else []
     for k in string.indices:
         lines += taps(string, k) + [instance(string, k)]
     return "\n".join(lines) + "\n"

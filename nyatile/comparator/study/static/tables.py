@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 from ....kits import KITS
+from ...designs import read_design
 from ..provenance import DATA, ROOT
 from .candidates import candidate
 from .figures import GATED, POWER_MW, SHARE_MV, TABLE, StudyError
@@ -60,7 +61,7 @@ def size(device):
 def describe(record):
     """The design in words, from the candidate that the record's design string names."""
     chosen = candidate(record["kit"], record["candidate"])
-    if repr(chosen.design) != record["design"]:
+    if read_design(record["design"]) != chosen.design:
         raise StudyError(f"the record of candidate {chosen.number} on {chosen.kit} is not the design candidates.py draws")
     words = []
     for index, stage in enumerate(chosen.design.stages, 1):
