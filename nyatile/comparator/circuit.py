@@ -92,6 +92,7 @@ class Builder:
             self.circuit.add(self.name(stem), kind, nets, w=device.w, l=device.l, **junctions)
 
     def resistor(self, stem, resistor, p, n):
+        p, n = (self.rail if net == "vdda" else net for net in (p, n))
         nodes = [p] + [f"{stem.lower()}_{p}_{index}" for index in range(1, resistor.segments)] + [n]
         for first, second in zip(nodes, nodes[1:]):
             self.circuit.add(self.name(stem), "res", {"p": first, "n": second, "b": "vss"}, w=resistor.w, l=resistor.l)
@@ -168,21 +169,26 @@ def ports(design):
     return names + list(design.extra_ports)
 
 
-RAILS = ("latch", "buffers", "hold")
+RAILS = ("preamp", "latch", "buffers", "hold")
 
 
 def comparator(kit, design, rails=False):
     """The comparator of a design as a circuit: preamp stages, StrongARM latch, buffers and NAND hold latch.
 
     q is high when vinp - vinn lies above rp - rn. Stage outputs are p1p and p1n, p2p and p2n, and so on.
-    With rails, the latch, buffers and hold latch draw from ports vdda_latch, vdda_buffers and vdda_hold, so
-    that a bench reads each part's supply current; the cell itself has one vdda.
+    With rails, the preamp's loads, the latch, buffers and hold latch draw from ports vdda_preamp, vdda_latch,
+    vdda_buffers and vdda_hold, so that a bench reads each part's supply current; the cell itself has one vdda.
     """
     if not design.stages:
         raise CircuitError(f"{design.name}: a comparator needs at least one preamp stage")
-    names = ports(design) + ([f"vdda_{part}" for part in RAILS if part != "buffers" or design.buffers] if rails else [])
+    names = ports(design)
+    if rails:
+        names = [name for name in names if name != "vdda"]
+        names += [f"vdda_{part}" for part in RAILS if part != "buffers" or design.buffers]
     circuit = Circuit(design.name, kit, names)
     builder = Builder(circuit)
+    rail = (lambda part: f"vdda_{part}") if rails else (lambda part: "vdda")
+    builder.rail = rail("preamp")
     inputs = ("vinp", "vinn", "rp", "rn")
     for index, stage in enumerate(design.stages, 1):
         outputs = (f"p{index}p", f"p{index}n")
@@ -195,7 +201,6 @@ def comparator(kit, design, rails=False):
 
     # the latch output that falls is the side whose input is higher
     last_p, last_n = inputs[0], inputs[1]
-    rail = (lambda part: f"vdda_{part}") if rails else (lambda part: "vdda")
     builder.rail = rail("latch")
     strong_arm(builder, design.latch, last_p, last_n, "lp", "ln")
     held = ("lp", "ln")

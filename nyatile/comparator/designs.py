@@ -1,4 +1,4 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from ..cells.circuit import Circuit
 from ..kits import get_kit
@@ -15,6 +15,7 @@ class Candidate:
     dummies: int           # active dummy preamps per array end
     below: int             # neighbours under comparator 31 in the end string of the benches
     wiring: float = 5e-15  # F on each preamp output, an allowance for the drawn comparator
+    termination: Resistor = None   # from each array end's outer output to vdda, in place of further dummies
 
 
 def latch(kit, pair, nmos, pmos, tail_w=2.0):
@@ -44,6 +45,23 @@ def ihp_single():
     # small latch pair, strong cross pair: the pair's gate charge at the edge sets the kick
     design = Design("cmp_static1", (stage,), latch(kit, Device(4.0, 0.5), Device(12.0, 0.5), Device(6.0, 0.5)), hold(kit))
     return Candidate(1, kit.name, design, ibias=7.5e-6, vcm=0.67, dummies=3, below=5)
+
+
+# THE SKY130A STAGE WITH A STRONGARM RESIZED FOR ENERGY AND BUFFERED OUTPUTS
+
+def sky130_buffered():
+    """Input pair W 4 L 0.5, small cross pairs and tail, reset on the outputs only, two inverters a side, and a
+    resistive termination at each array end."""
+    base = sky130_single()
+    short = get_kit("sky130A").min_device["nmos"][1]
+    latch = StrongArm(Device(4.0, 0.5), Device(0.5, short), Device(1.0, short), Device(1.0, short), Device(0.5, short),
+                      reset_internal=False)
+    buffers = Buffers(Device(0.5, short), Device(1.0, short))
+    design = replace(base.design, name="cmp_buffered", latch=latch, buffers=buffers)
+
+    # one dummy an end and four load resistors in series to vdda in place of two more dummies an end
+    end = Resistor(base.design.stages[0].load.w, base.design.stages[0].load.l, 4)
+    return replace(base, number=3, design=design, dummies=1, termination=end)
 
 
 DESIGNS = {"sky130A": sky130_single, "ihp-sg13g2": ihp_single}

@@ -1,8 +1,9 @@
 from dataclasses import dataclass, field
 
+from ...cells.circuit import Circuit
 from ...cells.spice import subcircuit
 from ...kits import get_kit
-from ..circuit import RAILS, comparator
+from ..circuit import RAILS, Builder, comparator
 from ..designs import bias_reference
 
 LSB = 0.025
@@ -82,6 +83,7 @@ def instance(string, k):
         words += [f"p{index}p_{tag(k)}", f"p{index}n_{tag(k)}", f"p{index}p_{tag(after)}", f"p{index}n_{tag(after)}"]
     if string.split:
         words[4] = f"clk{tag(k)}" if k == string.read else "clk"
+        words.remove("vdda")
         words += [f"vdda_{part}{tag(k)}" if k == string.read else "vdda" for part in rails(design)]
     return f"xc{tag(k)} {' '.join(words)} {design.name}"
 
@@ -103,6 +105,23 @@ def taps(string, k):
             f"vrn{tag(k)} rn{tag(k)} 0 {{vcm + 0.2 - {k * TAP:.6g}}}"]
 
 
+def terminations(string):
+    """The array ends' termination: a resistor from the top dummy's n output and from the bottom dummy's p output
+    to vdda, standing for the saturated neighbour beyond each end. Only a string that reaches an end has one."""
+    candidate = string.candidate
+    if candidate.termination is None:
+        return []
+    circuit = Circuit(f"{string.design.name}_end", string.kit, ["p", "n", "vss"])
+    Builder(circuit).resistor("R", candidate.termination, "p", "n")
+    lines = [subcircuit(circuit.check())]
+    top, bottom = 31 + candidate.dummies, 1 - candidate.dummies
+    if string.last == top:
+        lines.append(f"xend_top vdda {string.output(top, 'n', 1)} 0 {circuit.name}")
+    if string.first == bottom:
+        lines.append(f"xend_bottom vdda {string.output(bottom, 'p', 1)} 0 {circuit.name}")
+    return lines
+
+
 def netlist(string, clock="0", ibias_scale=1.0, vin=None, ac=False, drive=None):
     """Subcircuits, sources and instances of a string; vin and vcm are parameters of the deck.
 
@@ -119,6 +138,7 @@ def netlist(string, clock="0", ibias_scale=1.0, vin=None, ac=False, drive=None):
               *drive, "rip sp vinp 50", "rim sn vinn 50",
               f"vclk clk 0 {clock.format(vdd='{vdd}')}"]
     lines += split_sources(string, clock) if string.split else []
+    lines += terminations(string)
     for k in string.indices:
         lines += taps(string, k) + [instance(string, k)]
     return "\n".join(lines) + "\n"

@@ -1,0 +1,13 @@
+"""The designs that the closure study runs, by kit and name."""
+from ...designs import ihp_single, sky130_buffered, sky130_single
+
+CANDIDATES = {("sky130A", "baseline"): sky130_single, ("ihp-sg13g2", "baseline"): ihp_single,
+              ("sky130A", "buffered"): sky130_buffered}
+
+
+def candidate(kit_name, name):
+    """baseline is the design that the preamp study chose; the others are the closure's attempts."""
+    try:
+        return CANDIDATES[kit_name, name]()
+    except KeyError:
+        raise KeyError(f"no design {name!r} on kit {kit_name!r}") from None
