@@ -3,7 +3,7 @@ KITS = sky130A ihp-sg13g2
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= $(shell test -x .venv/bin/python && echo .venv/bin/python || echo python3)
 
-.PHONY: all venv build build-all test rings rings-all margins pelgrom signoff study-clocked study-static study-faults clean
+.PHONY: all venv build build-all test rings rings-all margins pelgrom signoff study-clocked study-static study-faults study-closure clean
 
 all: build-all
 
@@ -61,6 +61,13 @@ study-static:
 study-faults:
 	for kit in $(KITS); do $(PYTHON) -m nyatile.comparator.study.static.run --kit $$kit --candidate 1 --faults || exit 1; done
 	$(PYTHON) -m nyatile.comparator.study.static.tables
+
+# outside CI: the comparator closure study on the schematic, each design with its clock, on six ngspice runs at a time
+study-closure:
+	$(PYTHON) -m nyatile.comparator.study.closure.run --kit sky130A --design buffered --workers 6
+	$(PYTHON) -m nyatile.comparator.study.closure.run --kit sky130A --design baseline --workers 6
+	$(PYTHON) -m nyatile.comparator.study.closure.run --kit ihp-sg13g2 --design baseline --workers 6
+	$(PYTHON) -m nyatile.comparator.study.closure.tables
 
 clean:
 	rm -rf build

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from nyatile.comparator.designs import chosen
 from nyatile.comparator.study.patched import PATCHES, PatchError, patched_copy, run_in_copy
 from nyatile.comparator.study.static.candidates import candidate
 from nyatile.comparator.study.static.faults import PATCH_DNL, PATCH_OFFSET, decks, fault_jobs
@@ -64,13 +65,13 @@ def test_the_offset_patch_halves_s1a_of_the_cell_and_nothing_else(kit, tmp_path)
 
 
 def chosen_width(kit):
-    return candidate(kit.name, 1).design.stages[0].pair.w
+    return chosen(kit.name).design.stages[0].pair.w
 
 
 def test_the_read_comparator_patch_adds_a_half_width_copy_for_the_read_comparator_only(kit, tmp_path):
     clean = netlists(ROOT, kit)
     broken = netlists(patched_copy(PATCH_DNL, tmp_path / "copy"), kit)["string"].split("\n")
-    name = candidate(kit.name, 1).design.name
+    name = chosen(kit.name).design.name
     first = broken.index(f"* {name}_fault on {kit.name}, written by nyatile.cells.spice")
     last = broken.index(f".ends {name}_fault")
     assert broken[last + 1] == ""

@@ -58,11 +58,33 @@ def test_read_refuses_a_garbled_figure(text):
         read(LOG.replace("2.91", text), ["gain_dc", "gain_nyquist"])
 
 
+def search_log(offset, steps=3, window=0.004):
+    """A search whose trials decide high above offset, each line as the deck echoes it."""
+    lo, hi, lines = -window, window, []
+    for index in range(steps):
+        mid = (lo + hi) / 2
+        high = mid > offset
+        lines.append(f"search {index} {mid:.6g} {0.001 if high else 1.49} {1.49 if high else 0.001}")
+        lo, hi = (lo, mid) if high else (mid, hi)
+    return "\n".join(lines) + f"\noffset = {(lo + hi) / 2}\npreamp = 0.0011\n", (lo + hi) / 2
+
+
+def test_a_sample_is_the_replayed_search():
+    log, found = search_log(0.0012)
+    assert found == pytest.approx(0.0015)
+    assert sample(log, 1e-4, 0.004, steps=3) == (pytest.approx(0.0015), 0.0011)
+
+
 def test_a_threshold_at_the_end_of_the_search_is_refused():
-    good = "offset = 0.0021\npreamp = 0.0011\nlower_end = 0.355\nupper_end = 0.395\n"
-    assert sample(good, 1e-4) == (0.0021, 0.0011)
-    with pytest.raises(StudyError, match="end of the search"):
-        sample(good.replace("0.0021", "0.01995"), 1e-4)
+    log, _ = search_log(0.00399, steps=6)
+    with pytest.raises(StudyError, match="end of the window"):
+        sample(log, 1e-4, 0.004, steps=6)
+
+
+def test_a_deck_threshold_that_is_not_the_replay_is_refused():
+    log, found = search_log(0.0012)
+    with pytest.raises(StudyError, match="not the replayed"):
+        sample(log.replace(f"offset = {found}", "offset = 0.0025"), 1e-4, 0.004, steps=3)
 
 
 def test_a_missing_charge_file_is_refused(tmp_path):

@@ -50,13 +50,15 @@ def ihp_single():
 # THE SKY130A STAGE WITH A STRONGARM RESIZED FOR ENERGY AND BUFFERED OUTPUTS
 
 def sky130_buffered():
-    """Input pair W 4 L 0.5, small cross pairs and tail, reset on the outputs only, two inverters a side, and a
-    resistive termination at each array end."""
+    """Input pair W 4 L 0.5, cross pairs W 1 L 0.3, a small tail, reset on the outputs only, two inverters of the
+    narrowest width a side, and a resistive termination at each array end."""
     base = sky130_single()
     short = get_kit("sky130A").min_device["nmos"][1]
-    latch = StrongArm(Device(4.0, 0.5), Device(0.5, short), Device(1.0, short), Device(1.0, short), Device(0.5, short),
-                      reset_internal=False)
-    buffers = Buffers(Device(0.5, short), Device(1.0, short))
+    # cross pairs at twice the shortest length: at the shortest they left the code-width bound at 0.127 LSB
+    cross = Device(1.0, 0.3)
+    latch = StrongArm(Device(4.0, 0.5), Device(0.5, short), cross, cross, Device(0.5, short), reset_internal=False)
+    narrow = get_kit("sky130A").min_device["nmos"][0]
+    buffers = Buffers(Device(narrow, short), Device(narrow, short))
     design = replace(base.design, name="cmp_buffered", latch=latch, buffers=buffers)
 
     # one dummy an end and four load resistors in series to vdda in place of two more dummies an end
@@ -64,11 +66,11 @@ def sky130_buffered():
     return replace(base, number=3, design=design, dummies=1, termination=end)
 
 
-DESIGNS = {"sky130A": sky130_single, "ihp-sg13g2": ihp_single}
+DESIGNS = {"sky130A": sky130_buffered, "ihp-sg13g2": ihp_single}
 
 
 def chosen(kit_name):
-    """The comparator design that the preamp study chose on a kit."""
+    """The comparator design chosen on a kit: the closure study's on sky130A, the preamp study's on ihp-sg13g2."""
     try:
         return DESIGNS[kit_name]()
     except KeyError:

@@ -7,10 +7,9 @@ from ...circuit import comparator
 from ...designs import bias_reference
 from ..steady import latch_nodesets
 from ..string import CLOCK, LSB, netlist, tag, threshold
+from ..transient import EDGE_START as EDGE
+from ..transient import PERIOD, READ, search
 
-PERIOD = 10e-9
-EDGE = 0.5e-9               # s, start of the first rising edge; the clock rises in 50 ps
-READ = 3.9e-9               # s after the edge, where a trial is read (architecture note, Benches)
 CHANGE = 1.0e-9             # s after an edge, where the input takes its next value
 FORCE = 0.025               # V beyond the nominal threshold, the forced last decision
 SMALL = LSB / 32            # V beyond the threshold found, delay_small_ps
@@ -35,42 +34,21 @@ def string_body(string, vdd, clock=CLOCK, ibias_scale=1.0):
 
 # SEARCHES
 
-def read_lines(k, at):
-    return [f"meas tran vp find v(xc{tag(k)}.lp) at={at:.4g}", f"meas tran vn find v(xc{tag(k)}.ln) at={at:.4g}"]
-
-
-def search(stem, k, window, steps, forced=None):
-    """Control lines of one bisection on comparator k, one run from the operating point a trial.
-
-    Each trial prints 'stem index offset lp ln', the offset in V from the nominal threshold, and leaves the
-    last bracket in lo_stem and hi_stem. With forced, every trial follows a decision at the nominal threshold
-    plus forced, one cycle before, so the trial is read at the second edge.
-    """
-    centre = threshold(k)
-    cycles = 1 if forced is None else 2
-    at = EDGE + (cycles - 1) * PERIOD + READ
-    first = f"alter vfc dc = {centre + forced:.9g}" if forced is not None else "alter vfc dc = $&input"
-    return [f"let lo_{stem} = {-window:.9g}", f"let hi_{stem} = {window:.9g}", "let trial = 0",
-            f"while trial < {steps}",
-            f"  let mid = (lo_{stem} + hi_{stem}) / 2", f"  let input = {centre:.9g} + mid",
-            "  alter vtr dc = $&input", f"  {first}",
-            f"  tran 10p {at + 0.1e-9:.4g} 0 100p", *[f"  {line}" for line in read_lines(k, at)],
-            "  let lean = vn - vp", "  set lean = \"$&lean\"", "  set vp0 = \"$&vp\"", "  set vn0 = \"$&vn\"",
-            "  destroy $curplot", "  setplot $keep",
-            f"  echo \"{stem} $&trial $&mid $vp0 $vn0\"",
-            "  if $lean > 0", f"    let hi_{stem} = mid", "  else", f"    let lo_{stem} = mid", "  end",
-            "  let trial = trial + 1", "end"]
-
-
 def delay_trial(stem, k, start, beyond, sense, vdd):
     """One decision from a forced opposite one, its clock and q written to stem.txt for the reading."""
     centre = threshold(k)
     forced = -FORCE if sense == "up" else FORCE
     step = beyond if sense == "up" else -beyond
     end = EDGE + 2 * PERIOD
+    edge = "rise" if sense == "up" else "fall"
     return [f"let input = {centre:.9g} + {start} + {step:.9g}", "alter vtr dc = $&input",
             f"alter vfc dc = {centre + forced:.9g}", f"tran 5p {end:.4g} 0 20p",
-            f"wrdata {stem}.txt v(q{tag(k)}) v(clk)", "destroy $curplot", "setplot $keep"]
+            f"wrdata {stem}.txt v(q{tag(k)}) v(clk)",
+            # a second reading of the same run by ngspice's own measure, which the study compares
+            f"meas tran clock_{stem} when v(clk)={vdd / 2:.6g} rise=2",
+            f"meas tran q_{stem} when v(q{tag(k)})={vdd / 2:.6g} {edge}=1 td={EDGE + PERIOD:.4g}",
+            f"let measured_{stem} = q_{stem} - clock_{stem}", f"print measured_{stem}",
+            "destroy $curplot", "setplot $keep"]
 
 
 def memory_deck(string, vdd, window, steps):
@@ -83,6 +61,41 @@ def memory_deck(string, vdd, window, steps):
         lines += delay_trial(f"delay_up_{size}", k, "mid_up", beyond, "up", vdd)
         lines += delay_trial(f"delay_down_{size}", k, "mid_down", beyond, "down", vdd)
     return string_body(string, vdd) + ".control\n" + "\n".join(lines) + "\n.endc\n"
+
+
+STEP = 1e-4                 # V a cycle in the stepping comparison
+
+
+def staircase(low, high, step=STEP):
+    """Inputs one a cycle from low up to high and back down, in V."""
+    count = round((high - low) / step)
+    up = [low + index * step for index in range(count + 1)]
+    return up + up[-2::-1]
+
+
+def stepping_deck(string, vdd, low, high):
+    """The read comparator stepped by STEP a cycle from low up to high and back, one decision a cycle, each
+    trial printed as 'step index input lp ln' with the input in V from the nominal threshold."""
+    k, vcm, centre = string.read, string.candidate.vcm, threshold(string.read)
+    inputs = staircase(low, high)
+    plus, minus = [f"0 {vcm + (centre + inputs[0]) / 2:.9g}"], [f"0 {vcm - (centre + inputs[0]) / 2:.9g}"]
+    for index, value in enumerate(inputs[1:]):
+        at = EDGE + index * PERIOD + CHANGE
+        before = vcm + (centre + inputs[index]) / 2
+        after = vcm + (centre + value) / 2
+        plus += [f"{at:.6g} {before:.9g}", f"{at + 20e-12:.6g} {after:.9g}"]
+        minus += [f"{at:.6g} {2 * vcm - before:.9g}", f"{at + 20e-12:.6g} {2 * vcm - after:.9g}"]
+    drive = [f"vip sp 0 pwl({' '.join(plus)})", f"vim sn 0 pwl({' '.join(minus)})"]
+    body = string.kit.transient_options + ".options klu\n" + netlist(string, clock=CLOCK, drive=drive)
+    body += latch_nodesets(string, vdd)
+    stop = EDGE + (len(inputs) - 1) * PERIOD + READ
+    lines = [f"tran 10p {stop + 0.1e-9:.6g} 0 100p"]
+    for index, value in enumerate(inputs):
+        at = EDGE + index * PERIOD + READ
+        lines += [f"meas tran vp{index} find v(xc{tag(k)}.lp) at={at:.6g}",
+                  f"meas tran vn{index} find v(xc{tag(k)}.ln) at={at:.6g}",
+                  f"echo \"step {index} {value:.6g} $&vp{index} $&vn{index}\""]
+    return body + ".control\n" + "\n".join(lines) + "\n.endc\n"
 
 
 def widths_deck(string, vdd, window, steps, reads):

@@ -5,13 +5,15 @@ import re
 from ..static.figures import StudyError, read, sigma
 from ..string import LSB, tag, threshold
 from .benches import CYCLES, NODES, PERIOD
-from .reading import ReadingError, threshold as searched
+from ..reading import ReadingError, threshold as searched
 from .timing import delay_ps, slowest
 from .widths import upper_bound, width_statistics
 
 ARRAY_MW = {"sky130A": 1.05, "ihp-sg13g2": 1.10}   # every comparator with its latch and the dummies (Budgets)
 CONVERTER_MW = 1.5                                 # the power row, at 120% ibias
 BUDGET_REST_MW = {"ladders": 0.12, "encoder": {"sky130A": 0.15, "ihp-sg13g2": 0.10}}   # Budgets, not yet built
+DELAY_AGREEMENT_PS = 2.0     # the waveform reading against ngspice's measure of the same run
+STEPPING_AGREEMENT_MV = 0.2  # hysteresis by bisection against the stepping run, two steps of 0.1 mV
 LIMITS = {"hysteresis_mv": 0.78, "delay_ps": 2500.0, "delay_small_ps": 4500.0, "code_width_lsb": 0.125,
           "margin_mv": 50.0, "energy_ratio": 0.3, "end_pull_lsb": 0.05}
 
@@ -108,7 +110,7 @@ def energy_check(log, capacitance_log, vdd):
 
 def memory(log, folder, vdd, window, steps):
     """hysteresis_mv from the two forced searches, and the delays of both senses at both overdrives."""
-    from .reading import trials
+    from ..reading import trials
     edge = 0.05e-3
     try:
         up = searched(trials(log, "up"), -window, window, steps, edge)
@@ -117,6 +119,11 @@ def memory(log, folder, vdd, window, steps):
         raise StudyError(str(error)) from None
     delays = {f"{sense}_{size}": delay_ps(folder / f"delay_{sense}_{size}.txt", sense, vdd, PERIOD)
               for sense in ("up", "down") for size in ("small", "large")}
+    second = read(log, [f"measured_delay_{name}" for name in delays])
+    for name, value in delays.items():
+        other = second[f"measured_delay_{name}"] * 1e12
+        if value is None or abs(value - other) > DELAY_AGREEMENT_PS:
+            raise StudyError(f"the delay {name} reads {value!r} ps from the waveform and {other:.1f} ps by ngspice")
     small = slowest({name: value for name, value in delays.items() if name.endswith("small")})
     large = slowest({name: value for name, value in delays.items() if name.endswith("large")})
     hysteresis = abs(up - down) * 1e3
@@ -127,11 +134,39 @@ def memory(log, folder, vdd, window, steps):
                      "delay": large[1] is not None and large[1] <= LIMITS["delay_ps"]}}
 
 
+def stepping(log, bisected_mv):
+    """The thresholds where the stepped comparator turned high going up and low going down, each the middle of
+    the last step before and the first after, against the hysteresis found by bisection."""
+    from ..reading import decision, trials
+    try:
+        records = trials(log, "step")
+        decided = [decision(lp, ln) for _, _, lp, ln in records]
+    except ReadingError as error:
+        raise StudyError(f"the stepping run: {error}") from None
+    if len(records) < 5:
+        raise StudyError("the stepping run has too few steps")
+    turn = max(range(len(records)), key=lambda index: records[index][1])
+    found = {}
+    for name, part, sense in (("up", range(0, turn + 1), 1), ("down", range(turn, len(records)), -1)):
+        indices = list(part)
+        if decided[indices[0]] == sense:
+            raise StudyError(f"the stepping run starts its {name} sweep already decided")
+        first = next((index for index in indices if decided[index] == sense), None)
+        if first is None:
+            raise StudyError(f"the stepping run never turns on its {name} sweep")
+        found[name] = (records[first - 1][1] + records[first][1]) / 2
+    hysteresis = abs(found["up"] - found["down"]) * 1e3
+    difference = abs(hysteresis - bisected_mv)
+    return {"threshold_up_mv": found["up"] * 1e3, "threshold_down_mv": found["down"] * 1e3,
+            "hysteresis_mv": hysteresis, "bisection_hysteresis_mv": bisected_mv, "difference_mv": difference,
+            "limit_mv": STEPPING_AGREEMENT_MV, "pass": difference <= STEPPING_AGREEMENT_MV}
+
+
 # CODE WIDTHS
 
 def sample_widths(log, reads, window, steps):
     """Inner code widths of one sample in LSB, from the thresholds of the comparators in reads."""
-    from .reading import trials
+    from ..reading import trials
     found = []
     for k in reads:
         try:

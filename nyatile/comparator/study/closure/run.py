@@ -21,7 +21,7 @@ from ..static.operating import IBIAS, op_figures, op_jobs
 from ..string import end_string, middle_string
 from ..sweeps import crossings
 from . import figures
-from .benches import capacitance_deck, margins_deck, memory_deck, power_deck, widths_deck
+from .benches import STEP, capacitance_deck, margins_deck, memory_deck, power_deck, stepping_deck, widths_deck
 from .candidates import candidate
 from .widths import WidthError
 
@@ -60,6 +60,15 @@ def memory_strings(chosen):
 def memory_jobs(chosen):
     return [Job(f"memory{k}_{name}", chosen.kit, name, memory_deck(string, vdd(chosen.kit, name), *MEMORY))
             for k, string in memory_strings(chosen).items() for name in DELAY_CORNERS]
+
+
+def stepping_job(chosen, memory):
+    """The stepping comparison at tt on comparator 16, 1.5 mV either side of the two thresholds found."""
+    edges = sorted((memory["threshold_up_mv"] / 1e3, memory["threshold_down_mv"] / 1e3))
+    low = round((edges[0] - 1.5e-3) / STEP) * STEP
+    high = round((edges[1] + 1.5e-3) / STEP) * STEP
+    body = stepping_deck(memory_strings(chosen)[16], vdd(chosen.kit, "tt"), low, high)
+    return Job("stepping16_tt", chosen.kit, "tt", body)
 
 
 def width_jobs(chosen):
@@ -209,6 +218,9 @@ def study(chosen, name, parts, workers, argv):
         if part == "power":
             logs |= run_all([capacitance_job(chosen, logs["power_tt"][0])], folder, 1)
         found = part_figures(part, chosen, logs, folder)
+        if part == "memory":
+            logs |= run_all([stepping_job(chosen, found["memory16_tt"])], folder, 1)
+            found["stepping16_tt"] = figures.stepping(logs["stepping16_tt"][0], found["memory16_tt"]["hysteresis_mv"])
         cpu = sum(item[1] for item in logs.values())
         record[part] = {"figures": found, "run": run_by, "wall_s": round(time.monotonic() - start, 1),
                         "cpu_s": round(cpu, 1), "workers": workers}

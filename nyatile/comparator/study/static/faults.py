@@ -62,7 +62,7 @@ def caught(shift_lsb, width_sigma, samples=30):
 
 def offset_fault(logs, mc):
     edge = 1e-4
-    shift = 1e3 * (sample(logs["fault_offset"][0], edge)[0] - sample(logs["fault_healthy"][0], edge)[0])
+    shift = 1e3 * (sample(logs["fault_offset"][0], edge, WINDOW)[0] - sample(logs["fault_healthy"][0], edge, WINDOW)[0])
     spread = abs(mc["mean_mv"] + shift) + 3 * mc["total_mv"]
     return {"shift_mv": shift, "mean_plus_3_sigma_mv": spread, "fails_row": not verdict(spread, "max", SPREAD_MV)}
 

@@ -5,7 +5,9 @@ from ...circuit import Device
 from ..mismatch.fit import FitError, load_fit, sigma_mv
 from ..spreads import pair_spread, resistor_spread
 from ..string import LSB, end_string
-from ..transient import offset
+from ..reading import ReadingError, trials
+from ..reading import threshold as searched
+from ..transient import STEPS, offset
 from .figures import SHARE_MV, TABLE, Job, StudyError, read, sigma, vdd
 
 SEEDS = range(1, 31)
@@ -23,17 +25,21 @@ def mc_jobs(chosen):
             for name in TABLE for seed in SEEDS]
 
 
-def sample(log, edge):
-    """Offsets of one sample in V; a threshold against the end of the search is refused."""
-    values = read(log, ["offset", "preamp", "lower_end", "upper_end"])
-    found = values["offset"] + (values["lower_end"] + values["upper_end"]) / 2
-    if min(found - values["lower_end"], values["upper_end"] - found) < edge:
-        raise StudyError(f"the threshold {values['offset'] * 1e3:.3f} mV lies at the end of the search")
-    return values["offset"], values["preamp"]
+def sample(log, edge, window, steps=STEPS):
+    """Offsets of one sample in V: the threshold replayed from the search's trials, each read by the sign of the
+    StrongARM outputs, and the preamp's zero crossing, which the deck swept about the threshold it found."""
+    values = read(log, ["offset", "preamp"])
+    try:
+        found = searched(trials(log, "search"), -window, window, steps, edge)
+    except ReadingError as error:
+        raise StudyError(f"the search: {error}") from None
+    if abs(found - values["offset"]) > 1e-6:
+        raise StudyError(f"the deck's threshold {values['offset']!r} V is not the replayed {found!r} V")
+    return found, values["preamp"]
 
 
 def monte_carlo(chosen, logs, corner_name):
-    found = [sample(logs[f"mc_{corner_name}_{seed}"][0], 1e-4) for seed in SEEDS]
+    found = [sample(logs[f"mc_{corner_name}_{seed}"][0], 1e-4, window(chosen)) for seed in SEEDS]
     total = [1e3 * item[0] for item in found]
     preamp = [1e3 * item[1] for item in found]
     latch = [whole - part for whole, part in zip(total, preamp)]

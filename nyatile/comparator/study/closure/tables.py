@@ -1,0 +1,176 @@
+"""The tables of the closure study, written from its records into doc/comparator_closure.rst.
+
+python -m nyatile.comparator.study.closure.tables [--check]
+"""
+import argparse
+import json
+import sys
+
+from ....kits import KITS
+from ...designs import read_design
+from ..provenance import DATA, ROOT
+from ..static.figures import GATED, StudyError
+from ..static.tables import mark, number, table
+from .candidates import candidate
+from .run import DELAY_CORNERS, PARTS, POWER_CORNERS, WIDTH_CORNERS
+
+TARGET = ROOT / "doc" / "comparator_closure.rst"
+HEAD = """\
+.. Written by ``python -m nyatile.comparator.study.closure.tables`` from the study records
+   nyatile/comparator/study/data/study_closure_KIT.json, and included in the comparator notes.
+   Change the generator or the records, not this file.
+"""
+NAMES = {"baseline": "the preamp study's design", "buffered": "the StrongARM resized for energy, buffered"}
+
+
+def load(kit_name, folder=DATA):
+    path = folder / f"study_closure_{kit_name}.json"
+    try:
+        return json.loads(path.read_text())["designs"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise StudyError(f"{path}: {error}") from None
+
+
+def run_line(part, entry):
+    run = entry["run"]
+    dirty = f", with uncommitted changes to {', '.join(run['uncommitted'])}" if run["uncommitted"] else ""
+    return (f"{part}: ``{run['command']}`` at commit {run['commit']}{dirty}; {entry['wall_s']} s of wall time and "
+            f"{entry['cpu_s']} s of CPU time on {entry['workers']} workers.")
+
+
+def checked(kit_name, name, record):
+    chosen = candidate(kit_name, name)
+    if read_design(record["design"]) != chosen.design or record["dummies"] != chosen.dummies:
+        raise StudyError(f"the record of {name} on {kit_name} is not the design that the closure study draws")
+    missing = [part for part in PARTS if part not in record]
+    if missing:
+        raise StudyError(f"the record of {name} on {kit_name} has no {', '.join(missing)} figures")
+    return chosen
+
+
+# TABLES
+
+def power_table(record):
+    corners = record["power"]["figures"]["corners"]
+    parts = [part for part in ("preamp", "latch", "buffers", "hold", "clock") if part in corners["power_tt"]["parts_uw"]]
+    rows = [[name] + [number(corners[f"power_{name}"]["parts_uw"][part]) for part in parts]
+            + [number(corners[f"power_{name}"]["array_mw"], 3), number(corners[f"power120_{name}"]["array_mw"], 3)]
+            for name in POWER_CORNERS]
+    return table("Supply power of one comparator by part (uW), comparator 16 of a middle string crossed by 12.5 mV "
+                 "each way every cycle, and the array (mW) at nominal and 120% ibias",
+                 ["Corner", *parts, "array", "array at 120%"], rows)
+
+
+def power_lines(record, kit_name):
+    power = record["power"]["figures"]
+    array, converter, energy = power["array"], power["converter_120"], power["energy_tt"]
+    return [f"- Array at nominal ibias, worst corner {array['worst'][0]}: {number(array['worst'][1], 3)} mW against "
+            f"{array['limit_mw']} mW{mark(array['pass'])}.",
+            f"- Converter at 120% ibias, worst corner {converter['worst_corner']}: array {number(converter['array_mw'], 3)} mW"
+            f" with the ladders' and encoder's budgets ({number(converter['budgets_mw'], 2)} mW), "
+            f"{number(converter['total_mw'], 3)} mW against {converter['limit_mw']} mW{mark(converter['pass'])}.",
+            f"- StrongARM energy a decision at tt: {number(energy['simulated_fj'], 1)} fJ simulated, "
+            f"{number(energy['hand_fj'], 1)} fJ from its switched capacitance, a difference of "
+            f"{number(100 * energy['error'], 0)}% against 30%{mark(energy['pass'])}."]
+
+
+def memory_table(record):
+    found = record["memory"]["figures"]
+    rows = []
+    for k in (16, 31):
+        for name in DELAY_CORNERS:
+            item = found[f"memory{k}_{name}"]
+            rows.append([f"{k}, {name}", number(item["threshold_up_mv"], 3), number(item["threshold_down_mv"], 3),
+                         number(item["hysteresis_mv"], 3) + mark(item["pass"]["hysteresis"] or name not in GATED),
+                         number(item["delay_small_ps"], 0) + mark(item["pass"]["delay_small"]),
+                         number(item["delay_ps"], 0) + mark(item["pass"]["delay"])])
+    return table("Thresholds after a forced low and a forced high decision (mV from nominal), hysteresis_mv "
+                 "(limit 0.78 at the gated corners), delay_small_ps (limit 4500) and delay_ps (limit 2500)",
+                 ["Comparator, corner", "after low", "after high", "hysteresis", "delay_small", "delay"], rows)
+
+
+def stepping_line(record):
+    item = record["memory"]["figures"]["stepping16_tt"]
+    return (f"- Stepping comparison, comparator 16 at tt, 0.1 mV a cycle: turns high at "
+            f"{number(item['threshold_up_mv'], 2)} mV going up and low at {number(item['threshold_down_mv'], 2)} mV going "
+            f"down, a band of {number(item['hysteresis_mv'], 2)} mV against {number(item['bisection_hysteresis_mv'], 3)} mV "
+            f"by bisection, agreeing within {item['limit_mv']} mV{mark(item['pass'])}.")
+
+
+def widths_table(record):
+    found = record["widths"]["figures"]
+    rows = [[name, number(found[name]["mean_lsb"], 4), number(found[name]["sigma_lsb"], 4),
+             number(found[name]["lag_correlation"]["1"], 2), number(found[name]["effective_number"], 0),
+             number(found[name]["upper_bound_lsb"], 4) + mark(found[name]["pass"])] for name in WIDTH_CORNERS]
+    return table("Inner code widths of comparators 13 to 19 on a middle string, 30 samples (LSB); the one-sided "
+                 "90% upper bound of the sigma is held to 0.125",
+                 ["Corner", "mean", "sigma", "adjacent correlation", "effective number", "upper bound"], rows)
+
+
+def margin_lines(record):
+    margins = record["margins"]["figures"]
+    pull = record["endpull"]["figures"]
+    worst = margins["worst"]
+    lines = [f"- Least saturation margin over comparator 31 and the top dummy, both pairs and the tails, at every "
+             f"gated corner, crossing and ibias point: {number(worst[2], 0)} mV ({worst[1]} at {worst[0]}) against "
+             f"50 mV{mark(margins['pass'])}."]
+    lines.append("- End pull of comparator 31 against nine dummies (LSB): "
+                 + ", ".join(f"{name} {number(pull[name]['pull_lsb'], 3)}{mark(pull[name]['pass'])}" for name in GATED)
+                 + ", limit 0.05.")
+    return lines
+
+
+def op_lines(record):
+    op = record["op"]["figures"]
+    kick = record["kick"]["figures"]
+    lines = ["- G at " + ", ".join(f"{name} {number(op['corners'][name]['gain'])}" for name in GATED) + "."]
+    lines.append("- tau_eq with the 5 fF wiring allowance (ns): " + ", ".join(
+        f"{name} {number(op['tau_eq_drawn'][name]['value'])}{mark(op['tau_eq_drawn'][name]['pass'])}"
+        for name in GATED) + ", limit 1.7.")
+    lines.append("- kick_shift_mv: " + ", ".join(
+        f"{name} {number(kick[name]['kick_shift_mv']['value'])} at comparator {kick[name]['worst_comparator']}"
+        f"{mark(kick[name]['kick_shift_mv']['pass'])}" for name in sorted(kick)) + ", limit 2.5.")
+    return lines
+
+
+def design_section(kit_name, name, record):
+    chosen = checked(kit_name, name, record)
+    title = f"{kit_name}, {name}: {NAMES.get(name, name)}"
+    words = [title + "\n" + "~" * len(title) + "\n",
+             f"Design: ``{record['design']}``, {chosen.dummies} dummies an end, end termination "
+             f"``{record['termination']}``, ibias {number(record['ibias_ua'], 1)} uA, vcm {record['vcm']} V.\n",
+             "\n".join(f"- {run_line(part, record[part])}" for part in PARTS) + "\n",
+             power_table(record), "\n".join(power_lines(record, kit_name)) + "\n",
+             memory_table(record), stepping_line(record) + "\n", widths_table(record),
+             "\n".join(margin_lines(record) + op_lines(record)) + "\n"]
+    return "\n".join(words)
+
+
+def document(records):
+    sections = [HEAD]
+    for kit_name, designs in records.items():
+        sections += [design_section(kit_name, name, designs[name]) for name in sorted(designs)]
+    return "\n".join(sections)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m nyatile.comparator.study.closure.tables")
+    parser.add_argument("--check", action="store_true", help="fail when the page differs from the records")
+    args = parser.parse_args(sys.argv[1:] if argv is None else argv)
+    try:
+        text = document({name: load(name) for name in KITS})
+    except (StudyError, KeyError, TypeError, ValueError) as error:
+        print(f"tables: {error}", file=sys.stderr)
+        return 2
+    if args.check:
+        if not TARGET.exists() or TARGET.read_text() != text:
+            print(f"tables: {TARGET} differs from the records", file=sys.stderr)
+            return 1
+        return 0
+    TARGET.write_text(text)
+    print(f"wrote {TARGET.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
