@@ -82,11 +82,15 @@ def margin_points():
     return {name: (name, 1.0) for name in GATED + CROSSINGS} | IBIAS
 
 
+def margin_ends(chosen):
+    """Each end string with the comparator and the outermost dummy read at that end, at its threshold."""
+    return {"top": (end_string(chosen), (31, 31 + chosen.dummies)),
+            "bottom": (end_string(chosen, read=1), (1, 1 - chosen.dummies))}
+
+
 def margin_jobs(chosen):
-    string = end_string(chosen)
-    ks = (31, 31 + chosen.dummies)
-    return [Job(f"margins_{name}", chosen.kit, base, margins_deck(string, vdd(chosen.kit, base), ks, scale))
-            for name, (base, scale) in margin_points().items()]
+    return [Job(f"margins_{end}_{name}", chosen.kit, base, margins_deck(string, vdd(chosen.kit, base), ks, scale))
+            for end, (string, ks) in margin_ends(chosen).items() for name, (base, scale) in margin_points().items()]
 
 
 def end_pull_jobs(chosen):
@@ -164,9 +168,8 @@ def width_figures(chosen, logs):
 
 
 def margin_figures(chosen, logs):
-    ks = (31, 31 + chosen.dummies)
-    found = {name: figures.margins(logs[f"margins_{name}"][0], ks, ("a", "b", "c", "d", "ta", "tb"))
-             for name in margin_points()}
+    found = {f"{end}_{name}": figures.margins(logs[f"margins_{end}_{name}"][0], ks, ("a", "b", "c", "d", "ta", "tb"))
+             for end, (_, ks) in margin_ends(chosen).items() for name in margin_points()}
     worst = min(found, key=lambda name: found[name]["worst"][1])
     return {"points": found, "worst": [worst] + found[worst]["worst"], "limit_mv": figures.LIMITS["margin_mv"],
             "pass": found[worst]["worst"][1] >= figures.LIMITS["margin_mv"]}

@@ -111,9 +111,9 @@ def margin_lines(record):
     margins = record["margins"]["figures"]
     pull = record["endpull"]["figures"]
     worst = margins["worst"]
-    lines = [f"- Least saturation margin over comparator 31 and the top dummy, both pairs and the tails, at every "
-             f"gated corner, crossing and ibias point: {number(worst[2], 0)} mV ({worst[1]} at {worst[0]}) against "
-             f"50 mV{mark(margins['pass'])}."]
+    lines = [f"- Least saturation margin over comparators 31 and 1 and the outermost dummy at each end, both pairs "
+             f"and the tails, at every gated corner, crossing and ibias point: {number(worst[2], 0)} mV ({worst[1]} at "
+             f"{worst[0]}) against 50 mV{mark(margins['pass'])}."]
     lines.append("- End pull of comparator 31 against nine dummies (LSB): "
                  + ", ".join(f"{name} {number(pull[name]['pull_lsb'], 3)}{mark(pull[name]['pass'])}" for name in GATED)
                  + ", limit 0.05.")
