@@ -62,7 +62,8 @@ study-faults:
 	for kit in $(KITS); do $(PYTHON) -m nyatile.comparator.study.static.run --kit $$kit --candidate 1 --faults || exit 1; done
 	$(PYTHON) -m nyatile.comparator.study.static.tables
 
-# outside CI: the comparator closure study on the schematic, each design with its clock, on six ngspice runs at a time
+# outside CI: the comparator closure study on the schematic, each design with its clock, on six ngspice runs at a time,
+# 2308 s of wall time at 1f3be63 from a clean tree
 study-closure:
 	$(PYTHON) -m nyatile.comparator.study.closure.run --kit sky130A --design buffered --workers 6
 	$(PYTHON) -m nyatile.comparator.study.closure.run --kit sky130A --design baseline --workers 6

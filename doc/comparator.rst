@@ -1,7 +1,7 @@
 Comparator
 ==========
 
-The comparator is a dual-pair preamp, a StrongARM latch and an SR latch. On both kits the preamp is one averaged static stage, chosen by the preamp study below. Its input pairs take the largest share of the offset budget, so their area is set from a fit of device mismatch, one per kit, which the sizing script reads.
+The comparator is a dual-pair preamp, a StrongARM latch and an SR latch. On both kits the preamp is one averaged static stage, chosen by the preamp study below. The closure study further below runs each design with its clock. It chose the sky130A latch, with two inverters a side between the StrongARM and the SR latch, one dummy an end and a resistive end termination. Its input pairs take the largest share of the offset budget, so their area is set from a fit of device mismatch, one per kit, which the sizing script reads.
 
 Mismatch fit
 ------------
@@ -240,6 +240,8 @@ The preamp form is chosen per kit from schematic figures before any comparator r
 
 Choice
 ~~~~~~
+
+This choice counted the preamp stages alone. The closure study below ran the designs with their clock, reopened the latch on both kits, and closed the sky130A comparator with a resized latch on the same stage.
 
 We choose candidate 1, one averaged static stage, on both kits. It is the only candidate of the study whose power fits the budget on either kit, because candidate 2 below and the clocked candidates 3 and 2b (Clocked preamp candidates) take more than the budget leaves. On sky130A it meets every figure of the rule at tt. On ihp-sg13g2 it misses the offset total, and that miss stays open in signoff/pending.
 
@@ -657,6 +659,124 @@ crossings and the hand value of the delay. An energy deck took 1.7 s on sky130A 
 ihp-sg13g2. Within 5 mV of comparator 31's nominal threshold candidate 3 did not follow the sign of
 the input on sky130A (at 2 mV it decided high for both signs, and at 5 mV low for both), so its gain
 and delay were read at 20 mV. That behaviour was not investigated.
+
+
+Closure study
+-------------
+
+The preamp study chose its designs on the preamp stages alone. Run with their clock, the chosen comparators did not close: their latches took most of the power budget, the SR latch's state moved the threshold with the last decision, and the sky130A StrongARM stalled at ss_cold (Design review of the architecture, seventh reading). The closure study runs each design whole, with its clock, on the schematic, and reads the figures that the comparator's rows and the budgets need. It is run by
+
+.. code-block:: shell
+
+   make study-closure
+
+which runs ``python -m nyatile.comparator.study.closure.run --kit KIT --design NAME --workers 6`` for the sky130A designs ``buffered`` and ``baseline`` and the ihp-sg13g2 design ``baseline``, writes its decks under build/study/closure/KIT/NAME and its figures to nyatile/comparator/study/data/study_closure_KIT.json, and writes every table into the Tables section below with ``python -m nyatile.comparator.study.closure.tables``. ``baseline`` is the preamp study's design of each kit. Each part of a record names its command and commit. The target took 2308 s of wall time at commit 1f3be63 from a clean tree, with six ngspice runs at a time while other work shared the machine. The saturation margins were then read at both array ends by ``--parts margins`` at commit 2065d01 (24 s for the three designs). The code widths take most of the time, 46 to 72 CPU seconds a sample.
+
+Method
+~~~~~~
+
+- Every trial of a search is read as the sign of the StrongARM's differential output 3.9 ns after the rising edge (nyatile-flash architecture, Benches), by ``decision`` in ``nyatile.comparator.study.reading``. A latch that has not parted is counted by the side it leans to, and outputs that read equal are refused. Each trial prints its input and both outputs, and the study replays the whole bisection from these lines, so the deck's own choice of each next input is checked, not trusted. From commit 1f3be63 the static study's offset searches are read the same way. Its records above were made earlier, when a trial was read from q.
+- Supply current by part is read on comparator 16 of a middle string (comparators 11 to 21). Its preamp loads, StrongARM, buffers and SR latch each draw from their own source, and it has its own clock source. The input crosses its threshold by 12.5 mV each way every cycle, so the buffers and the SR latch switch every cycle, the most they can. The charge of each source over four cycles gives each part's power, and the clock's share is its charge over the rising edges times vdd, which a clock driver draws. The array is the preamps of the 31 comparators and the dummies, 31 latches with their buffers, SR latches and clock shares, and the ibias reference. It is read at the gated corners and the eight process and temperature crossings, at nominal ibias and at 120%. The kit's nominal supply is a functional crossing and is not counted (nyatile-flash architecture, Latch).
+- The converter's estimate at 120% ibias is the worst array at 120% plus the budgets of the ladders (0.12 mW) and of the encoder, registers and clock spine (0.15 mW on sky130A, 0.10 mW on ihp-sg13g2), which are not built yet.
+- The StrongARM's energy a decision at tt is compared with vdd times the charge of its switched capacitance. Each of the five StrongARM nodes (the outputs, the two internal nodes and the tail node) is held by a source at its level at the end of reset and at the end of an evaluation. A small signal on one node returns through the other held nodes' sources, so the sum of the currents is that node's capacitance to the nodes that do not switch. Its mean over the two phases times the node's swing in the power run gives its charge. The two must agree within 30%. A first version of this check took each node's capacitance in reset alone, with the other nodes free, and read 28.5 fJ against 59.9 fJ. The input pair's channel charge, which appears only once the tail node falls, was missing from it.
+- hysteresis_mv is read on comparator 16 of the middle string and on comparator 31 of the end string, at the gated corners and at ss_cold and sf_cold, without mismatch. Two bisections of 9 steps over 10 mV either side of the nominal threshold (0.039 mV at the end) run each trial from the operating point for two cycles. The first cycle decides at 25 mV below the threshold for one search and 25 mV above it for the other, and the input takes the trial value 1 ns after that edge. hysteresis_mv is the absolute difference of the two thresholds. At tt comparator 16 is also stepped by 0.1 mV a cycle up and down over 1.5 mV beyond both thresholds, one decision a cycle. The band it reads must agree with the bisection within 0.2 mV, two steps.
+- delay_small_ps and delay_ps run after the two searches, from a forced decision of the opposite sign to 1/32 LSB and to 0.25 LSB beyond the threshold just found, in both senses. Each is the time from the clock's 50% point to the SR latch output's 50% crossing, read from the waveform, and the slower sense is kept. ngspice's own measure of the same run must agree within 2 ps. A q that does not cross in the cycle counts as a stall and fails both rows.
+- The code widths are the six inner widths between comparators 13 and 19 of a middle string of 13 comparators (10 to 22), 30 mismatch samples at tt and at ss_hot. Each threshold is a plain bisection of 9 steps over 12 mV either side (16 mV on ihp-sg13g2). The sigma is taken over the 180 widths. Adjacent widths share a threshold, so they are counted at their effective number n^2 / sum of rho^2 over all pairs, with each lag's correlation read within the samples. The bound is the one-sided 90% chi-square bound of the sigma at that number. Noise in the lag correlations only lowers the effective number, so the bound errs high.
+- Saturation margins (VDS - VDSAT) are read on both pairs and both tails of comparator 31 and the top dummy, and of comparator 1 and the bottom dummy, at the input of the read threshold, at every gated corner, crossing and ibias point.
+- End pull is the shift of comparator 31's latch-input crossing against a string with nine dummies and no termination, at the gated corners.
+- G, tau_eq and kick_shift_mv come from the static study's own functions on each design.
+
+Choice
+~~~~~~
+
+On sky130A we choose ``buffered``, named ``cmp_buffered``. It has the preamp study's averaged static stage unchanged. The StrongARM has an input pair of W 4 L 0.5, cross-coupled NMOS and PMOS of W 1 L 0.3, a tail of W 0.5 L 0.15 and reset devices on its outputs only. Two inverters of W 0.42 L 0.15 a side sit between the StrongARM and the SR latch, so both StrongARM outputs carry the same load whichever state the SR latch holds. One active dummy an end and a termination of four load resistors in series (about 4 R_load) from the outer output to vdda replace the two further dummies of each end. Its devices are nfet_01v8, pfet_01v8 and the kit's poly resistor. It meets every figure of the closure on the schematic (study run at 1f3be63, ``make study-closure``):
+
+.. list-table:: sky130A, the chosen design against the closure
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - buffered
+     - baseline (preamp study)
+   * - code-width sigma, upper bound at tt / ss_hot
+     - 0.125 LSB
+     - 0.1088, 0.118 / 0.1093, 0.118
+     - 0.1183, 0.130 / 0.1216, 0.133, misses
+   * - hysteresis_mv, worst gated corner
+     - 0.78 mV
+     - 0.117 (ss_hot)
+     - 2.77 (ff_cold), a miss
+   * - delay_small_ps, worst of the gated corners, ss_cold and sf_cold
+     - 4500 ps
+     - 1097 (ss_hot)
+     - 5295 (ss_cold), a miss
+   * - delay_ps, same corners
+     - 2500 ps
+     - 822 (ss_hot)
+     - 1906 (ss_cold)
+   * - array at nominal ibias, worst gated corner or crossing
+     - 1.05 mW
+     - 1.008 (ff_hot)
+     - 1.532 (fs_hot), a miss
+   * - converter at 120% ibias, with the budgets of the ladders and encoder
+     - 1.5 mW
+     - 1.416 (ff_hot)
+     - 1.948 (fs_hot), a miss
+   * - tau_eq with the 5 fF wiring allowance, worst gated corner
+     - 1.7 ns
+     - 1.67 (ss_hot)
+     - 1.68 (ss_hot)
+   * - kick_shift_mv, worst of tt and ss_hot
+     - 2.5 mV
+     - 0.66 (ss_hot)
+     - 0.80 (ss_hot)
+   * - least saturation margin, comparators 1 and 31 and the outermost dummies
+     - 50 mV
+     - 159 (top dummy's second tail, fs_cold)
+     - 151 (top dummy's second tail, fs_cold)
+   * - end pull, worst gated corner
+     - 0.05 LSB
+     - 0.041 (ff_cold)
+     - 0.024 (three dummies, preamp study)
+   * - StrongARM energy against its switched capacitance, tt
+     - 30%
+     - 57.8 against 50.9 fJ, 14%
+     - 184.2 against 148.6 fJ, 24%
+
+The preamp study's sky130A design, run the same way, repeats the seventh reading's figures: 184 fJ a decision in its StrongARM at tt, a band of 2.5 mV between the thresholds after a low and a high decision, and 5.3 ns from the clock to q at 1/32 LSB at ss_cold, where its outputs stall before they part. Its measured code-width sigma of 0.1183 LSB at tt lies above the 0.113 LSB that the preamp study had from a model of its shares, and its bound of 0.130 LSB misses.
+
+The chosen design's margins are thin in two places. tau_eq with the wiring allowance keeps 2% at ss_hot, so the drawn preamp outputs must stay short, as before. The code-width bound keeps 6%. At tt the comparator takes 22.1 uW in its preamp and 7.6 uW in its latch, buffers, SR latch and clock share, 57.8, 8.2, 6.7 and 3.8 fJ a decision. The array takes 0.977 mW at tt, 0.729 mW of it in the 33 preamps.
+
+Attempts
+~~~~~~~~
+
+The latch was sized in three steps on sky130A. Steps 1 and 3 ran the study's bench functions from a short script outside the study, and step 2 ran the study whole. Only the study's own runs at 1f3be63 are recorded in the data.
+
+1. The resized StrongARM of the architecture note's short study (cross pairs W 1 L 0.15, tail W 2, buffers of W 0.5 and W 1) with three dummies an end. Its power deck at tt gave 22.1 uW for the preamp and 8.7 uW for the rest, 1.098 mW for the array before any other corner, and about 1.054 mW with two dummies an end. End strings with one or two dummies and a termination of two to six load resistors in series to vdda, at the gated corners and the eight crossings, gave end pulls of -0.038 to +0.033 LSB with one dummy and four resistors, and -0.017 to +0.008 LSB with two dummies and four resistors. One dummy and four resistors was kept.
+2. The same latch with its tail cut to W 0.5 and the termination, run whole by ``python -m nyatile.comparator.study.closure.run --kit sky130A --design buffered --workers 6`` at commit 5ee5cd6. It met every figure but one. The array took 1.030 mW at ff_hot, hysteresis_mv was at most 0.117 mV, delay_small_ps at most 866 ps, and the StrongARM took 56.7 fJ a decision. The code-width sigma was 0.1172 LSB at tt with an upper bound of 0.1270 LSB, a miss, and 0.1161 and 0.1257 LSB at ss_hot. That record was not committed. Tails of W 2, W 1 and W 0.5 took 5.99, 5.81 and 5.67 uW in the StrongARM at tt, so the tail was not where the energy went.
+3. The narrowest buffers and longer cross pairs, by the short script: five latches with buffers of W 0.42 and cross pairs of W 1 L 0.15, W 2 L 0.15 (NMOS only), W 1 L 0.3 (NMOS only), W 1 L 0.3 (both) and W 1 L 0.5 (both). Power at tt, ff_hot and fs_hot and the delays at ss_cold were read for each, and 30 samples of code widths at tt for the last two. The narrowest buffers alone saved about 30 uW on the array at ff_hot (0.999 mW). The code-width bounds were 0.1178 LSB at L 0.3 and 0.1183 LSB at L 0.5, so the cross pairs had stopped counting at L 0.3, and L 0.5 only cost power (1.031 mW at ff_hot against 1.008 mW) and speed (1650 ps at 1/32 LSB at ss_cold against 1056 ps). W 1 L 0.3 on both sides was kept, and the study's run at 1f3be63 above is that design.
+
+The termination draws no current of its own. Its resistors pull the outer dummy's far output up toward vdda, as the saturated neighbour beyond the end would, and the tails carry the same current as before.
+
+ihp-sg13g2, the recorded baseline
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The preamp study's ihp-sg13g2 design was run through the same benches as its recorded baseline (``make study-closure`` at 1f3be63, margins at 2065d01). Its design work is not part of this study, and the misses below stand in the comparator cell's row of signoff/pending.
+
+- The array takes 1.425 mW at tt and 1.797 mW at ff_hot, against 1.10 mW. Its StrongARM takes 232 fJ a decision at tt and 321 fJ at ff_hot. The preamps take 0.655 to 0.719 mW. At 120% ibias the converter's estimate is 2.11 mW, against 1.5 mW.
+- hysteresis_mv is 6.60 mV at tt and 7.62 mV at ss_hot, against 0.78 mV. The stepping run read a band of 6.5 mV at tt, and the seventh reading's band was about 7 mV.
+- The code-width sigma is 0.189 LSB at tt and 0.208 LSB at ss_hot, with upper bounds of 0.206 and 0.227 LSB, against 0.125 LSB.
+- The least saturation margin is -14.3 mV, on the input device at the reference of the outermost dummy's high pair at ff_hot, at both ends (the seventh reading's -14 mV). Comparator 31's pair A keeps 54 mV there.
+- It meets the delays (delay_small_ps at most 2004 ps and delay_ps at most 1477 ps, at ss_hot), tau_eq (1.15 ns with the wiring allowance), kick_shift_mv (1.60 mV) and the end pull (0.019 LSB).
+- Its StrongARM's energy does not agree with its switched capacitance: 232 fJ simulated against 98.8 fJ from the node charges, 2.35 times. The difference was not traced. The node charges do not count current that runs from the supply to ground while both sides of the cross pairs conduct, and this latch, with cross pairs of W 12 and W 6 at 1.08 V, regenerates slowly. That explanation is not checked. The power figures of this design are the sources' charges, and the hand check does not confirm them.
+
+
+Tables
+~~~~~~
+
+Every table of the closure study follows, per kit and design, each naming the run that made it. A figure marked (miss) fails its limit.
+
+.. include:: comparator_closure.rst
 
 
 Kick shift

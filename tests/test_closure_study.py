@@ -375,3 +375,45 @@ def test_measured_reads_a_meas_line_and_refuses_a_missing_one():
     assert figures.measured("vp = 1.2 at= 4.4e-09\n", ["vp"]) == {"vp": 1.2}
     with pytest.raises(StudyError, match="no vn"):
         figures.measured("vp = 1.2 at= 4.4e-09\n", ["vp", "vn"])
+
+
+# THE TABLES OF THE RECORDS
+
+def test_the_closure_page_is_the_one_the_records_write():
+    from nyatile.comparator.study.closure.tables import main
+    assert main(["--check"]) == 0
+
+
+def test_a_closure_page_that_differs_from_the_records_fails_the_check(tmp_path, monkeypatch):
+    from nyatile.comparator.study.closure import tables
+    page = tmp_path / "comparator_closure.rst"
+    text = tables.TARGET.read_text()
+    changed = text.replace("limit 0.05", "limit 0.5", 1)
+    assert changed != text
+    page.write_text(changed)
+    monkeypatch.setattr(tables, "TARGET", page)
+    assert tables.main(["--check"]) == 1
+
+
+def test_a_closure_record_of_another_design_is_refused():
+    from nyatile.comparator.study.closure.tables import design_section, load
+    record = load("sky130A")["buffered"]
+    record = dict(record, design=record["design"].replace("l=0.3", "l=0.15", 1))
+    with pytest.raises(StudyError, match="not the design"):
+        design_section("sky130A", "buffered", record)
+
+
+def test_a_closure_record_without_a_part_is_refused():
+    from nyatile.comparator.study.closure.tables import design_section, load
+    record = dict(load("sky130A")["buffered"])
+    del record["widths"]
+    with pytest.raises(StudyError, match="no widths"):
+        design_section("sky130A", "buffered", record)
+
+
+@pytest.mark.parametrize("text", ["{", "[]", '{"kit": "sky130A"}'])
+def test_a_garbled_closure_record_is_refused(tmp_path, text):
+    from nyatile.comparator.study.closure.tables import load
+    (tmp_path / "study_closure_sky130A.json").write_text(text)
+    with pytest.raises(StudyError):
+        load("sky130A", tmp_path)

@@ -10,6 +10,9 @@ from ..reading import ReadingError
 def columns(path):
     """Time, q and clock from a wrdata file of 'time q time clk' rows; a short or garbled file is refused."""
     try:
+        text = open(path).read()
+        if not text.strip():
+            raise ValueError("the file is empty")
         table = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise ReadingError(f"{path}: {error}") from None

@@ -1,0 +1,630 @@
+.. Written by ``python -m nyatile.comparator.study.closure.tables`` from the study records
+   nyatile/comparator/study/data/study_closure_KIT.json, and included in the comparator notes.
+   Change the generator or the records, not this file.
+
+sky130A, baseline: the preamp study's design
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Design: ``Design(name='cmp_static1', stages=(StaticStage(pair=Device(w=6.0, l=1.0, fingers=1), tail=Device(w=8.0, l=2.0, fingers=2), load=Resistor(w=0.35, l=45.0, segments=1), average=Resistor(w=0.35, l=45.0, segments=1)),), latch=StrongArm(pair=Device(w=4.0, l=0.5, fingers=1), tail=Device(w=2.0, l=0.15, fingers=1), nmos=Device(w=8.0, l=0.5, fingers=1), pmos=Device(w=4.0, l=0.5, fingers=1), reset=Device(w=0.5, l=0.15, fingers=1), reset_internal=True), hold=NandLatch(nmos=Device(w=0.5, l=0.15, fingers=1), pmos=Device(w=0.5, l=0.15, fingers=1)), extra_ports=(), buffers=None)``, 3 dummies an end, end termination ``None``, ibias 7.5 uA, vcm 1.17 V.
+
+- power: ``python -m nyatile.comparator.study.closure.run --kit sky130A --design baseline --workers 6`` at commit 1f3be63; 22.7 s of wall time and 115.1 s of CPU time on 6 workers.
+- memory: ``python -m nyatile.comparator.study.closure.run --kit sky130A --design baseline --workers 6`` at commit 1f3be63; 99.0 s of wall time and 330.8 s of CPU time on 6 workers.
+- widths: ``python -m nyatile.comparator.study.closure.run --kit sky130A --design baseline --workers 6`` at commit 1f3be63; 381.9 s of wall time and 2195.1 s of CPU time on 6 workers.
+- margins: ``python -m nyatile.comparator.study.closure.run --kit sky130A --design baseline --parts margins --workers 6`` at commit 2065d01; 5.6 s of wall time and 30.9 s of CPU time on 6 workers.
+- endpull: ``python -m nyatile.comparator.study.closure.run --kit sky130A --design baseline --workers 6`` at commit 1f3be63; 20.6 s of wall time and 72.7 s of CPU time on 6 workers.
+- op: ``python -m nyatile.comparator.study.closure.run --kit sky130A --design baseline --workers 6`` at commit 1f3be63; 5.0 s of wall time and 25.5 s of CPU time on 6 workers.
+- kick: ``python -m nyatile.comparator.study.closure.run --kit sky130A --design baseline --workers 6`` at commit 1f3be63; 5.4 s of wall time and 24.1 s of CPU time on 6 workers.
+
+.. list-table:: Supply power of one comparator by part (uW), comparator 16 of a middle string crossed by 12.5 mV each way every cycle, and the array (mW) at nominal and 120% ibias
+   :header-rows: 1
+
+   * - Corner
+     - preamp
+     - latch
+     - hold
+     - clock
+     - array
+     - array at 120%
+   * - tt
+     - 22.09
+     - 18.42
+     - 0.67
+     - 1.05
+     - 1.453
+     - 1.601
+   * - ss_hot
+     - 22.29
+     - 19.61
+     - 0.79
+     - 1.06
+     - 1.501
+     - 1.646
+   * - ff_cold
+     - 21.88
+     - 17.55
+     - 0.62
+     - 1.06
+     - 1.417
+     - 1.566
+   * - ss_cold
+     - 21.73
+     - 18.01
+     - 0.61
+     - 0.99
+     - 1.423
+     - 1.570
+   * - ff_hot
+     - 22.41
+     - 19.18
+     - 1.52
+     - 1.14
+     - 1.517
+     - 1.663
+   * - sf_cold
+     - 21.95
+     - 17.02
+     - 0.58
+     - 1.02
+     - 1.401
+     - 1.549
+   * - sf_hot
+     - 22.45
+     - 18.97
+     - 0.95
+     - 1.09
+     - 1.493
+     - 1.641
+   * - fs_cold
+     - 21.67
+     - 18.13
+     - 0.62
+     - 1.03
+     - 1.426
+     - 1.572
+   * - fs_hot
+     - 22.24
+     - 20.26
+     - 1.12
+     - 1.13
+     - 1.532
+     - 1.678
+   * - ss_low_rc
+     - 22.02
+     - 19.23
+     - 0.64
+     - 1.03
+     - 1.474
+     - 1.624
+   * - ff_high_rc
+     - 22.15
+     - 17.53
+     - 0.80
+     - 1.09
+     - 1.433
+     - 1.578
+
+- Array at nominal ibias, worst corner fs_hot: 1.532 mW against 1.05 mW (miss).
+- Converter at 120% ibias, worst corner fs_hot: array 1.678 mW with the ladders' and encoder's budgets (0.27 mW), 1.948 mW against 1.5 mW (miss).
+- StrongARM energy a decision at tt: 184.2 fJ simulated, 148.6 fJ from its switched capacitance, a difference of 24% against 30%.
+
+.. list-table:: Thresholds after a forced low and a forced high decision (mV from nominal), hysteresis_mv (limit 0.78 at the gated corners), delay_small_ps (limit 4500) and delay_ps (limit 2500)
+   :header-rows: 1
+
+   * - Comparator, corner
+     - after low
+     - after high
+     - hysteresis
+     - delay_small
+     - delay
+   * - 16, tt
+     - 1.230
+     - -1.270
+     - 2.500 (miss)
+     - 4075
+     - 1696
+   * - 16, ss_hot
+     - 1.191
+     - -1.191
+     - 2.383 (miss)
+     - 2706
+     - 1663
+   * - 16, ff_cold
+     - 1.387
+     - -1.387
+     - 2.773 (miss)
+     - 5151 (miss)
+     - 1820
+   * - 16, ss_cold
+     - 0.801
+     - -0.801
+     - 1.602
+     - 5295 (miss)
+     - 1906
+   * - 16, sf_cold
+     - 1.035
+     - -1.035
+     - 2.070
+     - 5206 (miss)
+     - 1698
+   * - 31, tt
+     - 0.645
+     - -1.855
+     - 2.500 (miss)
+     - 4067
+     - 1697
+   * - 31, ss_hot
+     - 0.566
+     - -1.855
+     - 2.422 (miss)
+     - 2718
+     - 1670
+   * - 31, ff_cold
+     - 0.801
+     - -1.973
+     - 2.773 (miss)
+     - 5151 (miss)
+     - 1822
+   * - 31, ss_cold
+     - 0.215
+     - -1.426
+     - 1.641
+     - 5293 (miss)
+     - 1902
+   * - 31, sf_cold
+     - 0.449
+     - -1.660
+     - 2.109
+     - 5203 (miss)
+     - 1697
+
+- Stepping comparison, comparator 16 at tt, 0.1 mV a cycle: turns high at 1.25 mV going up and low at -1.25 mV going down, a band of 2.50 mV against 2.500 mV by bisection, agreeing within 0.2 mV.
+
+.. list-table:: Inner code widths of comparators 13 to 19 on a middle string, 30 samples (LSB); the one-sided 90% upper bound of the sigma is held to 0.125
+   :header-rows: 1
+
+   * - Corner
+     - mean
+     - sigma
+     - adjacent correlation
+     - effective number
+     - upper bound
+   * - tt
+     - 1.0072
+     - 0.1183
+     - -0.56
+     - 109
+     - 0.1299 (miss)
+   * - ss_hot
+     - 0.9890
+     - 0.1216
+     - -0.55
+     - 113
+     - 0.1332 (miss)
+
+- Least saturation margin over comparators 31 and 1 and the outermost dummy at each end, both pairs and the tails, at every gated corner, crossing and ibias point: 151 mV (m34_tb at top_fs_cold) against 50 mV.
+- End pull of comparator 31 against nine dummies (LSB): tt -0.027, ss_hot -0.028, ff_cold -0.026, limit 0.05.
+- G at tt 3.06, ss_hot 2.98, ff_cold 2.99.
+- tau_eq with the 5 fF wiring allowance (ns): tt 1.39, ss_hot 1.68, ff_cold 1.14, limit 1.7.
+- kick_shift_mv: ss_hot 0.80 at comparator 5, tt 0.48 at comparator 5, limit 2.5.
+
+sky130A, buffered: the StrongARM resized for energy, buffered
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Design: ``Design(name='cmp_buffered', stages=(StaticStage(pair=Device(w=6.0, l=1.0, fingers=1), tail=Device(w=8.0, l=2.0, fingers=2), load=Resistor(w=0.35, l=45.0, segments=1), average=Resistor(w=0.35, l=45.0, segments=1)),), latch=StrongArm(pair=Device(w=4.0, l=0.5, fingers=1), tail=Device(w=0.5, l=0.15, fingers=1), nmos=Device(w=1.0, l=0.3, fingers=1), pmos=Device(w=1.0, l=0.3, fingers=1), reset=Device(w=0.5, l=0.15, fingers=1), reset_internal=False), hold=NandLatch(nmos=Device(w=0.5, l=0.15, fingers=1), pmos=Device(w=0.5, l=0.15, fingers=1)), extra_ports=(), buffers=Buffers(nmos=Device(w=0.42, l=0.15, fingers=1), pmos=Device(w=0.42, l=0.15, fingers=1), count=2))``, 1 dummies an end, end termination ``Resistor(w=0.35, l=45.0, segments=4)``, ibias 7.5 uA, vcm 1.17 V.
+
+- power: ``python -m nyatile.comparator.study.closure.run --kit sky130A --design buffered --workers 6`` at commit 1f3be63; 28.3 s of wall time and 148.8 s of CPU time on 6 workers.
+- memory: ``python -m nyatile.comparator.study.closure.run --kit sky130A --design buffered --workers 6`` at commit 1f3be63; 85.8 s of wall time and 310.8 s of CPU time on 6 workers.
+- widths: ``python -m nyatile.comparator.study.closure.run --kit sky130A --design buffered --workers 6`` at commit 1f3be63; 611.1 s of wall time and 3542.4 s of CPU time on 6 workers.
+- margins: ``python -m nyatile.comparator.study.closure.run --kit sky130A --design buffered --parts margins --workers 6`` at commit 2065d01; 5.4 s of wall time and 29.4 s of CPU time on 6 workers.
+- endpull: ``python -m nyatile.comparator.study.closure.run --kit sky130A --design buffered --workers 6`` at commit 1f3be63; 29.6 s of wall time and 115.6 s of CPU time on 6 workers.
+- op: ``python -m nyatile.comparator.study.closure.run --kit sky130A --design buffered --workers 6`` at commit 1f3be63; 5.4 s of wall time and 26.4 s of CPU time on 6 workers.
+- kick: ``python -m nyatile.comparator.study.closure.run --kit sky130A --design buffered --workers 6`` at commit 1f3be63; 6.1 s of wall time and 28.4 s of CPU time on 6 workers.
+
+.. list-table:: Supply power of one comparator by part (uW), comparator 16 of a middle string crossed by 12.5 mV each way every cycle, and the array (mW) at nominal and 120% ibias
+   :header-rows: 1
+
+   * - Corner
+     - preamp
+     - latch
+     - buffers
+     - hold
+     - clock
+     - array
+     - array at 120%
+   * - tt
+     - 22.09
+     - 5.78
+     - 0.82
+     - 0.67
+     - 0.38
+     - 0.977
+     - 1.114
+   * - ss_hot
+     - 22.29
+     - 5.99
+     - 0.93
+     - 0.68
+     - 0.38
+     - 0.994
+     - 1.129
+   * - ff_cold
+     - 21.88
+     - 5.66
+     - 0.86
+     - 0.64
+     - 0.37
+     - 0.967
+     - 1.103
+   * - ss_cold
+     - 21.73
+     - 5.52
+     - 0.83
+     - 0.63
+     - 0.35
+     - 0.956
+     - 1.091
+   * - ff_hot
+     - 22.41
+     - 6.08
+     - 1.10
+     - 0.71
+     - 0.41
+     - 1.008
+     - 1.146
+   * - sf_cold
+     - 21.95
+     - 5.43
+     - 0.79
+     - 0.59
+     - 0.35
+     - 0.957
+     - 1.095
+   * - sf_hot
+     - 22.45
+     - 6.10
+     - 0.94
+     - 0.66
+     - 0.38
+     - 1.003
+     - 1.140
+   * - fs_cold
+     - 21.67
+     - 5.48
+     - 0.89
+     - 0.63
+     - 0.37
+     - 0.955
+     - 1.090
+   * - fs_hot
+     - 22.24
+     - 6.23
+     - 1.00
+     - 0.80
+     - 0.41
+     - 1.007
+     - 1.143
+   * - ss_low_rc
+     - 22.02
+     - 6.10
+     - 0.86
+     - 0.65
+     - 0.36
+     - 0.985
+     - 1.123
+   * - ff_high_rc
+     - 22.15
+     - 5.42
+     - 0.92
+     - 0.61
+     - 0.39
+     - 0.970
+     - 1.105
+
+- Array at nominal ibias, worst corner ff_hot: 1.008 mW against 1.05 mW.
+- Converter at 120% ibias, worst corner ff_hot: array 1.146 mW with the ladders' and encoder's budgets (0.27 mW), 1.416 mW against 1.5 mW.
+- StrongARM energy a decision at tt: 57.8 fJ simulated, 50.9 fJ from its switched capacitance, a difference of 14% against 30%.
+
+.. list-table:: Thresholds after a forced low and a forced high decision (mV from nominal), hysteresis_mv (limit 0.78 at the gated corners), delay_small_ps (limit 4500) and delay_ps (limit 2500)
+   :header-rows: 1
+
+   * - Comparator, corner
+     - after low
+     - after high
+     - hysteresis
+     - delay_small
+     - delay
+   * - 16, tt
+     - -0.020
+     - 0.020
+     - 0.039
+     - 886
+     - 613
+   * - 16, ss_hot
+     - -0.059
+     - 0.059
+     - 0.117
+     - 1097
+     - 822
+   * - 16, ff_cold
+     - -0.020
+     - 0.020
+     - 0.039
+     - 708
+     - 465
+   * - 16, ss_cold
+     - -0.020
+     - 0.020
+     - 0.039
+     - 1056
+     - 712
+   * - 16, sf_cold
+     - -0.020
+     - 0.020
+     - 0.039
+     - 924
+     - 585
+   * - 31, tt
+     - -0.645
+     - -0.645
+     - 0.000
+     - 885
+     - 613
+   * - 31, ss_hot
+     - 0.254
+     - 0.332
+     - 0.078
+     - 1093
+     - 820
+   * - 31, ff_cold
+     - -1.191
+     - -1.191
+     - 0.000
+     - 705
+     - 466
+   * - 31, ss_cold
+     - -1.309
+     - -1.270
+     - 0.039
+     - 1063
+     - 711
+   * - 31, sf_cold
+     - -1.230
+     - -1.230
+     - 0.000
+     - 927
+     - 586
+
+- Stepping comparison, comparator 16 at tt, 0.1 mV a cycle: turns high at -0.05 mV going up and low at 0.05 mV going down, a band of 0.10 mV against 0.039 mV by bisection, agreeing within 0.2 mV.
+
+.. list-table:: Inner code widths of comparators 13 to 19 on a middle string, 30 samples (LSB); the one-sided 90% upper bound of the sigma is held to 0.125
+   :header-rows: 1
+
+   * - Corner
+     - mean
+     - sigma
+     - adjacent correlation
+     - effective number
+     - upper bound
+   * - tt
+     - 0.9944
+     - 0.1088
+     - -0.32
+     - 145
+     - 0.1178
+   * - ss_hot
+     - 0.9944
+     - 0.1093
+     - -0.31
+     - 146
+     - 0.1184
+
+- Least saturation margin over comparators 31 and 1 and the outermost dummy at each end, both pairs and the tails, at every gated corner, crossing and ibias point: 159 mV (m32_tb at top_fs_cold) against 50 mV.
+- End pull of comparator 31 against nine dummies (LSB): tt -0.014, ss_hot 0.030, ff_cold -0.041, limit 0.05.
+- G at tt 3.00, ss_hot 2.92, ff_cold 2.93.
+- tau_eq with the 5 fF wiring allowance (ns): tt 1.38, ss_hot 1.67, ff_cold 1.13, limit 1.7.
+- kick_shift_mv: ss_hot 0.66 at comparator 7, tt 0.47 at comparator 26, limit 2.5.
+
+ihp-sg13g2, baseline: the preamp study's design
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Design: ``Design(name='cmp_static1', stages=(StaticStage(pair=Device(w=12.0, l=0.5, fingers=1), tail=Device(w=16.0, l=4.0, fingers=2), load=Resistor(w=0.5, l=43.0, segments=1), average=Resistor(w=0.5, l=43.0, segments=1)),), latch=StrongArm(pair=Device(w=4.0, l=0.5, fingers=1), tail=Device(w=2.0, l=0.13, fingers=1), nmos=Device(w=12.0, l=0.5, fingers=1), pmos=Device(w=6.0, l=0.5, fingers=1), reset=Device(w=0.5, l=0.13, fingers=1), reset_internal=True), hold=NandLatch(nmos=Device(w=0.5, l=0.13, fingers=1), pmos=Device(w=0.5, l=0.13, fingers=1)), extra_ports=(), buffers=None)``, 3 dummies an end, end termination ``None``, ibias 7.5 uA, vcm 0.67 V.
+
+- power: ``python -m nyatile.comparator.study.closure.run --kit ihp-sg13g2 --design baseline --workers 6`` at commit 1f3be63; 35.0 s of wall time and 179.9 s of CPU time on 6 workers.
+- memory: ``python -m nyatile.comparator.study.closure.run --kit ihp-sg13g2 --design baseline --workers 6`` at commit 1f3be63; 206.4 s of wall time and 554.3 s of CPU time on 6 workers.
+- widths: ``python -m nyatile.comparator.study.closure.run --kit ihp-sg13g2 --design baseline --workers 6`` at commit 1f3be63; 731.6 s of wall time and 4335.7 s of CPU time on 6 workers.
+- margins: ``python -m nyatile.comparator.study.closure.run --kit ihp-sg13g2 --design baseline --parts margins --workers 6`` at commit 2065d01; 7.2 s of wall time and 40.8 s of CPU time on 6 workers.
+- endpull: ``python -m nyatile.comparator.study.closure.run --kit ihp-sg13g2 --design baseline --workers 6`` at commit 1f3be63; 3.3 s of wall time and 13.5 s of CPU time on 6 workers.
+- op: ``python -m nyatile.comparator.study.closure.run --kit ihp-sg13g2 --design baseline --workers 6`` at commit 1f3be63; 7.4 s of wall time and 35.6 s of CPU time on 6 workers.
+- kick: ``python -m nyatile.comparator.study.closure.run --kit ihp-sg13g2 --design baseline --workers 6`` at commit 1f3be63; 6.3 s of wall time and 30.2 s of CPU time on 6 workers.
+
+.. list-table:: Supply power of one comparator by part (uW), comparator 16 of a middle string crossed by 12.5 mV each way every cycle, and the array (mW) at nominal and 120% ibias
+   :header-rows: 1
+
+   * - Corner
+     - preamp
+     - latch
+     - hold
+     - clock
+     - array
+     - array at 120%
+   * - tt
+     - 17.71
+     - 23.20
+     - 0.51
+     - 0.86
+     - 1.425
+     - 1.531
+   * - ss_hot
+     - 17.91
+     - 24.54
+     - 0.57
+     - 0.82
+     - 1.475
+     - 1.578
+   * - ff_cold
+     - 17.81
+     - 23.68
+     - 0.53
+     - 0.90
+     - 1.446
+     - 1.554
+   * - ss_cold
+     - 16.48
+     - 19.32
+     - 0.43
+     - 0.82
+     - 1.256
+     - 1.362
+   * - ff_hot
+     - 19.42
+     - 32.09
+     - 1.55
+     - 0.90
+     - 1.797
+     - 1.892
+   * - sf_cold
+     - 16.82
+     - 20.86
+     - 0.44
+     - 0.87
+     - 1.318
+     - 1.422
+   * - sf_hot
+     - 18.20
+     - 27.61
+     - 0.91
+     - 0.86
+     - 1.592
+     - 1.692
+   * - fs_cold
+     - 17.48
+     - 21.58
+     - 0.45
+     - 0.87
+     - 1.365
+     - 1.473
+   * - fs_hot
+     - 18.91
+     - 28.76
+     - 0.92
+     - 0.86
+     - 1.655
+     - 1.755
+   * - ss_low_rc
+     - 17.11
+     - 21.27
+     - 0.44
+     - 0.82
+     - 1.339
+     - 1.446
+   * - ff_high_rc
+     - 18.26
+     - 25.36
+     - 0.72
+     - 0.90
+     - 1.520
+     - 1.626
+
+- Array at nominal ibias, worst corner ff_hot: 1.797 mW against 1.1 mW (miss).
+- Converter at 120% ibias, worst corner ff_hot: array 1.892 mW with the ladders' and encoder's budgets (0.22 mW), 2.112 mW against 1.5 mW (miss).
+- StrongARM energy a decision at tt: 232.0 fJ simulated, 98.8 fJ from its switched capacitance, a difference of 135% against 30% (miss).
+
+.. list-table:: Thresholds after a forced low and a forced high decision (mV from nominal), hysteresis_mv (limit 0.78 at the gated corners), delay_small_ps (limit 4500) and delay_ps (limit 2500)
+   :header-rows: 1
+
+   * - Comparator, corner
+     - after low
+     - after high
+     - hysteresis
+     - delay_small
+     - delay
+   * - 16, tt
+     - 3.301
+     - -3.301
+     - 6.602 (miss)
+     - 1436
+     - 1058
+   * - 16, ss_hot
+     - 3.809
+     - -3.809
+     - 7.617 (miss)
+     - 2002
+     - 1474
+   * - 16, ff_cold
+     - 3.145
+     - -3.145
+     - 6.289 (miss)
+     - 1080
+     - 791
+   * - 16, ss_cold
+     - 1.465
+     - -1.465
+     - 2.930
+     - 1508
+     - 1119
+   * - 16, sf_cold
+     - 2.012
+     - -2.012
+     - 4.023
+     - 1275
+     - 939
+   * - 31, tt
+     - 2.793
+     - -3.848
+     - 6.641 (miss)
+     - 1442
+     - 1060
+   * - 31, ss_hot
+     - 3.379
+     - -4.395
+     - 7.773 (miss)
+     - 2004
+     - 1477
+   * - 31, ff_cold
+     - 2.676
+     - -3.691
+     - 6.367 (miss)
+     - 1085
+     - 794
+   * - 31, ss_cold
+     - 0.996
+     - -1.934
+     - 2.930
+     - 1518
+     - 1122
+   * - 31, sf_cold
+     - 1.582
+     - -2.520
+     - 4.102
+     - 1277
+     - 941
+
+- Stepping comparison, comparator 16 at tt, 0.1 mV a cycle: turns high at 3.25 mV going up and low at -3.25 mV going down, a band of 6.50 mV against 6.602 mV by bisection, agreeing within 0.2 mV.
+
+.. list-table:: Inner code widths of comparators 13 to 19 on a middle string, 30 samples (LSB); the one-sided 90% upper bound of the sigma is held to 0.125
+   :header-rows: 1
+
+   * - Corner
+     - mean
+     - sigma
+     - adjacent correlation
+     - effective number
+     - upper bound
+   * - tt
+     - 0.9931
+     - 0.1893
+     - -0.47
+     - 127
+     - 0.2062 (miss)
+   * - ss_hot
+     - 0.9947
+     - 0.2079
+     - -0.46
+     - 122
+     - 0.2270 (miss)
+
+- Least saturation margin over comparators 31 and 1 and the outermost dummy at each end, both pairs and the tails, at every gated corner, crossing and ibias point: -14 mV (mm2_d at bottom_ff_hot) against 50 mV (miss).
+- End pull of comparator 31 against nine dummies (LSB): tt -0.019, ss_hot -0.019, ff_cold -0.018, limit 0.05.
+- G at tt 1.95, ss_hot 1.66, ff_cold 2.20.
+- tau_eq with the 5 fF wiring allowance (ns): tt 1.07, ss_hot 1.15, ff_cold 0.99, limit 1.7.
+- kick_shift_mv: ss_hot 1.60 at comparator 28, tt 1.53 at comparator 28, limit 2.5.
