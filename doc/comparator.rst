@@ -677,6 +677,7 @@ Method
 
 - Every trial of a search is read as the sign of the StrongARM's differential output 3.9 ns after the rising edge (nyatile-flash architecture, Benches), by ``decision`` in ``nyatile.comparator.study.reading``. A latch that has not parted is counted by the side it leans to, and outputs that read equal are refused. Each trial prints its input and both outputs, and the study replays the whole bisection from these lines, so the deck's own choice of each next input is checked, not trusted. From commit 1f3be63 the static study's offset searches are read the same way. Its records above were made earlier, when a trial was read from q.
 - Supply current by part is read on comparator 16 of a middle string (comparators 11 to 21). Its preamp loads, StrongARM, buffers and SR latch each draw from their own source, and it has its own clock source. The input crosses its threshold by 12.5 mV each way every cycle, so the buffers and the SR latch switch every cycle, the most they can. The charge of each source over four cycles gives each part's power, and the clock's share is its charge over the rising edges times vdd, which a clock driver draws. The array is the preamps of the 31 comparators and the dummies, 31 latches with their buffers, SR latches and clock shares, and the ibias reference. It is read at the gated corners and the eight process and temperature crossings, at nominal ibias and at 120%. The kit's nominal supply is a functional crossing and is not counted (nyatile-flash architecture, Latch).
+- The preamp's power at tt was compared once with vdd times the current of both tails at the operating point, read by the static study's functions in the same records: 22.09 against 22.05 uW on sky130A (``buffered``) and 17.71 against 17.62 uW on ihp-sg13g2, both at 1f3be63.
 - The converter's estimate at 120% ibias is the worst array at 120% plus the budgets of the ladders (0.12 mW) and of the encoder, registers and clock spine (0.15 mW on sky130A, 0.10 mW on ihp-sg13g2), which are not built yet.
 - The StrongARM's energy a decision at tt is compared with vdd times the charge of its switched capacitance. Each of the five StrongARM nodes (the outputs, the two internal nodes and the tail node) is held by a source at its level at the end of reset and at the end of an evaluation. A small signal on one node returns through the other held nodes' sources, so the sum of the currents is that node's capacitance to the nodes that do not switch. Its mean over the two phases times the node's swing in the power run gives its charge. The two must agree within 30%. A first version of this check took each node's capacitance in reset alone, with the other nodes free, and read 28.5 fJ against 59.9 fJ. The input pair's channel charge, which appears only once the tail node falls, was missing from it.
 - hysteresis_mv is read on comparator 16 of the middle string and on comparator 31 of the end string, at the gated corners and at ss_cold and sf_cold, without mismatch. Two bisections of 9 steps over 10 mV either side of the nominal threshold (0.039 mV at the end) run each trial from the operating point for two cycles. The first cycle decides at 25 mV below the threshold for one search and 25 mV above it for the other, and the input takes the trial value 1 ns after that edge. hysteresis_mv is the absolute difference of the two thresholds. At tt comparator 16 is also stepped by 0.1 mV a cycle up and down over 1.5 mV beyond both thresholds, one decision a cycle. The band it reads must agree with the bisection within 0.2 mV, two steps.
