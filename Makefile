@@ -49,7 +49,7 @@ signoff: build-all
 study-clocked:
 	for kit in $(KITS); do $(PYTHON) -m nyatile.comparator.study.clocked.run --kit $$kit || exit 1; done
 
-# outside CI: the static preamp candidates on the schematic, about 27 minutes of wall time on two ngspice runs at a time
+# outside CI: the static preamp candidates on the schematic, about 14 minutes of wall time on two ngspice runs at a time (800 s at 96787a8)
 study-static:
 	for kit in $(KITS); do \
 		$(PYTHON) -m nyatile.comparator.study.static.run --kit $$kit --candidate 1 || exit 1; \

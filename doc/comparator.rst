@@ -245,7 +245,7 @@ This choice counted the preamp stages alone. The closure study below ran the des
 
 We choose candidate 1, one averaged static stage, on both kits. It is the only candidate of the study whose power fits the budget on either kit, because candidate 2 below and the clocked candidates 3 and 2b (Clocked preamp candidates) take more than the budget leaves. On sky130A it meets every figure of the rule at tt. On ihp-sg13g2 it misses the offset total, and that miss stays open in signoff/pending.
 
-.. list-table:: Candidate 1 against the choice rule (study runs at bf81e6e on sky130A and c5e14c3 on ihp-sg13g2)
+.. list-table:: Candidate 1 against the choice rule (make study-static at 96787a8)
    :header-rows: 1
 
    * - Figure
@@ -254,11 +254,11 @@ We choose candidate 1, one averaged static stage, on both kits. It is the only c
      - ihp-sg13g2
    * - Monte Carlo total at tt, 30 samples
      - 2.5 mV
-     - 2.13 mV
+     - 2.12 mV
      - 2.63 mV, a miss
    * - Monte Carlo total at ss_hot
      - none, shown for the latch share
-     - 2.33 mV
+     - 2.38 mV
      - 2.88 mV
    * - tau_eq, worst of tt, ss_hot and ff_cold
      - 1.7 ns
@@ -274,10 +274,10 @@ We choose candidate 1, one averaged static stage, on both kits. It is the only c
      - 0.668 mW
    * - CI cost of the comparator lines
      - see below
-     - 22.8 CPU minutes
-     - 17.0 CPU minutes
+     - 12.2 CPU minutes
+     - 7.5 CPU minutes
 
-On sky130A the pairs take less than their share and the latch more. After averaging, pair A and pair B give 1.04 and 0.99 mV against 1.5 mV each, and the StrongARM and SR latch over G give 1.79 mV at tt and 1.76 mV at ss_hot against 1.0 mV, but the total is 2.13 mV at tt and 2.33 mV at ss_hot, within 2.5 mV. tau_eq with the 5 fF wiring allowance on each output is 1.68 ns at ss_hot, so the drawn comparator has about 1% of margin on the speed rule, and the layout must keep the preamp outputs short.
+On sky130A the pairs take less than their share and the latch more. After averaging, pair A and pair B give 1.04 and 0.99 mV against 1.5 mV each, and the StrongARM and SR latch over G give 1.77 mV at tt and 1.83 mV at ss_hot against 1.0 mV, but the total is 2.12 mV at tt and 2.38 mV at ss_hot, within 2.5 mV. tau_eq with the 5 fF wiring allowance on each output is 1.68 ns at ss_hot, so the drawn comparator has about 1% of margin on the speed rule, and the layout must keep the preamp outputs short.
 
 On ihp-sg13g2 the headroom of 1.08 V holds G to 1.95 at tt and 1.66 at ss_hot, so the latch share over G is 2.60 mV and the total 2.63 mV at tt. Candidate 2 would lift G to about 4 but takes 1.008 mW against 0.70 mW. The miss is the first recorded attempt at it. It is named in the reason of flash_ihp:spec:dnl_yield, because 2.5 mV is the design target that the DNL yield needs (the offset_sigma row itself holds 4 mV). The total stays below the 3.0 mV at which 90% of converters hold their DNL (nyatile-flash architecture, Offset budget).
 
@@ -288,7 +288,7 @@ The latch was sized twice on each kit. The first sizing had a StrongARM pair of 
 
 Both changes came from latch variants that were tried outside the study with its own bench functions, and only the two sizings above are recorded. Those runs also showed that the larger cross pair makes the latch slower to part at small overdrive. The recovery and crossing rows of the comparator will measure that, and it is not part of this study.
 
-CI cost is counted as the CPU seconds of one Monte Carlo sample of the study's offset deck (an end string of nine comparators with the dummies, twelve bisection trials) times 63 runs. These are 30 samples at tt, the three gated corners, and the 30 samples of the half-width offset fault, 22.8 and 17.0 CPU minutes in all. The CPU time of a sample moved with the load on the machine, from 21.7 s to 32.5 s on sky130A between the study's runs at a246e59 and bf81e6e, so these counts hold to about a third. The architecture note counts 10 and 4 CPU minutes for the comparator's offset and recovery and puts the comparator's fault re-run into a shared 52 and 56. The 33 runs without the fault come to 12.0 and 8.9 CPU minutes here, before recovery, so the averaged form adds about 6.9 CPU minutes to a count of 380 that already sat at the 20% margin. Signoff runs its own benches, so the real cost is measured when the comparator rows are configured. We name this as a risk to the CI budget. Every candidate of the study is averaged and runs the same end string, so none is cheaper.
+CI cost is counted as the CPU seconds of one Monte Carlo sample of the study's offset deck (an end string of nine comparators with the dummies, twelve bisection trials) times 63 runs. These are 30 samples at tt, the three gated corners, and the 30 samples of the half-width offset fault, 12.2 and 7.5 CPU minutes in all at 96787a8 (11.6 s and 7.1 s a sample). The CPU time of a sample moves with the load on the machine: on sky130A it was 32.5 s at a246e59 and 21.7 s at bf81e6e, when other runs shared the machine, and 11.6 s at 96787a8, when the target ran alone, so these counts hold only to a factor of about 3. The architecture note counts 10 and 4 CPU minutes for the comparator's offset and recovery and puts the comparator's fault re-run into a shared 52 and 56. The 33 runs without the fault come to 6.4 and 3.9 CPU minutes at 96787a8, before recovery, within those counts, but at the per-sample times of bf81e6e they came to 12.0 and 8.9 CPU minutes, which would add about 6.9 CPU minutes to a count of 380 that already sat at the 20% margin. Signoff runs its own benches, so the real cost is measured when the comparator rows are configured. We name this as a risk to the CI budget. Every candidate of the study is averaged and runs the same end string, so none is cheaper.
 
 Static candidates
 ~~~~~~~~~~~~~~~~~
@@ -299,7 +299,7 @@ Candidate 1 is one cross-paired static stage. Each pair has its own tail mirrore
 
    make study-static
 
-which runs ``python -m nyatile.comparator.study.static.run --kit KIT --candidate 1`` and ``--candidate 2 --quick`` for both kits, writes its decks under build/study/KIT and its figures to nyatile/comparator/study/data/study_static_KIT.json, and writes every table of the candidates into the Tables section below with ``python -m nyatile.comparator.study.static.tables``. Each record names its command and commit. The figures in this section come from the target's commands run at commit bf81e6e on sky130A and c5e14c3 on ihp-sg13g2, as their records name, when the study was the module ``nyatile.comparator.sizing``. The fault figures are the exception. They come from ``python -m nyatile.comparator.study.static.run --kit KIT --candidate 1 --faults`` at commit 7a622fa (the commands of ``make study-faults``), which reran the four fault benches alone on each kit with the patches below, in 27 s and 14 s of wall time. They took 855 s and 741 s of wall time, about 27 minutes for the whole target, with two ngspice runs at a time while other runs shared the machine.
+which runs ``python -m nyatile.comparator.study.static.run --kit KIT --candidate 1`` and ``--candidate 2 --quick`` for both kits, writes its decks under build/study/KIT and its figures to nyatile/comparator/study/data/study_static_KIT.json, and writes every table of the candidates into the Tables section below with ``python -m nyatile.comparator.study.static.tables``. Each record names its command and commit. The figures in this section, the fault figures with them, come from the whole target run at commit 96787a8 from a clean tree. It took 800 s of wall time, 441 s and 320 s for candidate 1 and 14 s and 22 s for candidate 2 on sky130A and ihp-sg13g2, with two ngspice runs at a time and no other run on the machine. The records before it, at bf81e6e and c5e14c3 (when the study was the module ``nyatile.comparator.sizing`` and read each trial from q) with the fault benches rerun alone at 7a622fa, took 855 s and 741 s while other runs shared the machine. Their figures were the same on ihp-sg13g2 to every printed digit, and on sky130A they differ where the Method below says.
 
 Method
 ^^^^^^
@@ -310,7 +310,7 @@ Every bench is an end string. Comparator 31 is read, with five comparators below
 - C_out by part is read from the devices' operating-point capacitances, and the resistor parts from a probe of each resistor alone. The hand time constant is R_load times the sum of the parts, with R_load the load drop over half the stage current. It must lie within 30% of tau_eq at tt. It also gives tau_eq with the 5 fF wiring allowance, which is not in the sum.
 - Power is vdd times the stage current of 31 comparators and the dummies, and the bias current.
 - Each Monte Carlo sample (seeds 1 to 30 at tt and at ss_hot) finds the input at which comparator 31 turns high by bisection, one clock edge a trial, and then the zero crossing of its latch input. The latch share over G is the spread of their difference.
-- q is read 3.9 ns after the clock edge. A StrongARM that has not parted by then leaves q high, so each threshold holds the overdrive that the latch needs to decide in that time. This is part of the mean (-1.27 mV at tt on sky130A and -1.04 mV on ihp-sg13g2), and it grows as the latch gets slower.
+- Each trial is read as the sign of the StrongARM's differential output 3.9 ns after the clock edge, by ``decision`` in ``nyatile.comparator.study.reading``, as the closure study below reads it. A latch that has not parted is counted by the side it leans to, not counted high. The mean of the thresholds is -0.29 mV at tt on sky130A and -1.04 mV on ihp-sg13g2. The records at bf81e6e and c5e14c3 read q instead, on which a StrongARM that had not parted in time counted high. That put the overdrive the latch needs to decide in 3.9 ns into each threshold: the sky130A mean was -1.27 mV at tt and -0.59 mV at ss_hot, the latch share 1.79 and 1.76 mV, and the total 2.13 and 2.33 mV. The ihp-sg13g2 figures were the same under both readings, to every printed digit.
 - The pair share is the measured spread of one input pair alone at the stage's tail current, times the averaging weight of that pair. The weights are read from the gain of the latch input to every tap. The load share is the measured spread of two load resistors times the load drop over G.
 - The kick charges of comparators 31, 16 and 1 are measured in three states (input 200 mV above, 200 mV below, and at its threshold). The other comparators take the nearest measured one, and kick_shift_mv is read on the ladder model of Kick shift with 100 ohm segments, 0.25 pF a tap and a window of 1 ns after the edge.
 - End pull is the shift of threshold 31 with one to five dummies per end against nine, without mismatch.
@@ -322,7 +322,7 @@ Candidate 1
 
 On sky130A the inputs are W 6 L 1 and the loads and averaging resistors are 0.35 by 45 um. On ihp-sg13g2 the inputs are W 12 L 0.5 and the resistors 0.5 by 43 um. Both run at 7.5 uA per tail. The full tables are in the Tables section below. The main figures follow.
 
-.. list-table:: Candidate 1 at tt and ss_hot (study runs at bf81e6e on sky130A and c5e14c3 on ihp-sg13g2)
+.. list-table:: Candidate 1 at tt and ss_hot (make study-static at 96787a8)
    :header-rows: 1
 
    * - Figure
@@ -391,13 +391,13 @@ On sky130A the inputs are W 6 L 1 and the loads and averaging resistors are 0.35
      - 0.71
      - 0.85
    * - StrongARM and SR latch over G (mV)
-     - 1.79
-     - 1.76
+     - 1.77
+     - 1.83
      - 2.60
      - 2.81
    * - Monte Carlo total, 30 samples (mV)
-     - 2.13
-     - 2.33
+     - 2.12
+     - 2.38
      - 2.63
      - 2.88
    * - power with dummies (mW)
@@ -422,12 +422,12 @@ The hand time constant lies 5.2% above tau_eq at tt on sky130A and 16.8% above i
 
 Both kits need three dummies per end. Their end pull on threshold 31 is 0.024 LSB on sky130A and 0.017 LSB on ihp-sg13g2, and the top dummy's references lie 25 mV beyond vrefp and vrefn. The tail current spreads by 1.04 over the corners on sky130A and 1.18 on ihp-sg13g2, against 1.2. The load drop at 120% ibias is at most 0.48 V on sky130A (limit 0.58 V) and 0.241 V on ihp-sg13g2 (limit 0.25 V), both at ff_high_rc.
 
-The half-width offset fault moves comparator 31 by 28.4 mV on sky130A and 33.7 mV on ihp-sg13g2, so its mean plus three sigma is 33.6 and 40.5 mV against 12 mV, and it fails offset_spread on both kits. Because every comparator carries it, averaging does not dilute it. With S1A halved in comparator 31 alone, as the study first ran it at bf81e6e and c5e14c3, the shift was 11.2 and 10.6 mV. Averaging spreads the DNL fault over the neighbours. Threshold 16 moves by 17.3 and 21.3 mV, and the widest code changes by 0.48 and 0.62 LSB, so 30 samples catch it past 0.5 LSB with a chance of more than 0.9999 on both kits.
+The half-width offset fault moves comparator 31 by 28.5 mV on sky130A and 33.7 mV on ihp-sg13g2, so its mean plus three sigma is 34.6 and 40.5 mV against 12 mV, and it fails offset_spread on both kits. Because every comparator carries it, averaging does not dilute it. With S1A halved in comparator 31 alone, as the study first ran it at bf81e6e and c5e14c3, the shift was 11.2 and 10.6 mV. Averaging spreads the DNL fault over the neighbours. Threshold 16 moves by 17.3 and 21.3 mV, and the widest code changes by 0.48 and 0.62 LSB, so 30 samples catch it past 0.5 LSB with a chance of more than 0.9999 on both kits.
 
 vcm
 ^^^
 
-.. list-table:: vcm span of comparator 31, every margin at least 50 mV and G at least 0.9 of its peak (study runs at bf81e6e on sky130A and c5e14c3 on ihp-sg13g2)
+.. list-table:: vcm span of comparator 31, every margin at least 50 mV and G at least 0.9 of its peak (make study-static at 96787a8)
    :header-rows: 1
 
    * - Corner
@@ -675,7 +675,7 @@ which runs ``python -m nyatile.comparator.study.closure.run --kit KIT --design N
 Method
 ~~~~~~
 
-- Every trial of a search is read as the sign of the StrongARM's differential output 3.9 ns after the rising edge (nyatile-flash architecture, Benches), by ``decision`` in ``nyatile.comparator.study.reading``. A latch that has not parted is counted by the side it leans to, and outputs that read equal are refused. Each trial prints its input and both outputs, and the study replays the whole bisection from these lines, so the deck's own choice of each next input is checked, not trusted. From commit 1f3be63 the static study's offset searches are read the same way. Its records above were made earlier, when a trial was read from q.
+- Every trial of a search is read as the sign of the StrongARM's differential output 3.9 ns after the rising edge (nyatile-flash architecture, Benches), by ``decision`` in ``nyatile.comparator.study.reading``. A latch that has not parted is counted by the side it leans to, and outputs that read equal are refused. Each trial prints its input and both outputs, and the study replays the whole bisection from these lines, so the deck's own choice of each next input is checked, not trusted. From commit 1f3be63 the static study's offset searches are read the same way, and its records above were made so at 96787a8.
 - Supply current by part is read on comparator 16 of a middle string (comparators 11 to 21). Its preamp loads, StrongARM, buffers and SR latch each draw from their own source, and it has its own clock source. The input crosses its threshold by 12.5 mV each way every cycle, so the buffers and the SR latch switch every cycle, the most they can. The charge of each source over four cycles gives each part's power, and the clock's share is its charge over the rising edges times vdd, which a clock driver draws. The array is the preamps of the 31 comparators and the dummies, 31 latches with their buffers, SR latches and clock shares, and the ibias reference. It is read at the gated corners and the eight process and temperature crossings, at nominal ibias and at 120%. The kit's nominal supply is a functional crossing and is not counted (nyatile-flash architecture, Latch).
 - The preamp's power at tt was compared once with vdd times the current of both tails at the operating point, read by the static study's functions in the same records: 22.09 against 22.05 uW on sky130A (``buffered``) and 17.71 against 17.62 uW on ihp-sg13g2, both at 1f3be63.
 - The converter's estimate at 120% ibias is the worst array at 120% plus the budgets of the ladders (0.12 mW) and of the encoder, registers and clock spine (0.15 mW on sky130A, 0.10 mW on ihp-sg13g2), which are not built yet.
@@ -744,7 +744,7 @@ On sky130A we choose ``buffered``, named ``cmp_buffered``. It has the preamp stu
      - 57.8 against 50.9 fJ, 14%
      - 184.2 against 148.6 fJ, 24%
 
-The preamp study's sky130A design, run the same way, repeats the seventh reading's figures: 184 fJ a decision in its StrongARM at tt, a band of 2.5 mV between the thresholds after a low and a high decision, and 5.3 ns from the clock to q at 1/32 LSB at ss_cold, where its outputs stall before they part. Its measured code-width sigma of 0.1183 LSB at tt lies above the 0.113 LSB that the preamp study had from a model of its shares, and its bound of 0.130 LSB misses.
+The preamp study's sky130A design, run the same way, repeats the seventh reading's figures: 184 fJ a decision in its StrongARM at tt, a band of 2.5 mV between the thresholds after a low and a high decision, and 5.3 ns from the clock to q at 1/32 LSB at ss_cold, where its outputs stall before they part. Its measured code-width sigma of 0.1183 LSB at tt lies above the 0.112 LSB that the preamp study has from a model of its shares (its record at 96787a8; 0.113 LSB at bf81e6e, when a trial was read from q), and its bound of 0.130 LSB misses.
 
 The chosen design's margins are thin in two places. tau_eq with the wiring allowance keeps 2% at ss_hot, so the drawn preamp outputs must stay short, as before. The code-width bound keeps 6%. At tt the comparator takes 22.1 uW in its preamp and 7.6 uW in its latch, buffers, SR latch and clock share, 57.8, 8.2, 6.7 and 3.8 fJ a decision. The array takes 0.977 mW at tt, 0.729 mW of it in the 33 preamps.
 

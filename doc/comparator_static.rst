@@ -12,7 +12,7 @@ Design, sizes in um:
 - SR latch: NMOS W 0.5 L 0.15, PMOS W 0.5 L 0.15
 - ibias 7.5 uA, vcm 1.17 V, 3 dummies per end
 
-Run: ``python -m nyatile.comparator.sizing --kit sky130A --candidate 1`` at commit bf81e6e; wall time 825.1 s.
+Run: ``python -m nyatile.comparator.study.static.run --kit sky130A --candidate 1`` at commit 96787a8; wall time 441.1 s.
 
 .. list-table:: Operating figures (power limit 0.85 mW)
    :header-rows: 1
@@ -105,20 +105,20 @@ Run: ``python -m nyatile.comparator.sizing --kit sky130A --candidate 1`` at comm
      - 0.18
      - not resolved, the counted shares exceed the preamp spread
    * - StrongARM and SR latch over G, limit 1.0
-     - 1.79 (miss)
-     - 1.76 (miss)
+     - 1.77 (miss)
+     - 1.83 (miss)
    * - root sum of the shares
-     - 2.33
-     - 2.34
+     - 2.32
+     - 2.39
    * - preamp alone, Monte Carlo
      - 1.51
      - 1.51
    * - Monte Carlo total, 30 samples, design target 2.5 at tt
-     - 2.13
-     - 2.33
+     - 2.12
+     - 2.38
    * - Monte Carlo mean
-     - -1.27
-     - -0.59
+     - -0.29
+     - -0.48
    * - one pair alone, measured, before averaging
      - 1.95
      - 1.97
@@ -171,17 +171,15 @@ Run: ``python -m nyatile.comparator.sizing --kit sky130A --candidate 1`` at comm
    * - references of the top dummy beyond vrefp
      - 25.0 mV
    * - S1A at half width in every comparator, offset shift at comparator 31
-     - 28.45 mV
+     - 28.54 mV
    * - half-width fault, mean plus 3 sigma against 12 mV
-     - 33.56 mV, fails offset_spread
+     - 34.59 mV, fails offset_spread
    * - half-width pair device in comparator 16, largest code width change
-     - 0.476 LSB against a code width sigma of 0.113
+     - 0.476 LSB against a code width sigma of 0.112
    * - chance that 30 samples catch it past 0.5 LSB
      - 1.0000
    * - CI cost of the comparator lines
-     - 22.8 CPU minutes (63 runs of 21.7 s)
-
-The fault figures are from their own run, on the Monte Carlo figures above. Run: ``python -m nyatile.comparator.study.static.run --kit sky130A --candidate 1 --faults`` at commit 7a622fa; wall time 27.4 s.
+     - 12.2 CPU minutes (63 runs of 11.6 s)
 
 .. list-table:: vcm span per corner, where every margin of comparator 31 holds 50 mV and G 0.9 of its peak (V)
    :header-rows: 1
@@ -234,7 +232,7 @@ Design, sizes in um:
 - SR latch: NMOS W 0.5 L 0.15, PMOS W 0.5 L 0.15
 - ibias 7.5 uA, vcm 1.17 V, 3 dummies per end
 
-Run: ``python -m nyatile.comparator.sizing --kit sky130A --candidate 2 --quick`` at commit bf81e6e; wall time 28.0 s.
+Run: ``python -m nyatile.comparator.study.static.run --kit sky130A --candidate 2 --quick`` at commit 96787a8; wall time 13.5 s.
 
 .. list-table:: Operating figures (power limit 0.85 mW)
    :header-rows: 1
@@ -300,7 +298,7 @@ Design, sizes in um:
 - SR latch: NMOS W 0.5 L 0.13, PMOS W 0.5 L 0.13
 - ibias 7.5 uA, vcm 0.67 V, 3 dummies per end
 
-Run: ``python -m nyatile.comparator.sizing --kit ihp-sg13g2 --candidate 1`` at commit c5e14c3; wall time 704.5 s.
+Run: ``python -m nyatile.comparator.study.static.run --kit ihp-sg13g2 --candidate 1`` at commit 96787a8; wall time 319.5 s.
 
 .. list-table:: Operating figures (power limit 0.7 mW)
    :header-rows: 1
@@ -467,9 +465,7 @@ Run: ``python -m nyatile.comparator.sizing --kit ihp-sg13g2 --candidate 1`` at c
    * - chance that 30 samples catch it past 0.5 LSB
      - 1.0000
    * - CI cost of the comparator lines
-     - 17.0 CPU minutes (63 runs of 16.2 s)
-
-The fault figures are from their own run, on the Monte Carlo figures above. Run: ``python -m nyatile.comparator.study.static.run --kit ihp-sg13g2 --candidate 1 --faults`` at commit 7a622fa; wall time 14.4 s.
+     - 7.5 CPU minutes (63 runs of 7.1 s)
 
 .. list-table:: vcm span per corner, where every margin of comparator 31 holds 50 mV and G 0.9 of its peak (V)
    :header-rows: 1
@@ -522,7 +518,7 @@ Design, sizes in um:
 - SR latch: NMOS W 0.5 L 0.13, PMOS W 0.5 L 0.13
 - ibias 7.5 uA, vcm 0.67 V, 3 dummies per end
 
-Run: ``python -m nyatile.comparator.sizing --kit ihp-sg13g2 --candidate 2 --quick`` at commit c5e14c3; wall time 35.0 s.
+Run: ``python -m nyatile.comparator.study.static.run --kit ihp-sg13g2 --candidate 2 --quick`` at commit 96787a8; wall time 21.7 s.
 
 .. list-table:: Operating figures (power limit 0.7 mW)
    :header-rows: 1

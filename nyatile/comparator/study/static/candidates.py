@@ -25,7 +25,7 @@ CANDIDATES = {("sky130A", 1): sky130_single, ("ihp-sg13g2", 1): ihp_single,
 
 
 def candidate(kit_name, number):
-    """Candidate 1 is the chosen design of the kit."""
+    """Candidate 1 is the preamp study's choice: the chosen design on ihp-sg13g2, the closure study's base on sky130A."""
     try:
         return CANDIDATES[kit_name, number]()
     except KeyError:
