@@ -681,7 +681,7 @@ Method
 - The converter's estimate at 120% ibias is the worst array at 120% plus the budgets of the ladders (0.12 mW) and of the encoder, registers and clock spine (0.15 mW on sky130A, 0.10 mW on ihp-sg13g2), which are not built yet.
 - The StrongARM's energy a decision at tt is compared with vdd times the charge of its switched capacitance. Each of the five StrongARM nodes (the outputs, the two internal nodes and the tail node) is held by a source at its level at the end of reset and at the end of an evaluation. A small signal on one node returns through the other held nodes' sources, so the sum of the currents is that node's capacitance to the nodes that do not switch. Its mean over the two phases times the node's swing in the power run gives its charge. The two must agree within 30%. A first version of this check took each node's capacitance in reset alone, with the other nodes free, and read 28.5 fJ against 59.9 fJ. The input pair's channel charge, which appears only once the tail node falls, was missing from it.
 - hysteresis_mv is read on comparator 16 of the middle string and on comparator 31 of the end string, at the gated corners and at ss_cold and sf_cold, without mismatch. Two bisections of 9 steps over 10 mV either side of the nominal threshold (0.039 mV at the end) run each trial from the operating point for two cycles. The first cycle decides at 25 mV below the threshold for one search and 25 mV above it for the other, and the input takes the trial value 1 ns after that edge. hysteresis_mv is the absolute difference of the two thresholds. At tt comparator 16 is also stepped by 0.1 mV a cycle up and down over 1.5 mV beyond both thresholds, one decision a cycle. The band it reads must agree with the bisection within 0.2 mV, two steps.
-- delay_small_ps and delay_ps run after the two searches, from a forced decision of the opposite sign to 1/32 LSB and to 0.25 LSB beyond the threshold just found, in both senses. Each is the time from the clock's 50% point to the SR latch output's 50% crossing, read from the waveform, and the slower sense is kept. ngspice's own measure of the same run must agree within 2 ps. A q that does not cross in the cycle counts as a stall and fails both rows.
+- delay_small_ps and delay_ps run after the two searches, from a forced decision of the opposite sign to 1/32 LSB and to 0.25 LSB beyond the threshold just found, in both senses. Each is the time from the clock's 50% point to the SR latch output's 50% crossing, read from the waveform, and the slower sense is kept. ngspice's own measure of the same run must agree within 2 ps. A q that does not cross in the cycle, by the waveform and by ngspice's measure alike, counts as a stall and fails both rows. A stall by one reading alone is refused. This reading of a stall was added after the records at 1f3be63, in which no delay stalled.
 - The code widths are the six inner widths between comparators 13 and 19 of a middle string of 13 comparators (10 to 22), 30 mismatch samples at tt and at ss_hot. Each threshold is a plain bisection of 9 steps over 12 mV either side (16 mV on ihp-sg13g2). The sigma is taken over the 180 widths. Adjacent widths share a threshold, so they are counted at their effective number n^2 / sum of rho^2 over all pairs, with each lag's correlation read within the samples. The bound is the one-sided 90% chi-square bound of the sigma at that number. Noise in the lag correlations only lowers the effective number, so the bound errs high.
 - Saturation margins (VDS - VDSAT) are read on both pairs and both tails of comparator 31 and the top dummy, and of comparator 1 and the bottom dummy, at the input of the read threshold, at every gated corner, crossing and ibias point.
 - End pull is the shift of comparator 31's latch-input crossing against a string with nine dummies and no termination, at the gated corners.
@@ -690,7 +690,7 @@ Method
 Choice
 ~~~~~~
 
-On sky130A we choose ``buffered``, named ``cmp_buffered``. It has the preamp study's averaged static stage unchanged. The StrongARM has an input pair of W 4 L 0.5, cross-coupled NMOS and PMOS of W 1 L 0.3, a tail of W 0.5 L 0.15 and reset devices on its outputs only. Two inverters of W 0.42 L 0.15 a side sit between the StrongARM and the SR latch, so both StrongARM outputs carry the same load whichever state the SR latch holds. One active dummy an end and a termination of four load resistors in series (about 4 R_load) from the outer output to vdda replace the two further dummies of each end. Its devices are nfet_01v8, pfet_01v8 and the kit's poly resistor. It meets every figure of the closure on the schematic (study run at 1f3be63, ``make study-closure``):
+On sky130A we choose ``buffered``, named ``cmp_buffered``. It has the preamp study's averaged static stage unchanged. The StrongARM has an input pair of W 4 L 0.5, cross-coupled NMOS and PMOS of W 1 L 0.3, a tail of W 0.5 L 0.15 and reset devices on its outputs only. Two inverters of W 0.42 L 0.15 a side sit between the StrongARM and the SR latch, so both StrongARM outputs carry the same load whichever state the SR latch holds. One active dummy an end and a termination of four load resistors in series (about 4 R_load) from the outer output to vdda replace the two further dummies of each end. Its devices are nfet_01v8, pfet_01v8 and the kit's poly resistor. It meets every figure of the closure on the schematic (``make study-closure`` at 1f3be63, the saturation margins by ``--parts margins`` at 2065d01):
 
 .. list-table:: sky130A, the chosen design against the closure
    :header-rows: 1
@@ -751,7 +751,7 @@ The chosen design's margins are thin in two places. tau_eq with the wiring allow
 Attempts
 ~~~~~~~~
 
-The latch was sized in three steps on sky130A. Steps 1 and 3 ran the study's bench functions from a short script outside the study, and step 2 ran the study whole. Only the study's own runs at 1f3be63 are recorded in the data.
+The latch was sized in three steps on sky130A. Steps 1 and 3 ran the study's bench functions from a short script outside the study, and step 2 ran the study whole. The scripts of steps 1 and 3 were not committed and their commits were not recorded, so their figures below cannot be remade from the repository and name no run beyond that. Only the study's own runs at 1f3be63 and 2065d01 are recorded in the data.
 
 1. The resized StrongARM of the architecture note's short study (cross pairs W 1 L 0.15, tail W 2, buffers of W 0.5 and W 1) with three dummies an end. Its power deck at tt gave 22.1 uW for the preamp and 8.7 uW for the rest, 1.098 mW for the array before any other corner, and about 1.054 mW with two dummies an end. End strings with one or two dummies and a termination of two to six load resistors in series to vdda, at the gated corners and the eight crossings, gave end pulls of -0.038 to +0.033 LSB with one dummy and four resistors, and -0.017 to +0.008 LSB with two dummies and four resistors. One dummy and four resistors was kept.
 2. The same latch with its tail cut to W 0.5 and the termination, run whole by ``python -m nyatile.comparator.study.closure.run --kit sky130A --design buffered --workers 6`` at commit 5ee5cd6. It met every figure but one. The array took 1.030 mW at ff_hot, hysteresis_mv was at most 0.117 mV, delay_small_ps at most 866 ps, and the StrongARM took 56.7 fJ a decision. The code-width sigma was 0.1172 LSB at tt with an upper bound of 0.1270 LSB, a miss, and 0.1161 and 0.1257 LSB at ss_hot. That record was not committed. Tails of W 2, W 1 and W 0.5 took 5.99, 5.81 and 5.67 uW in the StrongARM at tt, so the tail was not where the energy went.

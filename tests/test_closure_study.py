@@ -289,12 +289,15 @@ def test_an_energy_with_a_missing_capacitance_is_refused():
 # MEMORY
 
 def memory_log(up, down, tmp_path, delays=(600e-12, 650e-12, 400e-12, 450e-12), second=None):
+    """A delay of None is a stall: q does not cross in the record and ngspice prints no measure of it."""
     log = record("up", 9, up) + record("down", 9, down)
     names = ("up_small", "down_small", "up_large", "down_large")
     for name, delay in zip(names, delays):
         sense = name.split("_")[0]
-        wave(tmp_path / f"delay_{name}.txt", 10.525e-9, 10.525e-9 + delay, rising=sense == "up")
-        log += f"measured_delay_{name} = {delay if second is None else second}\n"
+        wave(tmp_path / f"delay_{name}.txt", 10.525e-9, 10.525e-9 + (30e-9 if delay is None else delay),
+             rising=sense == "up")
+        if delay is not None or second is not None:
+            log += f"measured_delay_{name} = {delay if second is None else second}\n"
     return log
 
 
@@ -323,6 +326,25 @@ def test_delays_just_either_side_of_their_limits(tmp_path):
 def test_a_delay_that_ngspice_reads_otherwise_is_refused(tmp_path):
     with pytest.raises(StudyError, match="by ngspice"):
         figures.memory(memory_log(0, 0, tmp_path, second=300e-12), tmp_path, 1.5, 0.01, 9)
+
+
+def test_a_stall_by_both_readings_fails_both_delay_rows(tmp_path):
+    found = figures.memory(memory_log(0, 0, tmp_path, (None, 100e-12, None, 100e-12)), tmp_path, 1.5, 0.01, 9)
+    assert found["delay_small_ps"] is None and found["delay_ps"] is None
+    assert not found["pass"]["delay_small"] and not found["pass"]["delay"]
+
+
+def test_a_stall_that_ngspice_measures_is_refused(tmp_path):
+    with pytest.raises(StudyError, match="by ngspice"):
+        figures.memory(memory_log(0, 0, tmp_path, (None, 100e-12, 400e-12, 100e-12), second=500e-12),
+                       tmp_path, 1.5, 0.01, 9)
+
+
+def test_a_delay_that_ngspice_does_not_measure_is_refused(tmp_path):
+    log = memory_log(0, 0, tmp_path)
+    log = "\n".join(line for line in log.split("\n") if not line.startswith("measured_delay_up_large"))
+    with pytest.raises(StudyError, match="up_large"):
+        figures.memory(log, tmp_path, 1.5, 0.01, 9)
 
 
 def stepping_log(up, down, low=-0.002, high=0.002):
@@ -371,10 +393,10 @@ def test_the_end_pull_just_either_side_of_its_limit(shift, passes):
     assert found["pass"] is passes
 
 
-def test_measured_reads_a_meas_line_and_refuses_a_missing_one():
-    assert figures.measured("vp = 1.2 at= 4.4e-09\n", ["vp"]) == {"vp": 1.2}
+def test_read_takes_a_meas_line_and_refuses_a_missing_one():
+    assert figures.read("vp = 1.2 at= 4.4e-09\n", ["vp"]) == {"vp": 1.2}
     with pytest.raises(StudyError, match="no vn"):
-        figures.measured("vp = 1.2 at= 4.4e-09\n", ["vp", "vn"])
+        figures.read("vp = 1.2 at= 4.4e-09\n", ["vp", "vn"])
 
 
 # THE TABLES OF THE RECORDS

@@ -1,6 +1,5 @@
 """Figures of the closure study from the logs and waveforms of its decks."""
 import math
-import re
 
 from ..static.figures import StudyError, read, sigma
 from ..string import LSB, tag, threshold
@@ -18,30 +17,6 @@ LIMITS = {"hysteresis_mv": 0.78, "delay_ps": 2500.0, "delay_small_ps": 4500.0, "
           "margin_mv": 50.0, "energy_ratio": 0.3, "end_pull_lsb": 0.05}
 
 
-MEASURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(\s+(from|at|targ|trig)\s*=.*)?\s*$")
-
-
-def measured(log, names):
-    """The named figures of a log, a meas line with its window or time after the value as well; a name that is
-    missing or not a finite number is refused."""
-    found = {}
-    for line in log.split("\n"):
-        match = MEASURE.match(line)
-        if not match or match[1] not in names:
-            continue
-        try:
-            value = float(match[2])
-        except ValueError:
-            raise StudyError(f"{match[1]} is not a number: {line.strip()!r}") from None
-        if not math.isfinite(value):
-            raise StudyError(f"{match[1]} is not finite: {line.strip()!r}")
-        found[match[1]] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise StudyError(f"the log has no {', '.join(missing)}")
-    return found
-
-
 # SUPPLY CURRENT BY PART
 
 def power_parts(log, vdd, design):
@@ -49,7 +24,7 @@ def power_parts(log, vdd, design):
     the clock's share is its charge over the rising edges, which a driver draws from vdd."""
     cycles = CYCLES[1] - CYCLES[0]
     parts = ["preamp", "latch", "hold"] + (["buffers"] if design.buffers else [])
-    values = measured(log, [f"q_{part}" for part in parts] + [f"q_clk{cycle}" for cycle in range(*CYCLES)])
+    values = read(log, [f"q_{part}" for part in parts] + [f"q_clk{cycle}" for cycle in range(*CYCLES)])
     found = {part: -values[f"q_{part}"] * vdd / (cycles * PERIOD) * 1e6 for part in parts}
     found["clock"] = -sum(values[f"q_clk{cycle}"] for cycle in range(*CYCLES)) * vdd / (cycles * PERIOD) * 1e6
     negative = [part for part, value in found.items() if value < 0]
@@ -83,7 +58,7 @@ def converter_estimate(array_mw, kit_name):
 def levels(log, vdd):
     """The StrongARM nodes' levels at the end of reset and of evaluation, from the power deck; the winning output
     ends an evaluation at vdd."""
-    values = measured(log, [f"{end}_{node}" for node in NODES for end in ("low", "top")])
+    values = read(log, [f"{end}_{node}" for node in NODES for end in ("low", "top")])
     return {"reset": {node: values[f"top_{node}"] for node in NODES},
             "evaluate": {node: vdd if node == "ln" else values[f"low_{node}"] for node in NODES}}
 
@@ -92,14 +67,15 @@ def energy_check(log, capacitance_log, vdd):
     """The StrongARM's energy a decision from its source, against vdd times the charge of its switched
     capacitance: each node's capacitance to the fixed nodes, the mean of its two phases, times its swing."""
     cycles = CYCLES[1] - CYCLES[0]
-    values = measured(log, ["q_latch"] + [f"{end}_{node}" for node in NODES for end in ("low", "top")])
+    values = read(log, ["q_latch"] + [f"{end}_{node}" for node in NODES for end in ("low", "top")])
     caps = read(capacitance_log, [f"c_{node}_{phase}" for node in NODES for phase in ("reset", "evaluate")])
     mean = {node: (caps[f"c_{node}_reset"] + caps[f"c_{node}_evaluate"]) / 2 for node in NODES}
     swings = {node: values[f"top_{node}"] - values[f"low_{node}"] for node in NODES}
     hand = vdd * sum(mean[node] * swings[node] for node in NODES)
     simulated = -values["q_latch"] * vdd / cycles
     if hand <= 0 or simulated <= 0:
-        raise StudyError(f"an energy of {hand!r} J by hand or {simulated!r} J simulated cannot be compared")
+        raise StudyError(f"an energy of {hand!r} J from the switched capacitance or {simulated!r} J simulated "
+                         "cannot be compared")
     error = abs(simulated / hand - 1)
     return {"simulated_fj": simulated * 1e15, "hand_fj": hand * 1e15, "error": error,
             "capacitance_ff": {node: value * 1e15 for node, value in mean.items()},
@@ -119,11 +95,12 @@ def memory(log, folder, vdd, window, steps):
         raise StudyError(str(error)) from None
     delays = {f"{sense}_{size}": delay_ps(folder / f"delay_{sense}_{size}.txt", sense, vdd, PERIOD)
               for sense in ("up", "down") for size in ("small", "large")}
-    second = read(log, [f"measured_delay_{name}" for name in delays])
     for name, value in delays.items():
-        other = second[f"measured_delay_{name}"] * 1e12
-        if value is None or abs(value - other) > DELAY_AGREEMENT_PS:
-            raise StudyError(f"the delay {name} reads {value!r} ps from the waveform and {other:.1f} ps by ngspice")
+        other = measured_delay(log, name)
+        if value is None and other is None:
+            continue     # a stall by both readings, which fails both delay rows
+        if value is None or other is None or abs(value - other) > DELAY_AGREEMENT_PS:
+            raise StudyError(f"the delay {name} reads {value!r} ps from the waveform and {other!r} ps by ngspice")
     small = slowest({name: value for name, value in delays.items() if name.endswith("small")})
     large = slowest({name: value for name, value in delays.items() if name.endswith("large")})
     hysteresis = abs(up - down) * 1e3
@@ -132,6 +109,14 @@ def memory(log, folder, vdd, window, steps):
             "pass": {"hysteresis": hysteresis <= LIMITS["hysteresis_mv"],
                      "delay_small": small[1] is not None and small[1] <= LIMITS["delay_small_ps"],
                      "delay": large[1] is not None and large[1] <= LIMITS["delay_ps"]}}
+
+
+def measured_delay(log, name):
+    """ngspice's own measure of a delay in ps; None where it printed none, as when q never crossed."""
+    stem = f"measured_delay_{name}"
+    if not any(line.split("=")[0].strip() == stem for line in log.split("\n")):
+        return None
+    return read(log, [stem])[stem] * 1e12
 
 
 def stepping(log, bisected_mv):

@@ -5,19 +5,17 @@ python -m nyatile.comparator.study.closure.run --kit sky130A --design buffered [
 """
 import argparse
 import json
-import resource
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from ....kits import get_kit
-from ....kits.models import corner
-from ..ngspice import SimulationError, run
+from ..ngspice import SimulationError
 from ..provenance import DATA, ProvenanceError, provenance
 from ..static import kickback
 from ..static.figures import CROSSINGS, GATED, Job, StudyError, vdd
 from ..static.operating import IBIAS, op_figures, op_jobs
+from ..static.run import run_all
 from ..string import end_string, middle_string
 from ..sweeps import crossings
 from . import figures
@@ -107,21 +105,6 @@ def end_pull_jobs(chosen):
 
 JOBS = {"power": power_jobs, "memory": memory_jobs, "widths": width_jobs, "margins": margin_jobs,
         "endpull": end_pull_jobs, "op": op_jobs, "kick": kickback.kick_jobs}
-
-
-# RUNNING
-
-def execute(job, folder):
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = run(get_kit(job.kit), corner(job.corner), job.body, folder / job.name, seed=job.seed)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return log, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-
-
-def run_all(jobs, folder, workers):
-    with ProcessPoolExecutor(workers) as pool:
-        futures = {job.name: pool.submit(execute, job, folder) for job in jobs}
-        return {name: future.result() for name, future in futures.items()}
 
 
 # FIGURES

@@ -2,12 +2,12 @@
 
 python -m nyatile.comparator.study.closure.tables [--check]
 """
-import argparse
 import json
 import sys
 
 from ....kits import KITS
 from ...designs import read_design
+from ..pages import page_main
 from ..provenance import DATA, ROOT
 from ..static.figures import GATED, StudyError
 from ..static.tables import mark, number, table
@@ -154,22 +154,8 @@ def document(records):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m nyatile.comparator.study.closure.tables")
-    parser.add_argument("--check", action="store_true", help="fail when the page differs from the records")
-    args = parser.parse_args(sys.argv[1:] if argv is None else argv)
-    try:
-        text = document({name: load(name) for name in KITS})
-    except (StudyError, KeyError, TypeError, ValueError) as error:
-        print(f"tables: {error}", file=sys.stderr)
-        return 2
-    if args.check:
-        if not TARGET.exists() or TARGET.read_text() != text:
-            print(f"tables: {TARGET} differs from the records", file=sys.stderr)
-            return 1
-        return 0
-    TARGET.write_text(text)
-    print(f"wrote {TARGET.relative_to(ROOT)}")
-    return 0
+    return page_main("python -m nyatile.comparator.study.closure.tables",
+                     lambda: document({name: load(name) for name in KITS}), TARGET, argv)
 
 
 if __name__ == "__main__":

@@ -12,7 +12,8 @@ CROSSINGS = ("ss_cold", "ff_hot", "sf_cold", "sf_hot", "fs_cold", "fs_hot", "ss_
 TABLE = ("tt", "ss_hot")    # the corners of the Monte Carlo and the offset shares
 SWEEP = ("ss_cold", "ff_hot", "sf_cold", "sf_hot", "fs_cold", "fs_hot")   # the vcm sweeps besides tt
 
-NUMBER = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+# 'name = value', as print writes it, or as meas writes it with its time or window after the value
+NUMBER = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)(?:\s+(?:from|at|targ|trig)\s*=.*)?\s*$")
 
 LIMITS = {
     "tau_eq_ns": ("max", 1.7),
@@ -49,7 +50,8 @@ def vdd(kit, corner_name):
 # READING
 
 def read(log, names):
-    """The named figures of a log; a missing name, or a line of that name that is not a number, is refused."""
+    """The named figures of a log, from print or meas lines; a missing name, or a line of that name that is not a
+    number, is refused."""
     found = {}
     for line in log.split("\n"):
         match = NUMBER.match(line)

@@ -31,8 +31,8 @@ def execute(job, folder):
     return log, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
-def run_all(jobs, folder):
-    with ProcessPoolExecutor(WORKERS) as pool:
+def run_all(jobs, folder, workers=WORKERS):
+    with ProcessPoolExecutor(workers) as pool:
         futures = {job.name: pool.submit(execute, job, folder) for job in jobs}
         return {name: future.result() for name, future in futures.items()}
 
