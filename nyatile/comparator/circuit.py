@@ -20,12 +20,23 @@ class Resistor:
 
 
 @dataclass(frozen=True)
+class Bleed:
+    """PMOS current sources from vdda to both outputs of a stage, which carry part of the pair current past the
+    load, so that a longer load gives more gain at the same drop. Their gates hang on the pbias line, which a
+    PMOS diode in the bias reference sets from an NMOS mirror of the tail reference."""
+    source: Device         # on each output
+    mirror: Device         # NMOS on the bias line, its drain on pbias
+    diode: Device          # PMOS, gate and drain on pbias
+
+
+@dataclass(frozen=True)
 class StaticStage:
     """A cross-paired stage whose two pairs share resistive loads, its tails mirrored from the bias line."""
     pair: Device
     tail: Device
     load: object           # Resistor, or Device for a PMOS held in triode
     average: Resistor = None   # to the neighbour's outputs
+    bleed: Bleed = None        # PMOS current sources beside the loads
     biased = True              # its tails hang on the bias line
 
     def draw(self, builder, index, inputs, outputs):
@@ -119,6 +130,9 @@ def static_stage(builder, stage, index, inputs, outputs):
     builder.mos(f"{tag}T", "nmos", stage.tail, f"tb{index}", "bias", "vss")
     builder.load(f"{tag}L", stage.load, op)
     builder.load(f"{tag}L", stage.load, on)
+    if stage.bleed:
+        builder.mos(f"{tag}P", "pmos", stage.bleed.source, op, "pbias", "vdda")
+        builder.mos(f"{tag}P", "pmos", stage.bleed.source, on, "pbias", "vdda")
     if stage.average:
         builder.resistor(f"{tag}R", stage.average, op, f"{op}_next")
         builder.resistor(f"{tag}R", stage.average, on, f"{on}_next")
@@ -166,7 +180,14 @@ def ports(design):
     averaged = [index for index, stage in enumerate(design.stages, 1) if getattr(stage, "average", None)]
     for index in averaged:
         names += [f"p{index}p", f"p{index}n", f"p{index}p_next", f"p{index}n_next"]
+    if bled(design):
+        names.append("pbias")
     return names + list(design.extra_ports)
+
+
+def bled(design):
+    """Whether a stage of the design has a bleed, and so the comparator a pbias port."""
+    return any(getattr(stage, "bleed", None) for stage in getattr(design, "stages", ()))
 
 
 RAILS = ("preamp", "latch", "buffers", "hold")

@@ -2,7 +2,7 @@ from dataclasses import dataclass, replace
 
 from ..cells.circuit import Circuit
 from ..kits import get_kit
-from .circuit import Buffers, Design, Device, NandLatch, Resistor, StaticStage, StrongArm
+from .circuit import Bleed, Buffers, Builder, Design, Device, NandLatch, Resistor, StaticStage, StrongArm, bled
 
 
 @dataclass(frozen=True)
@@ -66,6 +66,41 @@ def sky130_buffered():
     return replace(base, number=3, design=design, dummies=1, termination=end)
 
 
+# THE IHP-SG13G2 ATTEMPTS OF THE COMPARATOR CLOSURE: A STRONGARM SIZED FOR ENERGY PER UNIT OF OFFSET, THEN A BLEED
+
+def ihp_latch(kit):
+    """Input pair W 8 L 0.5, a tail of W 0.5 L 1 that limits the current, cross-coupled NMOS of W 3 L 0.3 and
+    PMOS of W 1 L 0.3, reset on the outputs only."""
+    short = kit.min_device["nmos"][1]
+    return StrongArm(Device(8.0, 0.5), Device(0.5, 1.0), Device(3.0, 0.3), Device(1.0, 0.3), Device(0.5, short),
+                     reset_internal=False)
+
+
+def ihp_buffered():
+    """The preamp study's stage with the StrongARM of ihp_latch, two inverters of the narrowest width a side, one
+    dummy an end and a termination of four load resistors in series at each end."""
+    base = ihp_single()
+    kit = get_kit("ihp-sg13g2")
+    narrow, short = kit.min_device["nmos"]
+    design = replace(base.design, name="cmp_buffered", latch=ihp_latch(kit),
+                     buffers=Buffers(Device(narrow, short), Device(narrow, short)))
+    end = Resistor(base.design.stages[0].load.w, base.design.stages[0].load.l, 4)
+    return replace(base, number=2, design=design, dummies=1, termination=end)
+
+
+def ihp_bleed():
+    """ihp_buffered with a PMOS bleed that carries 30% of each load's current at nominal ibias, beside a load
+    longer by 1 / 0.7, so that the gain rises at the same drop; the averaging resistors keep their length."""
+    base = ihp_buffered()
+    stage = base.design.stages[0]
+    load = Resistor(stage.load.w, round(stage.load.l / 0.7, 1))
+    # the reference's NMOS mirror draws 1.125 uA into a PMOS diode of half the bleed's width
+    bleed = Bleed(Device(2.0, 2.0), Device(4.8, 4.0), Device(1.0, 2.0))
+    stage = replace(stage, load=load, bleed=bleed)
+    design = replace(base.design, name="cmp_bleed", stages=(stage,))
+    return replace(base, number=3, design=design, termination=Resistor(load.w, load.l, 4))
+
+
 DESIGNS = {"sky130A": sky130_buffered, "ihp-sg13g2": ihp_single}
 
 
@@ -78,15 +113,32 @@ def chosen(kit_name):
 
 
 def bias_reference(kit, design):
-    """The diode-connected NMOS that sets the tail gate line, of the first tail's size."""
+    """The diode-connected NMOS that sets the tail gate line, of the first tail's size, and where the first stage
+    has a bleed, the NMOS mirror and PMOS diode that set the pbias line from it."""
     tail = design.stages[0].tail
-    circuit = Circuit(f"{design.name}_bias", kit, ["bias", "vss"])
+    bleed = getattr(design.stages[0], "bleed", None)
+    circuit = Circuit(f"{design.name}_bias", kit, reference_ports(design))
     for finger in range(1, tail.fingers + 1):
         circuit.add(f"XB{finger}", "nmos", {"d": "bias", "g": "bias", "s": "vss", "b": "vss"}, w=tail.w, l=tail.l)
+    if bleed:
+        Builder(circuit).mos("XM", "nmos", bleed.mirror, "pbias", "bias", "vss")
+        Builder(circuit).mos("XP", "pmos", bleed.diode, "pbias", "pbias", "vdda")
     return circuit.check()
 
 
-RECORDED = {cls.__name__: cls for cls in (Buffers, Design, Device, NandLatch, Resistor, StaticStage, StrongArm)}
+def reference_ports(design):
+    """The bias reference's ports: the pbias line and a supply only where a stage has a bleed."""
+    return ["bias", "pbias", "vdda", "vss"] if bled(design) else ["bias", "vss"]
+
+
+def reference_instance(design, supply="vdda_ref"):
+    """The bias reference in a bench, its pbias branch drawn from its own supply node so that a bench can read
+    that current."""
+    pins = {"bias": "bias", "pbias": "pbias", "vdda": supply, "vss": "0"}
+    return f"xbias {' '.join(pins[port] for port in reference_ports(design))} {design.name}_bias"
+
+
+RECORDED = {cls.__name__: cls for cls in (Bleed, Buffers, Design, Device, NandLatch, Resistor, StaticStage, StrongArm)}
 
 
 def read_design(text):

@@ -187,6 +187,6 @@ KIT = Kit(
     size_unit="u",
     res_unit=(2.0, 0.5),
     res_wide=(1.0, 2.0),
-    operating_point={"prefix": "n", "inner": "nsg13_lv_nmos", "id": "ids", "vdsat": "vdss",
+    operating_point={"prefix": "n", "inner": "nsg13_lv_nmos", "inner_pmos": "nsg13_lv_pmos", "id": "ids", "vdsat": "vdss",
                      "junction": ("cjd",), "cgd": ("cgdol",), "gate": ("cgg", "cgsol", "cgdol")},
 )

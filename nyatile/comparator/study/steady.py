@@ -1,6 +1,6 @@
 from ...cells.circuit import Circuit
 from ...cells.spice import subcircuit
-from ..circuit import Builder
+from ..circuit import Builder, bled
 from .string import NYQUIST, netlist, tag
 
 
@@ -39,7 +39,17 @@ def probe_lines(string):
     for short, device in probed(string).items():
         keys = names["gate"] if short == "li" else wanted
         lines += [f"let {short}_{key} = {string.device(device)}[{key}]" for key in keys]
+    for short, device in bleeds(string).items():
+        lines += [f"let {short}_{key} = {string.device(device, kind='pmos')}[{key}]" for key in wanted]
+    if bled(string.design):
+        lines.append(f"let ref_mirror_id = {string.reference('XM1')}[{names['id']}]")
     return lines
+
+
+def bleeds(string):
+    """The bleed devices of the read comparator, by short name, where its stages have them."""
+    return {f"s{index}p": f"S{index}P1" for index, stage in enumerate(string.design.stages, 1)
+            if getattr(stage, "bleed", None)}
 
 
 def resistor_probes(string, vdd):

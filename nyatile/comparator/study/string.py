@@ -3,8 +3,8 @@ from dataclasses import dataclass, field
 from ...cells.circuit import Circuit
 from ...cells.spice import subcircuit
 from ...kits import get_kit
-from ..circuit import RAILS, Builder, comparator
-from ..designs import bias_reference
+from ..circuit import RAILS, Builder, bled, comparator
+from ..designs import bias_reference, reference_instance
 
 LSB = 0.025
 TAP = 0.0125
@@ -51,10 +51,16 @@ class String:
     def averaged(self, stage):
         return getattr(self.design.stages[stage - 1], "average", None) is not None
 
-    def device(self, name, k=None):
+    def device(self, name, k=None, kind="nmos"):
         """The model instance of a comparator device, as ngspice names it."""
         names = self.kit.operating_point
-        return f"@{names['prefix']}.xc{tag(self.read if k is None else k)}.x{name.lower()}.{names['inner']}"
+        inner = names["inner_pmos" if kind == "pmos" else "inner"]
+        return f"@{names['prefix']}.xc{tag(self.read if k is None else k)}.x{name.lower()}.{inner}"
+
+    def reference(self, name):
+        """The model instance of an NMOS of the bias reference."""
+        names = self.kit.operating_point
+        return f"@{names['prefix']}.xbias.x{name.lower()}.{names['inner']}"
 
 
 def end_string(candidate, read=31, dummies=None, below=None):
@@ -81,6 +87,8 @@ def instance(string, k):
             continue
         after = k + 1 if k < string.last else k
         words += [f"p{index}p_{tag(k)}", f"p{index}n_{tag(k)}", f"p{index}p_{tag(after)}", f"p{index}n_{tag(after)}"]
+    if bled(design):
+        words.append("pbias")
     if string.split:
         words[4] = f"clk{tag(k)}" if k == string.read else "clk"
         words.remove("vdda")
@@ -134,9 +142,10 @@ def netlist(string, clock="0", ibias_scale=1.0, vin=None, ac=False, drive=None):
     drive = drive or [f"vip sp 0 dc {{vcm + vin/2}}{small[0]}", f"vim sn 0 dc {{vcm - vin/2}}{small[1]}"]
     lines = [subcircuit(comparator(kit, candidate.design, rails=string.split)), subcircuit(reference)]
     lines += [f".param vcm={candidate.vcm} vin={vin:.9g} ibias={candidate.ibias * ibias_scale:.6g}",
-              "vdd vdda 0 {vdd}", "ib vdda bias {ibias}", f"xbias bias 0 {reference.name}",
+              "vdd vdda 0 {vdd}", "ib vdda bias {ibias}", reference_instance(candidate.design),
               *drive, "rip sp vinp 50", "rim sn vinn 50",
               f"vclk clk 0 {clock.format(vdd='{vdd}')}"]
+    lines += ["vref vdda_ref 0 {vdd}"] if bled(candidate.design) else []
     lines += split_sources(string, clock) if string.split else []
     lines += terminations(string)
     for k in string.indices:

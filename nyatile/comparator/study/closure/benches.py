@@ -3,8 +3,8 @@ current by part and the switched capacitance of the latch."""
 from dataclasses import replace
 
 from ....cells.spice import subcircuit
-from ...circuit import comparator
-from ...designs import bias_reference
+from ...circuit import bled, comparator
+from ...designs import bias_reference, reference_instance
 from ..steady import latch_nodesets
 from ..string import CLOCK, LSB, netlist, tag, threshold
 from ..transient import EDGE_START as EDGE
@@ -130,6 +130,8 @@ def power_deck(string, vdd, ibias_scale=1.0):
     lines = [f"tran 10p {stop + 0.1e-9:.4g} 0 50p"]
     parts = ["preamp", "latch", "hold"] + (["buffers"] if string.design.buffers else [])
     lines += [f"meas tran q_{part} integ i(v{part}{k}) from={start:.4g} to={stop:.4g}" for part in parts]
+    if bled(string.design):
+        lines.append(f"meas tran q_reference integ i(vref) from={start:.4g} to={stop:.4g}")
     for cycle in range(*CYCLES):
         edge = EDGE + cycle * PERIOD
         lines.append(f"meas tran q_clk{cycle} integ i(vclk{k}) from={edge - 0.1e-9:.4g} to={edge + 0.4e-9:.4g}")
@@ -165,11 +167,12 @@ def capacitance_deck(candidate, kit, vdd, levels, frequency=10e6):
     for index, stage in enumerate(design.stages, 1):
         if getattr(stage, "average", None) is not None:
             pins += [f"p{index}p", f"p{index}n", f"p{index}p", f"p{index}n"]
+    pins += ["pbias"] if bled(design) else []
     pins += [f"n_{node}" for node in NODES]
     rp = candidate.vcm - 0.2 + k * 0.0125
     rn = candidate.vcm + 0.2 - k * 0.0125
     lines = [subcircuit(circuit), subcircuit(reference), f"vdd vdda 0 {vdd}", f"ib vdda bias {candidate.ibias:.6g}",
-             f"xbias bias 0 {reference.name}", f"vip vinp 0 {candidate.vcm}", f"vim vinn 0 {candidate.vcm}",
+             reference_instance(design, "vdda"), f"vip vinp 0 {candidate.vcm}", f"vim vinn 0 {candidate.vcm}",
              f"vrp rp 0 {rp:.9g}", f"vrn rn 0 {rn:.9g}", "vclk clk 0 0", f"xc {' '.join(pins)} {circuit.name}"]
     lines += [f"vh_{node} n_{node} 0 dc 0 ac 0" for node in NODES]
     total = " + ".join(f"i(vh_{node})" for node in NODES)
@@ -189,15 +192,26 @@ def capacitance_deck(candidate, kit, vdd, levels, frequency=10e6):
 MARGIN_PARTS = {"a": "S1A1", "b": "S1B1", "c": "S1C1", "d": "S1D1", "ta": "S1T1"}
 
 
+def margin_parts(design):
+    """The devices whose margin is read, by short name: both pairs, both tails and, where the first stage has
+    them, the bleeds of both outputs, with the kind of each."""
+    stage = design.stages[0]
+    parts = {short: (device, "nmos") for short, device in MARGIN_PARTS.items()}
+    parts["tb"] = (f"S1T{stage.tail.fingers + 1}", "nmos")
+    if getattr(stage, "bleed", None):
+        parts |= {"pp": ("S1P1", "pmos"), "pn": (f"S1P{stage.bleed.source.fingers + 1}", "pmos")}
+    return parts
+
+
 def margins_deck(string, vdd, ks, ibias_scale=1.0):
-    """VDS - VDSAT of both pairs and a tail of each comparator in ks, at the input of the read threshold."""
+    """VDS - VDSAT by magnitude of both pairs, both tails and any bleeds of each comparator in ks, at the input of
+    the read threshold."""
     names = string.kit.operating_point
-    fingers = string.design.stages[0].tail.fingers
-    parts = MARGIN_PARTS | {"tb": f"S1T{fingers + 1}"}
     lines = ["op"]
     for k in ks:
-        for short, device in parts.items():
-            path = string.device(device, k)
-            lines += [f"let m{tag(k)}_{short} = {path}[vds] - {path}[{names['vdsat']}]", f"print m{tag(k)}_{short}"]
+        for short, (device, kind) in margin_parts(string.design).items():
+            path = string.device(device, k, kind)
+            lines += [f"let m{tag(k)}_{short} = abs({path}[vds]) - abs({path}[{names['vdsat']}])",
+                      f"print m{tag(k)}_{short}"]
     body = netlist(string, clock="0", ibias_scale=ibias_scale) + latch_nodesets(string, vdd)
     return body + ".control\n" + "\n".join(lines) + "\n.endc\n"

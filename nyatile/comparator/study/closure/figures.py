@@ -1,6 +1,8 @@
 """Figures of the closure study from the logs and waveforms of its decks."""
 import math
 
+from ...circuit import bled
+
 from ..static.figures import StudyError, read, sigma
 from ..string import LSB, tag, threshold
 from .benches import CYCLES, NODES, PERIOD
@@ -23,7 +25,7 @@ def power_parts(log, vdd, design):
     """Power of one comparator's parts in uW, from the charges of its own sources over the measured cycles;
     the clock's share is its charge over the rising edges, which a driver draws from vdd."""
     cycles = CYCLES[1] - CYCLES[0]
-    parts = ["preamp", "latch", "hold"] + (["buffers"] if design.buffers else [])
+    parts = ["preamp", "latch", "hold"] + (["buffers"] if design.buffers else []) + (["reference"] if bled(design) else [])
     values = read(log, [f"q_{part}" for part in parts] + [f"q_clk{cycle}" for cycle in range(*CYCLES)])
     found = {part: -values[f"q_{part}"] * vdd / (cycles * PERIOD) * 1e6 for part in parts}
     found["clock"] = -sum(values[f"q_clk{cycle}"] for cycle in range(*CYCLES)) * vdd / (cycles * PERIOD) * 1e6
@@ -37,12 +39,13 @@ def array_power(parts, candidate, vdd, ibias_scale=1.0):
     """Every preamp with the dummies, 31 latches with their buffers, hold latches and clock shares, and the
     ibias reference, in mW."""
     preamps = 31 + 2 * candidate.dummies
-    decisions = sum(value for part, value in parts.items() if part != "preamp")
-    reference = candidate.ibias * ibias_scale * vdd * 1e6
+    decisions = sum(value for part, value in parts.items() if part not in ("preamp", "reference"))
+    # the ibias current at vdda, and the reference's pbias branch where the design has a bleed
+    reference = candidate.ibias * ibias_scale * vdd * 1e6 + parts.get("reference", 0.0)
     total = preamps * parts["preamp"] + 31 * decisions + reference
     return {"preamps_mw": preamps * parts["preamp"] / 1e3, "latches_mw": 31 * decisions / 1e3,
             "reference_mw": reference / 1e3, "array_mw": total / 1e3,
-            "energy_fj": {part: value * PERIOD * 1e9 for part, value in parts.items() if part != "preamp"}}
+            "energy_fj": {part: value * PERIOD * 1e9 for part, value in parts.items() if part not in ("preamp", "reference")}}
 
 
 def converter_estimate(array_mw, kit_name):

@@ -19,7 +19,7 @@ from ..static.run import run_all
 from ..string import end_string, middle_string
 from ..sweeps import crossings
 from . import figures
-from .benches import STEP, capacitance_deck, margins_deck, memory_deck, power_deck, stepping_deck, widths_deck
+from .benches import STEP, capacitance_deck, margin_parts, margins_deck, memory_deck, power_deck, stepping_deck, widths_deck
 from .candidates import candidate
 from .widths import WidthError
 
@@ -151,7 +151,7 @@ def width_figures(chosen, logs):
 
 
 def margin_figures(chosen, logs):
-    found = {f"{end}_{name}": figures.margins(logs[f"margins_{end}_{name}"][0], ks, ("a", "b", "c", "d", "ta", "tb"))
+    found = {f"{end}_{name}": figures.margins(logs[f"margins_{end}_{name}"][0], ks, tuple(margin_parts(chosen.design)))
              for end, (_, ks) in margin_ends(chosen).items() for name in margin_points()}
     worst = min(found, key=lambda name: found[name]["worst"][1])
     return {"points": found, "worst": [worst] + found[worst]["worst"], "limit_mv": figures.LIMITS["margin_mv"],

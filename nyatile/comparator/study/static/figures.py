@@ -136,7 +136,8 @@ def drain(values, kit, short):
 
 
 def margin(values, kit, short):
-    return device(values, kit, short, "vds") - device(values, kit, short, "vdsat")
+    """VDS - VDSAT, by magnitude, so that it reads the same on a PMOS."""
+    return abs(device(values, kit, short, "vds")) - abs(device(values, kit, short, "vdsat"))
 
 
 def output_parts(values, kit, design, index, candidate):
@@ -155,6 +156,8 @@ def output_parts(values, kit, design, index, candidate):
     else:
         load, load_name = design.latch.pair.fingers * gate(values, kit, "li"), "latch input"
     parts = {"pair drains": junction, "pair Cgd": overlap, load_name: load, "load": values[f"c_load{index}"]}
+    if getattr(stage, "bleed", None) is not None:
+        parts["bleed drain"] = sum(drain(values, kit, f"s{index}p")) * stage.bleed.source.fingers
     if getattr(stage, "average", None) is not None:
         parts["averaging resistors"] = 2 * values[f"c_average{index}"]
     return parts, {"wiring allowance": candidate.wiring}

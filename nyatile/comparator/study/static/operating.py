@@ -1,5 +1,6 @@
 import math
 
+from ...circuit import bled
 from ..steady import characterise, probe_lines
 from ..string import end_string
 from .figures import (CROSSINGS, DROP_V, GATED, POWER_MW, Job, check, device, margin, output_parts, read, spread,
@@ -30,6 +31,13 @@ def op_names(chosen):
     return names
 
 
+def bleed_current(values, kit, stage, index):
+    """The current of one output's bleed, A, which bypasses the load; none without a bleed."""
+    if getattr(stage, "bleed", None) is None:
+        return 0.0
+    return stage.bleed.source.fingers * abs(device(values, kit, f"s{index}p", "id"))
+
+
 def stage_current(values, kit, stage, index):
     """Both tails of one stage, A."""
     return stage.tail.fingers * (device(values, kit, f"s{index}ta", "id") + device(values, kit, f"s{index}tb", "id"))
@@ -49,7 +57,7 @@ def operating(chosen, log, corner_name, scale=1.0):
         current = stage_current(values, kit, stage, index)
         drop = supply_v - (values[f"out{index}p"] + values[f"out{index}n"]) / 2
         parts, extra = output_parts(values, kit, design, index, chosen)
-        r_load = drop / (current / 2)
+        r_load = drop / (current / 2 - bleed_current(values, kit, stage, index))
         hand += (r_load * sum(parts.values())) ** 2
         figures["stages"].append({"current_ua": current * 1e6, "drop_v": drop, "r_load_kohm": r_load / 1e3,
                                   "c_out_ff": {key: value * 1e15 for key, value in parts.items()},
@@ -60,6 +68,10 @@ def operating(chosen, log, corner_name, scale=1.0):
     drawn = math.sqrt(sum(item["tau_drawn_ns"] ** 2 for item in figures["stages"]))
     figures["tau_eq_drawn_ns"] = figures["tau_eq_ns"] * drawn / figures["hand_tau_ns"]
     figures["tail_ua"] = figures["stages"][0]["current_ua"] / 2
+    if bled(design):
+        figures["margin_bleed_mv"] = 1e3 * margin(values, kit, "s1p")
+        figures["bleed_ua"] = 1e6 * bleed_current(values, kit, design.stages[0], 1)
+        figures["reference_branch_ua"] = 1e6 * abs(values["ref_mirror_id"])
     figures["power_mw"] = power_mw(chosen, figures, supply_v, scale)
     return figures
 
@@ -68,7 +80,7 @@ def power_mw(chosen, figures, supply_v, scale=1.0):
     """Every preamp stage of the 31 comparators, the first stage of the dummies, and the ibias reference."""
     stages = [stage["current_ua"] * 1e-6 for stage in figures["stages"]]
     current = (31 + 2 * chosen.dummies) * stages[0] + 31 * sum(stages[1:])
-    return 1e3 * supply_v * (current + chosen.ibias * scale)
+    return 1e3 * supply_v * (current + chosen.ibias * scale + figures.get("reference_branch_ua", 0.0) * 1e-6)
 
 
 # FIGURES OVER THE CORNERS
@@ -78,7 +90,8 @@ def op_figures(chosen, logs):
     found.update({name: operating(chosen, logs[f"op_{name}"][0], base, scale) for name, (base, scale) in IBIAS.items()})
     tails = {name: found[name]["tail_ua"] for name in GATED + CROSSINGS if name != "tt_nominal_supply"}
     drops = {name: found[name]["stages"][0]["drop_v"] for name in ("ss_hot_ibias120", "ff_high_rc_ibias120")}
-    margins = {f"{name} {part}": found[name][f"margin_{part}_mv"] for name in found for part in ("pair_a", "tail")}
+    parts = ("pair_a", "tail") + (("bleed",) if bled(chosen.design) else ())
+    margins = {f"{name} {part}": found[name][f"margin_{part}_mv"] for name in found for part in parts}
     return {"corners": found, "tail_over_tt": {name: value / tails["tt"] for name, value in tails.items()},
             "tail_spread": check("tail_spread", spread(tails)),
             "load_drop_120": {"worst": worst(drops, "max"), "limit_v": DROP_V[chosen.kit],
