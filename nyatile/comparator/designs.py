@@ -89,16 +89,21 @@ def ihp_buffered():
 
 
 def ihp_bleed():
-    """ihp_buffered with a PMOS bleed that carries 30% of each load's current at nominal ibias, beside a load
-    longer by 1 / 0.7, so that the gain rises at the same drop; the averaging resistors keep their length."""
+    """A stage with 20% more tail current, a load sized for the bandwidth rule with a PMOS bleed that keeps the
+    drop within the headroom rule, averaging resistors of half the load, and a StrongARM whose input pair is
+    about as large as the rest of the output capacitance."""
     base = ihp_buffered()
+    kit = get_kit("ihp-sg13g2")
     stage = base.design.stages[0]
-    load = Resistor(stage.load.w, round(stage.load.l / 0.7, 1))
-    # the reference's NMOS mirror draws 1.125 uA into a PMOS diode of half the bleed's width
-    bleed = Bleed(Device(2.0, 2.0), Device(4.8, 4.0), Device(1.0, 2.0))
-    stage = replace(stage, load=load, bleed=bleed)
-    design = replace(base.design, name="cmp_bleed", stages=(stage,))
-    return replace(base, number=3, design=design, termination=Resistor(load.w, load.l, 4))
+    load = Resistor(0.5, 51.0)
+    # the reference's NMOS mirror draws about half a bleed's current into a PMOS diode of half its width
+    bleed = Bleed(Device(12.0, 0.5), Device(6.5, 4.0), Device(6.0, 0.5))
+    stage = replace(stage, load=load, average=Resistor(0.5, 24.0), bleed=bleed)
+    short = kit.min_device["nmos"][1]
+    latch = StrongArm(Device(6.0, 0.5), Device(0.5, 1.0), Device(4.0, 0.3), Device(1.0, 0.3), Device(0.5, short),
+                      reset_internal=False)
+    design = replace(base.design, name="cmp_bleed", stages=(stage,), latch=latch)
+    return replace(base, number=3, design=design, ibias=9e-6, termination=Resistor(load.w, load.l, 4))
 
 
 DESIGNS = {"sky130A": sky130_buffered, "ihp-sg13g2": ihp_single}

@@ -175,13 +175,23 @@ def code_widths(samples):
 
 # SATURATION MARGINS
 
+JUDGED = ("a", "b", "c", "d", "ta", "tb")   # the pairs and tails, which the margin rule names (Bias)
+
+
 def margins(log, ks, parts):
-    """The least margin of each part of each comparator in mV, and the least of all with its place."""
+    """The margin of each part of each comparator in mV, the least of the pairs and tails with its place, and
+    the least of any other part (the bleeds), which no rule judges, with its place."""
     names = [f"m{tag(k)}_{part}" for k in ks for part in parts]
     values = read(log, names)
     found = {name: value * 1e3 for name, value in values.items()}
-    worst = min(found, key=lambda name: found[name])
-    return {"margins_mv": found, "worst": [worst, found[worst]]}
+    judged = [name for name in found if name.split("_", 1)[1] in JUDGED]
+    if not judged:
+        raise StudyError("no pair or tail margin to judge")
+    worst = min(judged, key=lambda name: found[name])
+    others = [name for name in found if name not in judged]
+    least = min(others, key=lambda name: found[name]) if others else None
+    return {"margins_mv": found, "worst": [worst, found[worst]],
+            "unjudged_worst": [least, found[least]] if least else None}
 
 
 def end_pull(log, reference_log, candidate):

@@ -154,8 +154,13 @@ def margin_figures(chosen, logs):
     found = {f"{end}_{name}": figures.margins(logs[f"margins_{end}_{name}"][0], ks, tuple(margin_parts(chosen.design)))
              for end, (_, ks) in margin_ends(chosen).items() for name in margin_points()}
     worst = min(found, key=lambda name: found[name]["worst"][1])
-    return {"points": found, "worst": [worst] + found[worst]["worst"], "limit_mv": figures.LIMITS["margin_mv"],
-            "pass": found[worst]["worst"][1] >= figures.LIMITS["margin_mv"]}
+    record = {"points": found, "worst": [worst] + found[worst]["worst"], "limit_mv": figures.LIMITS["margin_mv"],
+              "pass": found[worst]["worst"][1] >= figures.LIMITS["margin_mv"]}
+    bleeds = [name for name in found if found[name]["unjudged_worst"]]
+    if bleeds:
+        least = min(bleeds, key=lambda name: found[name]["unjudged_worst"][1])
+        record["bleed_worst"] = [least] + found[least]["unjudged_worst"]
+    return record
 
 
 def end_pull_figures(chosen, logs):

@@ -85,18 +85,26 @@ def power_mw(chosen, figures, supply_v, scale=1.0):
 
 # FIGURES OVER THE CORNERS
 
+def bleed_margin(chosen, found):
+    """The least margin of the read comparator's bleed in mV with its corner, which no rule judges; None
+    without a bleed."""
+    if not bled(chosen.design):
+        return None
+    return worst({name: found[name]["margin_bleed_mv"] for name in found}, "min")
+
+
 def op_figures(chosen, logs):
     found = {name: operating(chosen, logs[f"op_{name}"][0], name) for name in GATED + CROSSINGS}
     found.update({name: operating(chosen, logs[f"op_{name}"][0], base, scale) for name, (base, scale) in IBIAS.items()})
     tails = {name: found[name]["tail_ua"] for name in GATED + CROSSINGS if name != "tt_nominal_supply"}
     drops = {name: found[name]["stages"][0]["drop_v"] for name in ("ss_hot_ibias120", "ff_high_rc_ibias120")}
-    parts = ("pair_a", "tail") + (("bleed",) if bled(chosen.design) else ())
-    margins = {f"{name} {part}": found[name][f"margin_{part}_mv"] for name in found for part in parts}
+    margins = {f"{name} {part}": found[name][f"margin_{part}_mv"] for name in found for part in ("pair_a", "tail")}
     return {"corners": found, "tail_over_tt": {name: value / tails["tt"] for name, value in tails.items()},
             "tail_spread": check("tail_spread", spread(tails)),
             "load_drop_120": {"worst": worst(drops, "max"), "limit_v": DROP_V[chosen.kit],
                               "pass": verdict(worst(drops, "max")[1], "max", DROP_V[chosen.kit])},
             "margin": {"worst": worst(margins, "min"), **check("margin_mv", worst(margins, "min")[1])},
+            "bleed_margin": bleed_margin(chosen, found),
             "tau_eq": {name: check("tau_eq_ns", found[name]["tau_eq_ns"]) for name in GATED},
             "tau_eq_drawn": {name: check("tau_eq_ns", found[name]["tau_eq_drawn_ns"]) for name in GATED},
             "hand_tau_tt": check("hand_tau_error", abs(found["tt"]["tau_eq_ns"] / found["tt"]["hand_tau_ns"] - 1)),
