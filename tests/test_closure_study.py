@@ -237,6 +237,28 @@ def test_power_by_part_by_hand():
     assert array["energy_fj"]["latch"] == pytest.approx(90.0)
 
 
+class BledDesign:
+    buffers = None
+    stages = (type("Stage", (), {"bleed": object()})(),)
+
+
+def test_a_bleed_s_reference_branch_counts_once_for_the_array_and_not_as_a_decision():
+    log = POWER + "q_reference         =  -4.00000e-14 from=  1.05000e-08 to=  5.05000e-08\n"
+    parts = figures.power_parts(log, 1.5, BledDesign())
+    # 40 fC over four cycles of 10 ns at 1.5 V: 1.5 uW
+    assert parts["reference"] == pytest.approx(1.5)
+    array = figures.array_power(parts, Candidate(), 1.5)
+    hand = 37 * parts["preamp"] + 31 * (parts["latch"] + parts["hold"] + parts["clock"]) + 7.5 * 1.5 + 1.5
+    assert array["array_mw"] == pytest.approx(hand / 1e3)
+    assert array["reference_mw"] == pytest.approx((7.5 * 1.5 + 1.5) / 1e3)
+    assert "reference" not in array["energy_fj"]
+
+
+def test_a_bleed_s_missing_reference_charge_is_refused():
+    with pytest.raises(StudyError, match="no q_reference"):
+        figures.power_parts(POWER, 1.5, BledDesign())
+
+
 def test_a_part_that_returns_charge_is_refused():
     with pytest.raises(StudyError, match="returns charge"):
         figures.power_parts(POWER.replace("-2.40000e-13", "2.40000e-13"), 1.5, Design())
@@ -377,6 +399,22 @@ def test_the_least_margin_is_picked_in_either_order():
     assert figures.margins(log, (31, 34), ("a",))["worst"] == ["m34_a", pytest.approx(60.0)]
     log = "m31_a = 0.060\nm34_a = 0.080\n"
     assert figures.margins(log, (31, 34), ("a",))["worst"] == ["m31_a", pytest.approx(60.0)]
+
+
+def test_a_bleed_margin_is_printed_but_not_judged_in_either_order():
+    log = "m31_a = 0.080\nm31_pp = 0.020\nm31_pn = 0.030\n"
+    found = figures.margins(log, (31,), ("a", "pp", "pn"))
+    assert found["worst"] == ["m31_a", pytest.approx(80.0)]
+    assert found["unjudged_worst"] == ["m31_pp", pytest.approx(20.0)]
+    log = "m31_a = 0.010\nm31_pp = 0.030\nm31_pn = 0.020\n"
+    found = figures.margins(log, (31,), ("a", "pp", "pn"))
+    assert found["worst"] == ["m31_a", pytest.approx(10.0)]
+    assert found["unjudged_worst"] == ["m31_pn", pytest.approx(20.0)]
+
+
+def test_margins_without_a_pair_or_tail_are_refused():
+    with pytest.raises(StudyError, match="no pair or tail"):
+        figures.margins("m31_pp = 0.080\n", (31,), ("pp",))
 
 
 def test_a_missing_margin_is_refused():

@@ -85,3 +85,39 @@ def test_the_string_netlister_calls_down_into_the_cell_only():
     siblings = [line for line in text.split("\n") if line.startswith("from .") and not line.startswith("from ..")]
     assert siblings == []
     assert re.search(r"^from \.\.circuit import .*\bcomparator\b", text, re.M)
+
+
+# A BLEED BESIDE THE LOADS
+
+def bled_design(kit):
+    from dataclasses import replace
+
+    from nyatile.comparator.circuit import Bleed
+    base = design(kit)
+    bleed = Bleed(Device(2.0, 0.5), Device(1.0, 2.0), Device(1.0, 0.5))
+    return replace(base, stages=(replace(base.stages[0], bleed=bleed),))
+
+
+def test_a_bleed_puts_a_pmos_from_the_supply_on_each_output_on_the_pbias_line(kit):
+    circuit = comparator(kit, bled_design(kit))
+    bleeds = [device for device in circuit.devices if device.name.startswith("S1P")]
+    assert sorted(device.nets["d"] for device in bleeds) == ["p1n", "p1p"]
+    assert {(device.kind, device.nets["g"], device.nets["s"], device.nets["b"]) for device in bleeds} == {
+        ("pmos", "pbias", "vdda", "vdda")}
+    assert circuit.ports[-1] == "pbias"
+
+
+def test_a_stage_without_a_bleed_has_no_pbias_port(kit):
+    assert "pbias" not in comparator(kit, design(kit)).ports
+
+
+def test_the_bias_reference_of_a_bleed_sets_pbias_from_the_tail_line(kit):
+    from nyatile.comparator.designs import bias_reference, reference_instance
+    circuit = bias_reference(kit, bled_design(kit))
+    assert circuit.ports == ["bias", "pbias", "vdda", "vss"]
+    nets = {device.name: (device.kind, device.nets["d"], device.nets["g"], device.nets["s"]) for device in circuit.devices}
+    assert nets["XM1"] == ("nmos", "pbias", "bias", "vss")
+    assert nets["XP1"] == ("pmos", "pbias", "pbias", "vdda")
+    assert reference_instance(bled_design(kit)) == "xbias bias pbias vdda_ref 0 cmp_test_bias"
+    assert reference_instance(design(kit)) == "xbias bias 0 cmp_test_bias"
+    assert bias_reference(kit, design(kit)).ports == ["bias", "vss"]

@@ -238,3 +238,21 @@ def test_the_rest_of_the_preamp_spread_is_what_the_counted_shares_leave():
 def test_counted_shares_above_the_preamp_spread_leave_no_figure_rather_than_zero():
     from nyatile.comparator.study.static.offset import rest
     assert rest(1.5, 1.6**2) is None
+
+
+# A BLEED
+
+def test_a_bleed_s_current_bypasses_the_load_and_its_margin_reads_by_magnitude():
+    from types import SimpleNamespace
+
+    from nyatile.comparator.circuit import Bleed, Device
+    from nyatile.comparator.study.static.figures import margin
+    from nyatile.comparator.study.static.operating import bleed_current
+    stage = SimpleNamespace(bleed=Bleed(Device(6.0, 0.5, 2), Device(1.0, 4.0), Device(1.0, 0.5)))
+    values = {"s1p_ids": -1.5e-6, "s1p_vds": -0.20, "s1p_vdss": -0.12}
+    # two fingers of 1.5 uA, of either sign
+    assert bleed_current(values, "ihp-sg13g2", stage, 1) == pytest.approx(3.0e-6)
+    assert bleed_current(values, "ihp-sg13g2", SimpleNamespace(bleed=None), 1) == 0.0
+    assert margin(values, "ihp-sg13g2", "s1p") == pytest.approx(0.08)
+    with pytest.raises(KeyError):
+        bleed_current({"s1p_vds": -0.2}, "ihp-sg13g2", stage, 1)

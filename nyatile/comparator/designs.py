@@ -106,6 +106,11 @@ def ihp_bleed():
     return replace(base, number=3, design=design, ibias=9e-6, termination=Resistor(load.w, load.l, 4))
 
 
+def ihp_trimmed():
+    """ihp_bleed at 8.5 uA a tail, which leaves room under the power row at 120% ibias."""
+    return replace(ihp_bleed(), number=4, ibias=8.5e-6)
+
+
 DESIGNS = {"sky130A": sky130_buffered, "ihp-sg13g2": ihp_single}
 
 

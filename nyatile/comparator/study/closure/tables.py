@@ -20,7 +20,9 @@ HEAD = """\
    nyatile/comparator/study/data/study_closure_KIT.json, and included in the comparator notes.
    Change the generator or the records, not this file.
 """
-NAMES = {"baseline": "the preamp study's design", "buffered": "the StrongARM resized for energy, buffered"}
+NAMES = {"baseline": "the preamp study's design", "buffered": "the StrongARM resized for energy, buffered",
+         "bleed": "a bleed beside the loads, more tail current and a StrongARM sized with the preamp",
+         "trimmed": "the bleed design at 8.5 uA a tail"}
 
 
 def load(kit_name, folder=DATA):
@@ -52,7 +54,8 @@ def checked(kit_name, name, record):
 
 def power_table(record):
     corners = record["power"]["figures"]["corners"]
-    parts = [part for part in ("preamp", "latch", "buffers", "hold", "clock") if part in corners["power_tt"]["parts_uw"]]
+    parts = [part for part in ("preamp", "latch", "buffers", "hold", "clock", "reference")
+             if part in corners["power_tt"]["parts_uw"]]
     rows = [[name] + [number(corners[f"power_{name}"]["parts_uw"][part]) for part in parts]
             + [number(corners[f"power_{name}"]["array_mw"], 3), number(corners[f"power120_{name}"]["array_mw"], 3)]
             for name in POWER_CORNERS]
@@ -114,6 +117,10 @@ def margin_lines(record):
     lines = [f"- Least saturation margin over comparators 31 and 1 and the outermost dummy at each end, both pairs "
              f"and the tails, at every gated corner, crossing and ibias point: {number(worst[2], 0)} mV ({worst[1]} at "
              f"{worst[0]}) against 50 mV{mark(margins['pass'])}."]
+    if margins.get("bleed_worst"):
+        bleed = margins["bleed_worst"]
+        lines.append(f"- Least margin of a bleed, at the same places and points, which no rule judges: "
+                     f"{number(bleed[2], 0)} mV ({bleed[1]} at {bleed[0]}).")
     lines.append("- End pull of comparator 31 against nine dummies (LSB): "
                  + ", ".join(f"{name} {number(pull[name]['pull_lsb'], 3)}{mark(pull[name]['pass'])}" for name in GATED)
                  + ", limit 0.05.")
@@ -127,6 +134,12 @@ def op_lines(record):
     lines.append("- tau_eq with the 5 fF wiring allowance (ns): " + ", ".join(
         f"{name} {number(op['tau_eq_drawn'][name]['value'])}{mark(op['tau_eq_drawn'][name]['pass'])}"
         for name in GATED) + ", limit 1.7.")
+    if op.get("bleed_margin"):
+        tt = op["corners"]["tt"]
+        lines.append(f"- Bleed of one output at tt: {number(tt['bleed_ua'])} uA of the {number(tt['tail_ua'])} uA that "
+                     f"the load node collects; pbias branch of the reference {number(tt['reference_branch_ua'])} uA. "
+                     f"Least bleed margin of comparator 31 over the corners and ibias points, which no rule judges: "
+                     f"{number(op['bleed_margin'][1], 0)} mV ({op['bleed_margin'][0]}).")
     lines.append("- kick_shift_mv: " + ", ".join(
         f"{name} {number(kick[name]['kick_shift_mv']['value'])} at comparator {kick[name]['worst_comparator']}"
         f"{mark(kick[name]['kick_shift_mv']['pass'])}" for name in sorted(kick)) + ", limit 2.5.")
