@@ -107,8 +107,9 @@ def ihp_bleed():
 
 
 def ihp_trimmed():
-    """ihp_bleed at 8.5 uA a tail, which leaves room under the power row at 120% ibias."""
-    return replace(ihp_bleed(), number=4, ibias=8.5e-6)
+    """ihp_bleed at 8.5 uA a tail, which leaves room under the power row at 120% ibias, and at an input common
+    mode of 0.68 V, which gives the tails at ss_cold the margin that the pairs at ff_hot can spare."""
+    return replace(ihp_bleed(), number=4, ibias=8.5e-6, vcm=0.68)
 
 
 DESIGNS = {"sky130A": sky130_buffered, "ihp-sg13g2": ihp_single}

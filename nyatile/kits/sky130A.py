@@ -158,4 +158,6 @@ KIT = Kit(
                      "junction": ("capbd",), "cgd": ("cgdo",), "gate": ("cgg", "cgso", "cgdo", "cgbo")},
     # the open rules give sky130A benches reltol=1e-4 (CI count)
     transient_options=".options reltol=1e-4\n",
+    # KLU saved 16 to 25% on a whole array of comparators (nyatile-flash architecture, Budgets)
+    solver_options=".options klu\n",
 )

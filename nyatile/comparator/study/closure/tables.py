@@ -22,7 +22,7 @@ HEAD = """\
 """
 NAMES = {"baseline": "the preamp study's design", "buffered": "the StrongARM resized for energy, buffered",
          "bleed": "a bleed beside the loads, more tail current and a StrongARM sized with the preamp",
-         "trimmed": "the bleed design at 8.5 uA a tail"}
+         "trimmed": "the bleed design at 8.5 uA a tail and 0.68 V"}
 
 
 def load(kit_name, folder=DATA):
