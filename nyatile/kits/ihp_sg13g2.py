@@ -187,10 +187,10 @@ KIT = Kit(
     size_unit="u",
     res_unit=(2.0, 0.5),
     res_wide=(1.0, 2.0),
-    # no KLU: it saved 2% here (nyatile-flash architecture, Budgets), and in the closure study's code-width decks
-    # of a StrongARM with a narrow tail it stopped some trials with "timestep too small" where the default
-    # solver, run on the same deck, converged and repeated every decision before the stop
-    solver_options="",
+    # KLU with Gear integration: in the closure study's decks of a StrongARM with a narrow tail, KLU alone stopped
+    # a code-width deck and the default solver alone a memory deck with "timestep too small" during a decision;
+    # with both options each of those decks ran to its end
+    solver_options=".options klu method=gear\n",
     operating_point={"prefix": "n", "inner": "nsg13_lv_nmos", "inner_pmos": "nsg13_lv_pmos", "id": "ids", "vdsat": "vdss",
                      "junction": ("cjd",), "cgd": ("cgdol",), "gate": ("cgg", "cgsol", "cgdol")},
 )
