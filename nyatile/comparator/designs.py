@@ -127,7 +127,7 @@ def bias_reference(kit, design):
     """The diode-connected NMOS that sets the tail gate line, of the first tail's size, and where the first stage
     has a bleed, the NMOS mirror and PMOS diode that set the pbias line from it."""
     tail = design.stages[0].tail
-    bleed = getattr(design.stages[0], "bleed", None)
+    bleed = next((stage.bleed for stage in design.stages if getattr(stage, "bleed", None)), None)
     circuit = Circuit(f"{design.name}_bias", kit, reference_ports(design))
     for finger in range(1, tail.fingers + 1):
         circuit.add(f"XB{finger}", "nmos", {"d": "bias", "g": "bias", "s": "vss", "b": "vss"}, w=tail.w, l=tail.l)
