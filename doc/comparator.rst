@@ -670,7 +670,7 @@ The preamp study chose its designs on the preamp stages alone. Run with their cl
 
    make study-closure
 
-which runs ``python -m nyatile.comparator.study.closure.run --kit KIT --design NAME --workers 6`` for the sky130A designs ``buffered`` and ``baseline`` and the ihp-sg13g2 design ``baseline``, writes its decks under build/study/closure/KIT/NAME and its figures to nyatile/comparator/study/data/study_closure_KIT.json, and writes every table into the Tables section below with ``python -m nyatile.comparator.study.closure.tables``. ``baseline`` is the preamp study's design of each kit. Each part of a record names its command and commit. The target took 2308 s of wall time at commit 1f3be63 from a clean tree, with six ngspice runs at a time while other work shared the machine. The saturation margins were then read at both array ends by ``--parts margins`` at commit 2065d01 (24 s for the three designs). The code widths take most of the time, 46 to 72 CPU seconds a sample.
+which runs ``python -m nyatile.comparator.study.closure.run --kit KIT --design NAME --workers 6`` for the sky130A designs ``buffered`` and ``baseline`` and the ihp-sg13g2 designs ``baseline``, ``buffered``, ``bleed`` and ``trimmed``, writes its decks under build/study/closure/KIT/NAME and its figures to nyatile/comparator/study/data/study_closure_KIT.json, and writes every table into the Tables section below with ``python -m nyatile.comparator.study.closure.tables``. ``baseline`` is the preamp study's design of each kit. Each part of a record names its command and commit. The target took 2308 s of wall time at commit 1f3be63 from a clean tree, with six ngspice runs at a time while other work shared the machine. The saturation margins were then read at both array ends by ``--parts margins`` at commit 2065d01 (24 s for the three designs). The code widths take most of the time, 46 to 72 CPU seconds a sample.
 
 Method
 ~~~~~~
@@ -686,6 +686,8 @@ Method
 - Saturation margins (VDS - VDSAT) are read on both pairs and both tails of comparator 31 and the top dummy, and of comparator 1 and the bottom dummy, at the input of the read threshold, at every gated corner, crossing and ibias point.
 - End pull is the shift of comparator 31's latch-input crossing against a string with nine dummies and no termination, at the gated corners.
 - G, tau_eq and kick_shift_mv come from the static study's own functions on each design.
+- Where a stage has a bleed (ihp-sg13g2, ``bleed`` and ``trimmed``), the hand time constant takes R_load as the drop over the load's own current, the tail current less the bleed's, and C_out counts the bleed's drain. The reference's pbias branch draws from its own source, whose charge in the power deck is counted once for the array beside the ibias current. The bleeds' saturation margins are printed beside those of the pairs and tails but are not judged: the rule of the architecture note (Bias) names the pairs and tails, and what a bleed in triode costs shows in G and tau_eq, which are read at every corner.
+- The clocked decks run with ngspice's KLU solver. On ihp-sg13g2 the StrongARMs with a narrow tail stopped single decks with "timestep too small" in a decision near a threshold, and which decks stopped changed with the solver options: three of the first 24 code-width decks of ``buffered`` under KLU alone, a memory deck of ``bleed`` under the default solver, another code-width deck of ``buffered`` under KLU with Gear integration, and four code-width decks under KLU with reltol=1e-4. Of these four, three ran to their end with Gear added, and the fourth ran with a shunt of 1e15 ohm from every node to ground instead. None of these runs is recorded. So a deck that stops is run again whole by ``nyatile.comparator.study.closure.solver``, first with Gear integration and then with that shunt (1 fA at 1 V) in place of Gear, and each record names the decks that were run again and the option that ran them to their end. A deck that stops under all three fails the study. The CPU time of a run that stopped is not counted.
 
 Choice
 ~~~~~~

@@ -478,12 +478,3 @@ def test_a_garbled_closure_record_is_refused(tmp_path, text):
     with pytest.raises(StudyError):
         load("sky130A", tmp_path)
 
-
-def test_the_clocked_decks_take_klu_on_both_kits_and_a_tighter_reltol_on_ihp_sg13g2():
-    from nyatile.comparator.study.closure.benches import widths_deck
-    from nyatile.comparator.study.closure.candidates import candidate
-    from nyatile.comparator.study.string import middle_string
-    decks = {name: widths_deck(middle_string(candidate(name, "baseline"), span=1), 1.2, 0.012, 2, (16,))
-             for name in ("sky130A", "ihp-sg13g2")}
-    assert ".options klu" in decks["sky130A"]
-    assert ".options klu reltol=1e-4" in decks["ihp-sg13g2"]

@@ -51,7 +51,6 @@ class Kit:
     junction_length: float = 0  # contacted source or drain of one finger, um; 0 where the model sizes its own junctions
     operating_point: dict = field(default_factory=dict)   # ngspice's names for the nmos model's operating point
     transient_options: str = ""  # ngspice options of the studies' transient decks
-    solver_options: str = ""     # ngspice's sparse solver for the closure study's clocked decks, where it serves
 
     def has(self, name):
         return name in self.layers

@@ -187,11 +187,7 @@ KIT = Kit(
     size_unit="u",
     res_unit=(2.0, 0.5),
     res_wide=(1.0, 2.0),
-    # KLU with reltol=1e-4, as sky130A runs: in the closure study's decks of a StrongARM with a narrow tail and the
-    # narrowest buffers, a decision stopped with "timestep too small" under KLU alone (a code-width deck), the
-    # default solver (a memory deck) and KLU with Gear integration (a code-width deck); each of the three decks ran
-    # to its end with these options
-    solver_options=".options klu reltol=1e-4\n",
-    operating_point={"prefix": "n", "inner": "nsg13_lv_nmos", "inner_pmos": "nsg13_lv_pmos", "id": "ids", "vdsat": "vdss",
+    operating_point={"prefix": "n", "inner": "nsg13_lv_nmos", "inner_pmos": "nsg13_lv_pmos", "id": "ids",
+                     "vdsat": "vdss",
                      "junction": ("cjd",), "cgd": ("cgdol",), "gate": ("cgg", "cgsol", "cgdol")},
 )

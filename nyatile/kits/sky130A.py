@@ -154,10 +154,9 @@ KIT = Kit(
     res_wide=(2.85, 2.0),
     # the models take no junction unless ad, as, pd and ps are given
     junction_length=0.29,
-    operating_point={"prefix": "m", "inner": "msky130_fd_pr__nfet_01v8", "inner_pmos": "msky130_fd_pr__pfet_01v8", "id": "id", "vdsat": "vdsat",
+    operating_point={"prefix": "m", "inner": "msky130_fd_pr__nfet_01v8", "inner_pmos": "msky130_fd_pr__pfet_01v8",
+                     "id": "id", "vdsat": "vdsat",
                      "junction": ("capbd",), "cgd": ("cgdo",), "gate": ("cgg", "cgso", "cgdo", "cgbo")},
     # the open rules give sky130A benches reltol=1e-4 (CI count)
     transient_options=".options reltol=1e-4\n",
-    # KLU saved 16 to 25% on a whole array of comparators (nyatile-flash architecture, Budgets)
-    solver_options=".options klu\n",
 )

@@ -15,12 +15,12 @@ from ..provenance import DATA, ProvenanceError, provenance
 from ..static import kickback
 from ..static.figures import CROSSINGS, GATED, Job, StudyError, vdd
 from ..static.operating import IBIAS, op_figures, op_jobs
-from ..static.run import run_all
 from ..string import end_string, middle_string
 from ..sweeps import crossings
 from . import figures
 from .benches import STEP, capacitance_deck, margin_parts, margins_deck, memory_deck, power_deck, stepping_deck, widths_deck
 from .candidates import candidate
+from .solver import run_part
 from .widths import WidthError
 
 RUNS = Path("build/study/closure")
@@ -205,16 +205,18 @@ def study(chosen, name, parts, workers, argv):
               "ibias_ua": chosen.ibias * 1e6, "vcm": chosen.vcm}
     for part in parts:
         start = time.monotonic()
-        logs = run_all(JOBS[part](chosen), folder, workers)
+        logs, rerun = run_part(JOBS[part](chosen), folder, workers)
         if part == "power":
-            logs |= run_all([capacitance_job(chosen, logs["power_tt"][0])], folder, 1)
+            more, again = run_part([capacitance_job(chosen, logs["power_tt"][0])], folder, 1)
+            logs, rerun = logs | more, rerun | again
         found = part_figures(part, chosen, logs, folder)
         if part == "memory":
-            logs |= run_all([stepping_job(chosen, found["memory16_tt"])], folder, 1)
+            more, again = run_part([stepping_job(chosen, found["memory16_tt"])], folder, 1)
+            logs, rerun = logs | more, rerun | again
             found["stepping16_tt"] = figures.stepping(logs["stepping16_tt"][0], found["memory16_tt"]["hysteresis_mv"])
         cpu = sum(item[1] for item in logs.values())
         record[part] = {"figures": found, "run": run_by, "wall_s": round(time.monotonic() - start, 1),
-                        "cpu_s": round(cpu, 1), "workers": workers}
+                        "cpu_s": round(cpu, 1), "workers": workers, "run_again": rerun}
         print(f"{chosen.kit} {name} {part}: {record[part]['wall_s']} s wall, {cpu:.0f} s of CPU", flush=True)
     return record
 

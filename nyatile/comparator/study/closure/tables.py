@@ -36,8 +36,11 @@ def load(kit_name, folder=DATA):
 def run_line(part, entry):
     run = entry["run"]
     dirty = f", with uncommitted changes to {', '.join(run['uncommitted'])}" if run["uncommitted"] else ""
+    again = entry.get("run_again")
+    rerun = (" Decks run again whole after ngspice stopped them on a time step, with the option that ran to the end: "
+             + ", ".join(f"{name} ({option})" for name, option in sorted(again.items())) + ".") if again else ""
     return (f"{part}: ``{run['command']}`` at commit {run['commit']}{dirty}; {entry['wall_s']} s of wall time and "
-            f"{entry['cpu_s']} s of CPU time on {entry['workers']} workers.")
+            f"{entry['cpu_s']} s of CPU time on {entry['workers']} workers.{rerun}")
 
 
 def checked(kit_name, name, record):
