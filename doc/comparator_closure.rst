@@ -2,6 +2,52 @@
    nyatile/comparator/study/data/study_closure_KIT.json, and included in the comparator notes.
    Change the generator or the records, not this file.
 
+sky130A, the designs side by side
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table:: The worst of each figure over the corners of its own table below, with its corner
+   :header-rows: 1
+
+   * - Figure
+     - baseline
+     - buffered
+   * - code-width sigma / upper bound at tt, ss_hot (LSB, bound 0.125)
+     - 0.1183 / 0.1299 (miss), 0.1216 / 0.1332 (miss)
+     - 0.1088 / 0.1178, 0.1093 / 0.1184
+   * - array at nominal ibias, worst corner (mW, budget 1.05 on sky130A and 1.10 on ihp-sg13g2)
+     - 1.532 (fs_hot) (miss)
+     - 1.008 (ff_hot)
+   * - converter estimate at 120% ibias, worst corner (mW, row 1.5)
+     - 1.948 (fs_hot) (miss)
+     - 1.416 (ff_hot)
+   * - hysteresis_mv, worst gated corner (0.78)
+     - 2.773 (ff_cold) (miss)
+     - 0.117 (ss_hot)
+   * - delay_small_ps, worst of the gated corners, ss_cold and sf_cold (4500)
+     - 5295 (ss_cold) (miss)
+     - 1097 (ss_hot)
+   * - delay_ps, same corners (2500)
+     - 1906 (ss_cold)
+     - 822 (ss_hot)
+   * - tau_eq with the wiring allowance, worst gated corner (ns, 1.7)
+     - 1.68 (ss_hot)
+     - 1.67 (ss_hot)
+   * - G at tt / ss_hot
+     - 3.06 / 2.98
+     - 3.00 / 2.92
+   * - kick_shift_mv, worst of tt and ss_hot (2.5)
+     - 0.80 (ss_hot)
+     - 0.66 (ss_hot)
+   * - least margin of the pairs and tails (mV, 50)
+     - 151 (top_fs_cold)
+     - 159 (top_fs_cold)
+   * - end pull, worst gated corner (LSB, 0.05)
+     - -0.028 (ss_hot)
+     - -0.041 (ff_cold)
+   * - StrongARM energy at tt against its switched capacitance (30%)
+     - 184.2 against 148.6 fJ, 24%
+     - 57.8 against 50.9 fJ, 14%
+
 sky130A, baseline: the preamp study's design
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -423,6 +469,39 @@ Design: ``Design(name='cmp_buffered', stages=(StaticStage(pair=Device(w=6.0, l=1
 - G at tt 3.00, ss_hot 2.92, ff_cold 2.93.
 - tau_eq with the 5 fF wiring allowance (ns): tt 1.38, ss_hot 1.67, ff_cold 1.13, limit 1.7.
 - kick_shift_mv: ss_hot 0.66 at comparator 7, tt 0.47 at comparator 26, limit 2.5.
+
+ihp-sg13g2, the designs side by side
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table:: The worst of each figure over the corners of its own table below, with its corner
+   :header-rows: 1
+
+   * - Figure
+     - baseline
+   * - code-width sigma / upper bound at tt, ss_hot (LSB, bound 0.125)
+     - 0.1893 / 0.2062 (miss), 0.2079 / 0.2270 (miss)
+   * - array at nominal ibias, worst corner (mW, budget 1.05 on sky130A and 1.10 on ihp-sg13g2)
+     - 1.797 (ff_hot) (miss)
+   * - converter estimate at 120% ibias, worst corner (mW, row 1.5)
+     - 2.112 (ff_hot) (miss)
+   * - hysteresis_mv, worst gated corner (0.78)
+     - 7.773 (ss_hot) (miss)
+   * - delay_small_ps, worst of the gated corners, ss_cold and sf_cold (4500)
+     - 2004 (ss_hot)
+   * - delay_ps, same corners (2500)
+     - 1477 (ss_hot)
+   * - tau_eq with the wiring allowance, worst gated corner (ns, 1.7)
+     - 1.15 (ss_hot)
+   * - G at tt / ss_hot
+     - 1.95 / 1.66
+   * - kick_shift_mv, worst of tt and ss_hot (2.5)
+     - 1.60 (ss_hot)
+   * - least margin of the pairs and tails (mV, 50)
+     - -14 (bottom_ff_hot) (miss)
+   * - end pull, worst gated corner (LSB, 0.05)
+     - -0.019 (ss_hot)
+   * - StrongARM energy at tt against its switched capacitance (30%)
+     - 232.0 against 98.8 fJ, 135% (miss)
 
 ihp-sg13g2, baseline: the preamp study's design
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

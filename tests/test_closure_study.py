@@ -478,3 +478,12 @@ def test_a_garbled_closure_record_is_refused(tmp_path, text):
     with pytest.raises(StudyError):
         load("sky130A", tmp_path)
 
+
+
+def test_the_side_by_side_worst_is_picked_in_either_order_and_a_stall_is_the_slowest():
+    from nyatile.comparator.study.closure.tables import worst_of
+    assert worst_of({"a": 1.0, "b": 2.0}, "max") == ("b", 2.0)
+    assert worst_of({"a": 2.0, "b": 1.0}, "max") == ("a", 2.0)
+    assert worst_of({"a": 1.0, "b": 2.0}, "min") == ("a", 1.0)
+    assert worst_of({"a": 2.0, "b": 1.0}, "min") == ("b", 1.0)
+    assert worst_of({"a": 5000.0, "b": None}, "max") == ("b", None)

@@ -3,6 +3,7 @@
 python -m nyatile.comparator.study.closure.tables [--check]
 """
 import json
+import math
 import sys
 
 from ....kits import KITS
@@ -11,6 +12,7 @@ from ..pages import page_main
 from ..provenance import DATA, ROOT
 from ..static.figures import GATED, StudyError
 from ..static.tables import mark, number, table
+from . import figures
 from .candidates import candidate
 from .run import DELAY_CORNERS, PARTS, POWER_CORNERS, WIDTH_CORNERS
 
@@ -162,9 +164,73 @@ def design_section(kit_name, name, record):
     return "\n".join(words)
 
 
+# DESIGNS SIDE BY SIDE
+
+def worst_of(values, sense):
+    """The worst (name, value) of a mapping in the given sense, a stall (None) counting as the slowest."""
+    if sense == "max":
+        return max(values.items(), key=lambda item: math.inf if item[1] is None else item[1])
+    return min(values.items(), key=lambda item: item[1])
+
+
+def side_rows(record):
+    """One column of the side-by-side table: the worst of each figure with its corner."""
+    widths, power, memory = record["widths"]["figures"], record["power"]["figures"], record["memory"]["figures"]
+    op, kick, pull = record["op"]["figures"], record["kick"]["figures"], record["endpull"]["figures"]
+    gated = {name: item for name, item in memory.items() if name.startswith("memory") and name.split("_", 1)[1] in GATED}
+    delays = {name: item for name, item in memory.items() if name.startswith("memory")}
+    cells = {"width": ", ".join(f"{number(widths[name]['sigma_lsb'], 4)} / {number(widths[name]['upper_bound_lsb'], 4)}"
+                                f"{mark(widths[name]['pass'])}" for name in WIDTH_CORNERS),
+             "array": f"{number(power['array']['worst'][1], 3)} ({power['array']['worst'][0]}){mark(power['array']['pass'])}",
+             "converter": f"{number(power['converter_120']['total_mw'], 3)} ({power['converter_120']['worst_corner']})"
+                          f"{mark(power['converter_120']['pass'])}"}
+    for key, source, limit in (("hysteresis", gated, "hysteresis_mv"), ("delay_small", delays, "delay_small_ps"),
+                               ("delay", delays, "delay_ps")):
+        name, value = worst_of({name: item[limit] for name, item in source.items()}, "max")
+        passed = value is not None and value <= figures.LIMITS[limit]
+        cells[key] = f"{number(value, 3 if key == 'hysteresis' else 0)} ({name.split('_', 1)[1]}){mark(passed)}"
+    name, value = worst_of({name: op["tau_eq_drawn"][name]["value"] for name in GATED}, "max")
+    cells["tau"] = f"{number(value)} ({name}){mark(value <= 1.7)}"
+    cells["gain"] = " / ".join(number(op["corners"][name]["gain"]) for name in ("tt", "ss_hot"))
+    name, value = worst_of({name: kick[name]["kick_shift_mv"]["value"] for name in kick}, "max")
+    cells["kick"] = f"{number(value)} ({name}){mark(value <= 2.5)}"
+    margins = record["margins"]["figures"]
+    cells["margin"] = f"{number(margins['worst'][2], 0)} ({margins['worst'][0]}){mark(margins['pass'])}"
+    name, value = worst_of({name: abs(pull[name]["pull_lsb"]) for name in GATED}, "max")
+    cells["pull"] = f"{number(pull[name]['pull_lsb'], 3)} ({name}){mark(pull[name]['pass'])}"
+    energy = power["energy_tt"]
+    cells["energy"] = (f"{number(energy['simulated_fj'], 1)} against {number(energy['hand_fj'], 1)} fJ, "
+                       f"{number(100 * energy['error'], 0)}%{mark(energy['pass'])}")
+    return cells
+
+
+SIDE = (("width", "code-width sigma / upper bound at tt, ss_hot (LSB, bound 0.125)"),
+        ("array", "array at nominal ibias, worst corner (mW, budget 1.05 on sky130A and 1.10 on ihp-sg13g2)"),
+        ("converter", "converter estimate at 120% ibias, worst corner (mW, row 1.5)"),
+        ("hysteresis", "hysteresis_mv, worst gated corner (0.78)"),
+        ("delay_small", "delay_small_ps, worst of the gated corners, ss_cold and sf_cold (4500)"),
+        ("delay", "delay_ps, same corners (2500)"),
+        ("tau", "tau_eq with the wiring allowance, worst gated corner (ns, 1.7)"),
+        ("gain", "G at tt / ss_hot"),
+        ("kick", "kick_shift_mv, worst of tt and ss_hot (2.5)"),
+        ("margin", "least margin of the pairs and tails (mV, 50)"),
+        ("pull", "end pull, worst gated corner (LSB, 0.05)"),
+        ("energy", "StrongARM energy at tt against its switched capacitance (30%)"))
+
+
+def side_table(kit_name, designs):
+    names = sorted(designs)
+    columns = {name: side_rows(designs[name]) for name in names}
+    rows = [[label] + [columns[name][key] for name in names] for key, label in SIDE]
+    title = f"{kit_name}, the designs side by side"
+    return title + "\n" + "~" * len(title) + "\n\n" + table(
+        f"The worst of each figure over the corners of its own table below, with its corner", ["Figure", *names], rows)
+
+
 def document(records):
     sections = [HEAD]
     for kit_name, designs in records.items():
+        sections.append(side_table(kit_name, designs))
         sections += [design_section(kit_name, name, designs[name]) for name in sorted(designs)]
     return "\n".join(sections)
 
