@@ -478,30 +478,56 @@ ihp-sg13g2, the designs side by side
 
    * - Figure
      - baseline
+     - buffered
+     - trimmed
    * - code-width sigma / upper bound at tt, ss_hot (LSB, bound 0.125)
      - 0.1893 / 0.2062 (miss), 0.2079 / 0.2270 (miss)
+     - 0.1288 / 0.1402 (miss), 0.1464 / 0.1594 (miss)
+     - 0.1084 / 0.1183, 0.1239 / 0.1353 (miss)
    * - array at nominal ibias, worst corner (mW, budget 1.05 on sky130A and 1.10 on ihp-sg13g2)
      - 1.797 (ff_hot) (miss)
+     - 1.028 (ff_hot)
+     - 1.095 (ff_hot)
    * - converter estimate at 120% ibias, worst corner (mW, row 1.5)
      - 2.112 (ff_hot) (miss)
+     - 1.352 (ff_hot)
+     - 1.436 (ff_hot)
    * - hysteresis_mv, worst gated corner (0.78)
      - 7.773 (ss_hot) (miss)
+     - 0.117 (ss_hot)
+     - 0.156 (ss_hot)
    * - delay_small_ps, worst of the gated corners, ss_cold and sf_cold (4500)
      - 2004 (ss_hot)
+     - 2267 (ss_hot)
+     - 2218 (ss_hot)
    * - delay_ps, same corners (2500)
      - 1477 (ss_hot)
+     - 1824 (ss_hot)
+     - 1783 (ss_hot)
    * - tau_eq with the wiring allowance, worst gated corner (ns, 1.7)
      - 1.15 (ss_hot)
+     - 1.59 (ss_hot)
+     - 1.69 (ss_hot)
    * - G at tt / ss_hot
      - 1.95 / 1.66
+     - 1.92 / 1.64
+     - 2.31 / 1.96
    * - kick_shift_mv, worst of tt and ss_hot (2.5)
      - 1.60 (ss_hot)
+     - 1.21 (tt)
+     - 1.09 (tt)
    * - least margin of the pairs and tails (mV, 50)
      - -14 (bottom_ff_hot) (miss)
+     - 39 (top_ff_hot) (miss)
+     - 55 (bottom_ss_cold)
    * - end pull, worst gated corner (LSB, 0.05)
      - -0.019 (ss_hot)
+     - -0.066 (ff_cold) (miss)
+     - -0.268 (ff_cold) (miss)
    * - StrongARM energy at tt against its switched capacitance (30%)
      - 232.0 against 98.8 fJ, 135% (miss)
+     - 91.3 against 68.9 fJ, 33% (miss)
+     - 83.8 against 58.2 fJ, 44% (miss)
 
 ihp-sg13g2, baseline: the preamp study's design
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -707,3 +733,451 @@ Design: ``Design(name='cmp_static1', stages=(StaticStage(pair=Device(w=12.0, l=0
 - G at tt 1.95, ss_hot 1.66, ff_cold 2.20.
 - tau_eq with the 5 fF wiring allowance (ns): tt 1.07, ss_hot 1.15, ff_cold 0.99, limit 1.7.
 - kick_shift_mv: ss_hot 1.60 at comparator 28, tt 1.53 at comparator 28, limit 2.5.
+
+ihp-sg13g2, buffered: the StrongARM resized for energy, buffered
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Design: ``Design(name='cmp_buffered', stages=(StaticStage(pair=Device(w=12.0, l=0.5, fingers=1), tail=Device(w=16.0, l=4.0, fingers=2), load=Resistor(w=0.5, l=43.0, segments=1), average=Resistor(w=0.5, l=43.0, segments=1), bleed=None),), latch=StrongArm(pair=Device(w=8.0, l=0.5, fingers=1), tail=Device(w=0.5, l=1.0, fingers=1), nmos=Device(w=3.0, l=0.3, fingers=1), pmos=Device(w=1.0, l=0.3, fingers=1), reset=Device(w=0.5, l=0.13, fingers=1), reset_internal=False), hold=NandLatch(nmos=Device(w=0.5, l=0.13, fingers=1), pmos=Device(w=0.5, l=0.13, fingers=1)), extra_ports=(), buffers=Buffers(nmos=Device(w=0.3, l=0.13, fingers=1), pmos=Device(w=0.3, l=0.13, fingers=1), count=2))``, 1 dummies an end, end termination ``Resistor(w=0.5, l=43.0, segments=4)``, ibias 7.5 uA, vcm 0.67 V.
+
+- power: ``python -m nyatile.comparator.study.closure.run --kit ihp-sg13g2 --design buffered --workers 3`` at commit 3dba966; 72.6 s of wall time and 192.9 s of CPU time on 3 workers.
+- memory: ``python -m nyatile.comparator.study.closure.run --kit ihp-sg13g2 --design buffered --workers 3`` at commit 3dba966; 228.5 s of wall time and 549.2 s of CPU time on 3 workers.
+- widths: ``python -m nyatile.comparator.study.closure.run --kit ihp-sg13g2 --design buffered --workers 3`` at commit 3dba966; 2179.0 s of wall time and 5593.8 s of CPU time on 3 workers. Decks run again whole after ngspice stopped them on a time step, with the option that ran to the end: widths_tt_1 (gear), widths_tt_3 (gear), widths_tt_6 (gear).
+- margins: ``python -m nyatile.comparator.study.closure.run --kit ihp-sg13g2 --design buffered --workers 3`` at commit 3dba966; 10.7 s of wall time and 31.3 s of CPU time on 3 workers.
+- endpull: ``python -m nyatile.comparator.study.closure.run --kit ihp-sg13g2 --design buffered --workers 3`` at commit 3dba966; 4.8 s of wall time and 10.7 s of CPU time on 3 workers.
+- op: ``python -m nyatile.comparator.study.closure.run --kit ihp-sg13g2 --design buffered --workers 3`` at commit 3dba966; 8.2 s of wall time and 23.3 s of CPU time on 3 workers.
+- kick: ``python -m nyatile.comparator.study.closure.run --kit ihp-sg13g2 --design buffered --workers 3`` at commit 3dba966; 10.6 s of wall time and 25.4 s of CPU time on 3 workers.
+
+.. list-table:: Supply power of one comparator by part (uW), comparator 16 of a middle string crossed by 12.5 mV each way every cycle, and the array (mW) at nominal and 120% ibias
+   :header-rows: 1
+
+   * - Corner
+     - preamp
+     - latch
+     - buffers
+     - hold
+     - clock
+     - array
+     - array at 120%
+   * - tt
+     - 17.71
+     - 9.13
+     - 0.59
+     - 0.43
+     - 0.65
+     - 0.927
+     - 1.028
+   * - ss_hot
+     - 17.91
+     - 8.24
+     - 0.59
+     - 0.45
+     - 0.60
+     - 0.905
+     - 1.007
+   * - ff_cold
+     - 17.81
+     - 10.01
+     - 0.63
+     - 0.45
+     - 0.71
+     - 0.962
+     - 1.064
+   * - ss_cold
+     - 16.48
+     - 8.32
+     - 0.51
+     - 0.42
+     - 0.61
+     - 0.858
+     - 0.955
+   * - ff_hot
+     - 19.42
+     - 9.95
+     - 1.12
+     - 0.48
+     - 0.69
+     - 1.028
+     - 1.132
+   * - sf_cold
+     - 16.82
+     - 8.70
+     - 0.51
+     - 0.45
+     - 0.64
+     - 0.883
+     - 0.981
+   * - sf_hot
+     - 18.20
+     - 8.86
+     - 0.79
+     - 0.44
+     - 0.63
+     - 0.941
+     - 1.044
+   * - fs_cold
+     - 17.48
+     - 9.34
+     - 0.58
+     - 0.43
+     - 0.67
+     - 0.926
+     - 1.027
+   * - fs_hot
+     - 18.91
+     - 9.52
+     - 0.80
+     - 0.45
+     - 0.67
+     - 0.987
+     - 1.090
+   * - ss_low_rc
+     - 17.11
+     - 8.63
+     - 0.54
+     - 0.43
+     - 0.59
+     - 0.888
+     - 0.989
+   * - ff_high_rc
+     - 18.26
+     - 9.60
+     - 0.71
+     - 0.43
+     - 0.70
+     - 0.966
+     - 1.068
+
+- Array at nominal ibias, worst corner ff_hot: 1.028 mW against 1.1 mW.
+- Converter at 120% ibias, worst corner ff_hot: array 1.132 mW with the ladders' and encoder's budgets (0.22 mW), 1.352 mW against 1.5 mW.
+- StrongARM energy a decision at tt: 91.3 fJ simulated, 68.9 fJ from its switched capacitance, a difference of 33% against 30% (miss).
+
+.. list-table:: Thresholds after a forced low and a forced high decision (mV from nominal), hysteresis_mv (limit 0.78 at the gated corners), delay_small_ps (limit 4500) and delay_ps (limit 2500)
+   :header-rows: 1
+
+   * - Comparator, corner
+     - after low
+     - after high
+     - hysteresis
+     - delay_small
+     - delay
+   * - 16, tt
+     - -0.020
+     - 0.020
+     - 0.039
+     - 1502
+     - 1189
+   * - 16, ss_hot
+     - -0.059
+     - 0.059
+     - 0.117
+     - 2249
+     - 1807
+   * - 16, ff_cold
+     - -0.020
+     - -0.020
+     - 0.000
+     - 1048
+     - 832
+   * - 16, ss_cold
+     - -0.020
+     - 0.020
+     - 0.039
+     - 1630
+     - 1250
+   * - 16, sf_cold
+     - -0.020
+     - -0.020
+     - 0.000
+     - 1289
+     - 1013
+   * - 31, tt
+     - -2.207
+     - -2.246
+     - 0.039
+     - 1510
+     - 1200
+   * - 31, ss_hot
+     - -1.113
+     - -0.996
+     - 0.117
+     - 2267
+     - 1824
+   * - 31, ff_cold
+     - -2.910
+     - -2.910
+     - 0.000
+     - 1054
+     - 842
+   * - 31, ss_cold
+     - -2.988
+     - -2.949
+     - 0.039
+     - 1648
+     - 1261
+   * - 31, sf_cold
+     - -2.832
+     - -2.871
+     - 0.039
+     - 1301
+     - 1023
+
+- Stepping comparison, comparator 16 at tt, 0.1 mV a cycle: turns high at -0.05 mV going up and low at 0.05 mV going down, a band of 0.10 mV against 0.039 mV by bisection, agreeing within 0.2 mV.
+
+.. list-table:: Inner code widths of comparators 13 to 19 on a middle string, 30 samples (LSB); the one-sided 90% upper bound of the sigma is held to 0.125
+   :header-rows: 1
+
+   * - Corner
+     - mean
+     - sigma
+     - adjacent correlation
+     - effective number
+     - upper bound
+   * - tt
+     - 0.9887
+     - 0.1288
+     - -0.35
+     - 131
+     - 0.1402 (miss)
+   * - ss_hot
+     - 0.9886
+     - 0.1464
+     - -0.37
+     - 129
+     - 0.1594 (miss)
+
+- Least saturation margin over comparators 31 and 1 and the outermost dummy at each end, both pairs and the tails, at every gated corner, crossing and ibias point: 39 mV (m32_b at top_ff_hot) against 50 mV (miss).
+- End pull of comparator 31 against nine dummies (LSB): tt -0.038, ss_hot 0.008, ff_cold -0.066 (miss), limit 0.05.
+- G at tt 1.92, ss_hot 1.64, ff_cold 2.17.
+- tau_eq with the 5 fF wiring allowance (ns): tt 1.51, ss_hot 1.59, ff_cold 1.41, limit 1.7.
+- kick_shift_mv: ss_hot 0.99 at comparator 5, tt 1.21 at comparator 5, limit 2.5.
+
+ihp-sg13g2, trimmed: the bleed design at 8.5 uA a tail and 0.68 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Design: ``Design(name='cmp_bleed', stages=(StaticStage(pair=Device(w=12.0, l=0.5, fingers=1), tail=Device(w=16.0, l=4.0, fingers=2), load=Resistor(w=0.5, l=51.0, segments=1), average=Resistor(w=0.5, l=24.0, segments=1), bleed=Bleed(source=Device(w=12.0, l=0.5, fingers=1), mirror=Device(w=6.5, l=4.0, fingers=1), diode=Device(w=6.0, l=0.5, fingers=1))),), latch=StrongArm(pair=Device(w=6.0, l=0.5, fingers=1), tail=Device(w=0.5, l=1.0, fingers=1), nmos=Device(w=4.0, l=0.3, fingers=1), pmos=Device(w=1.0, l=0.3, fingers=1), reset=Device(w=0.5, l=0.13, fingers=1), reset_internal=False), hold=NandLatch(nmos=Device(w=0.5, l=0.13, fingers=1), pmos=Device(w=0.5, l=0.13, fingers=1)), extra_ports=(), buffers=Buffers(nmos=Device(w=0.3, l=0.13, fingers=1), pmos=Device(w=0.3, l=0.13, fingers=1), count=2))``, 1 dummies an end, end termination ``Resistor(w=0.5, l=51.0, segments=4)``, ibias 8.5 uA, vcm 0.68 V.
+
+- power: ``python -m nyatile.comparator.study.closure.run --kit ihp-sg13g2 --design trimmed --workers 3`` at commit 3dba966; 86.3 s of wall time and 217.9 s of CPU time on 3 workers.
+- memory: ``python -m nyatile.comparator.study.closure.run --kit ihp-sg13g2 --design trimmed --workers 3`` at commit 3dba966; 227.8 s of wall time and 542.3 s of CPU time on 3 workers.
+- widths: ``python -m nyatile.comparator.study.closure.run --kit ihp-sg13g2 --design trimmed --workers 3`` at commit 3dba966; 2174.7 s of wall time and 5834.1 s of CPU time on 3 workers. Decks run again whole after ngspice stopped them on a time step, with the option that ran to the end: widths_tt_11 (gear), widths_tt_5 (gear).
+- margins: ``python -m nyatile.comparator.study.closure.run --kit ihp-sg13g2 --design trimmed --workers 3`` at commit 3dba966; 9.9 s of wall time and 28.2 s of CPU time on 3 workers.
+- endpull: ``python -m nyatile.comparator.study.closure.run --kit ihp-sg13g2 --design trimmed --workers 3`` at commit 3dba966; 4.8 s of wall time and 10.9 s of CPU time on 3 workers.
+- op: ``python -m nyatile.comparator.study.closure.run --kit ihp-sg13g2 --design trimmed --workers 3`` at commit 3dba966; 6.4 s of wall time and 17.6 s of CPU time on 3 workers.
+- kick: ``python -m nyatile.comparator.study.closure.run --kit ihp-sg13g2 --design trimmed --workers 3`` at commit 3dba966; 10.0 s of wall time and 24.3 s of CPU time on 3 workers.
+
+.. list-table:: Supply power of one comparator by part (uW), comparator 16 of a middle string crossed by 12.5 mV each way every cycle, and the array (mW) at nominal and 120% ibias
+   :header-rows: 1
+
+   * - Corner
+     - preamp
+     - latch
+     - buffers
+     - hold
+     - clock
+     - reference
+     - array
+     - array at 120%
+   * - tt
+     - 20.16
+     - 8.38
+     - 0.55
+     - 0.44
+     - 0.65
+     - 1.50
+     - 0.986
+     - 1.104
+   * - ss_hot
+     - 20.28
+     - 7.82
+     - 0.57
+     - 0.45
+     - 0.61
+     - 1.62
+     - 0.973
+     - 1.091
+   * - ff_cold
+     - 20.36
+     - 8.97
+     - 0.65
+     - 0.41
+     - 0.72
+     - 1.43
+     - 1.016
+     - 1.137
+   * - ss_cold
+     - 18.88
+     - 7.52
+     - 0.54
+     - 0.42
+     - 0.61
+     - 1.26
+     - 0.915
+     - 1.028
+   * - ff_hot
+     - 21.83
+     - 9.39
+     - 1.14
+     - 0.49
+     - 0.70
+     - 1.79
+     - 1.095
+     - 1.216
+   * - sf_cold
+     - 19.26
+     - 7.87
+     - 0.53
+     - 0.44
+     - 0.65
+     - 1.33
+     - 0.940
+     - 1.055
+   * - sf_hot
+     - 20.59
+     - 8.37
+     - 0.78
+     - 0.46
+     - 0.64
+     - 1.67
+     - 1.008
+     - 1.128
+   * - fs_cold
+     - 20.00
+     - 8.41
+     - 0.57
+     - 0.44
+     - 0.68
+     - 1.36
+     - 0.984
+     - 1.101
+   * - fs_hot
+     - 21.32
+     - 8.95
+     - 0.80
+     - 0.46
+     - 0.67
+     - 1.71
+     - 1.052
+     - 1.172
+   * - ss_low_rc
+     - 19.49
+     - 7.89
+     - 0.52
+     - 0.44
+     - 0.59
+     - 1.42
+     - 0.946
+     - 1.062
+   * - ff_high_rc
+     - 20.78
+     - 8.86
+     - 0.75
+     - 0.43
+     - 0.71
+     - 1.58
+     - 1.030
+     - 1.149
+
+- Array at nominal ibias, worst corner ff_hot: 1.095 mW against 1.1 mW.
+- Converter at 120% ibias, worst corner ff_hot: array 1.216 mW with the ladders' and encoder's budgets (0.22 mW), 1.436 mW against 1.5 mW.
+- StrongARM energy a decision at tt: 83.8 fJ simulated, 58.2 fJ from its switched capacitance, a difference of 44% against 30% (miss).
+
+.. list-table:: Thresholds after a forced low and a forced high decision (mV from nominal), hysteresis_mv (limit 0.78 at the gated corners), delay_small_ps (limit 4500) and delay_ps (limit 2500)
+   :header-rows: 1
+
+   * - Comparator, corner
+     - after low
+     - after high
+     - hysteresis
+     - delay_small
+     - delay
+   * - 16, tt
+     - -0.020
+     - 0.020
+     - 0.039
+     - 1461
+     - 1164
+   * - 16, ss_hot
+     - -0.059
+     - 0.098
+     - 0.156
+     - 2209
+     - 1771
+   * - 16, ff_cold
+     - -0.020
+     - 0.020
+     - 0.039
+     - 1027
+     - 817
+   * - 16, ss_cold
+     - -0.020
+     - 0.020
+     - 0.039
+     - 1587
+     - 1226
+   * - 16, sf_cold
+     - -0.020
+     - 0.020
+     - 0.039
+     - 1258
+     - 993
+   * - 31, tt
+     - -6.465
+     - -6.426
+     - 0.039
+     - 1470
+     - 1172
+   * - 31, ss_hot
+     - -5.645
+     - -5.488
+     - 0.156
+     - 2218
+     - 1783
+   * - 31, ff_cold
+     - -6.973
+     - -6.934
+     - 0.039
+     - 1029
+     - 822
+   * - 31, ss_cold
+     - -7.168
+     - -7.129
+     - 0.039
+     - 1593
+     - 1233
+   * - 31, sf_cold
+     - -7.012
+     - -7.012
+     - 0.000
+     - 1264
+     - 999
+
+- Stepping comparison, comparator 16 at tt, 0.1 mV a cycle: turns high at -0.05 mV going up and low at 0.05 mV going down, a band of 0.10 mV against 0.039 mV by bisection, agreeing within 0.2 mV.
+
+.. list-table:: Inner code widths of comparators 13 to 19 on a middle string, 30 samples (LSB); the one-sided 90% upper bound of the sigma is held to 0.125
+   :header-rows: 1
+
+   * - Corner
+     - mean
+     - sigma
+     - adjacent correlation
+     - effective number
+     - upper bound
+   * - tt
+     - 0.9777
+     - 0.1084
+     - -0.50
+     - 124
+     - 0.1183
+   * - ss_hot
+     - 0.9784
+     - 0.1239
+     - -0.53
+     - 121
+     - 0.1353 (miss)
+
+- Least saturation margin over comparators 31 and 1 and the outermost dummy at each end, both pairs and the tails, at every gated corner, crossing and ibias point: 55 mV (m0_ta at bottom_ss_cold) against 50 mV.
+- Least margin of a bleed, at the same places and points, which no rule judges: 0 mV (m0_pp at bottom_sf_hot).
+- End pull of comparator 31 against nine dummies (LSB): tt -0.250 (miss), ss_hot -0.215 (miss), ff_cold -0.268 (miss), limit 0.05.
+- G at tt 2.31, ss_hot 1.96, ff_cold 2.60.
+- tau_eq with the 5 fF wiring allowance (ns): tt 1.58, ss_hot 1.69, ff_cold 1.45, limit 1.7.
+- Bleed of one output at tt: 2.56 uA of the 9.21 uA that the load node collects; pbias branch of the reference 1.39 uA. Least bleed margin of comparator 31 over the corners and ibias points, which no rule judges: 12 mV (sf_hot).
+- kick_shift_mv: ss_hot 0.83 at comparator 5, tt 1.09 at comparator 27, limit 2.5.
