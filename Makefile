@@ -71,6 +71,7 @@ study-closure:
 	$(PYTHON) -m nyatile.comparator.study.closure.run --kit ihp-sg13g2 --design buffered --workers 6
 	$(PYTHON) -m nyatile.comparator.study.closure.run --kit ihp-sg13g2 --design bleed --workers 6
 	$(PYTHON) -m nyatile.comparator.study.closure.run --kit ihp-sg13g2 --design trimmed --workers 6
+	$(PYTHON) -m nyatile.comparator.study.closure.run --kit ihp-sg13g2 --design ends --workers 6
 	$(PYTHON) -m nyatile.comparator.study.closure.tables
 
 clean:

@@ -112,6 +112,12 @@ def ihp_trimmed():
     return replace(ihp_bleed(), number=4, ibias=8.5e-6, vcm=0.68)
 
 
+def ihp_ends():
+    """ihp_trimmed with two dummies an end and a termination of one resistor of W 0.5 L 47, for the end pull of
+    an averaging network of R_avg / R_load about 0.47."""
+    return replace(ihp_trimmed(), number=5, dummies=2, termination=Resistor(0.5, 47.0))
+
+
 DESIGNS = {"sky130A": sky130_buffered, "ihp-sg13g2": ihp_single}
 
 

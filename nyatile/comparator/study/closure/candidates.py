@@ -1,9 +1,10 @@
 """The designs that the closure study runs, by kit and name."""
-from ...designs import ihp_bleed, ihp_buffered, ihp_single, ihp_trimmed, sky130_buffered, sky130_single
+from ...designs import ihp_bleed, ihp_buffered, ihp_ends, ihp_single, ihp_trimmed, sky130_buffered, sky130_single
 
 CANDIDATES = {("sky130A", "baseline"): sky130_single, ("ihp-sg13g2", "baseline"): ihp_single,
               ("sky130A", "buffered"): sky130_buffered, ("ihp-sg13g2", "buffered"): ihp_buffered,
-              ("ihp-sg13g2", "bleed"): ihp_bleed, ("ihp-sg13g2", "trimmed"): ihp_trimmed}
+              ("ihp-sg13g2", "bleed"): ihp_bleed, ("ihp-sg13g2", "trimmed"): ihp_trimmed,
+              ("ihp-sg13g2", "ends"): ihp_ends}
 
 
 def candidate(kit_name, name):

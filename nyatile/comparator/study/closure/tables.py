@@ -24,7 +24,8 @@ HEAD = """\
 """
 NAMES = {"baseline": "the preamp study's design", "buffered": "the StrongARM resized for energy, buffered",
          "bleed": "a bleed beside the loads, more tail current and a StrongARM sized with the preamp",
-         "trimmed": "the bleed design at 8.5 uA a tail and 0.68 V"}
+         "trimmed": "the bleed design at 8.5 uA a tail and 0.68 V",
+         "ends": "the trimmed design with two dummies an end and a termination of one resistor"}
 
 
 def load(kit_name, folder=DATA):
