@@ -1,7 +1,7 @@
 Comparator
 ==========
 
-The comparator is a dual-pair preamp, a StrongARM latch and an SR latch. On both kits the preamp is one averaged static stage, chosen by the preamp study below. The closure study further below runs each design with its clock. It chose the sky130A latch, with two inverters a side between the StrongARM and the SR latch, one dummy an end and a resistive end termination. Its input pairs take the largest share of the offset budget, so their area is set from a fit of device mismatch, one per kit, which the sizing script reads.
+The comparator is a dual-pair preamp, a StrongARM latch and an SR latch. On both kits the preamp is one averaged static stage, chosen by the preamp study below. The closure study further below runs each design with its clock. It chose the sky130A latch, with two inverters a side between the StrongARM and the SR latch, one dummy an end and a resistive end termination. On ihp-sg13g2 it chose a stage with a PMOS bleed beside its loads and a StrongARM with a current-limiting tail and buffered outputs, whose end pull still misses. Its input pairs take the largest share of the offset budget, so their area is set from a fit of device mismatch, one per kit, which the sizing script reads.
 
 Mismatch fit
 ------------
@@ -761,17 +761,73 @@ The latch was sized in three steps on sky130A. Steps 1 and 3 ran the study's ben
 
 The termination draws no current of its own. Its resistors pull the outer dummy's far output up toward vdda, as the saturated neighbour beyond the end would, and the tails carry the same current as before.
 
-ihp-sg13g2, the recorded baseline
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+ihp-sg13g2 attempts
+~~~~~~~~~~~~~~~~~~~
 
-The preamp study's ihp-sg13g2 design was run through the same benches as its recorded baseline (``make study-closure`` at 1f3be63, margins at 2065d01). Its design work is not part of this study, and the misses below stand in the comparator cell's row of signoff/pending.
+At 1.08 V the preamp's gain is held by headroom, and the latch that would make its share small spends more than the power row leaves (nyatile-flash architecture, Latch). Five designs were run whole through the closure study on ihp-sg13g2. Attempt 1 is the preamp study's design (``baseline``, ``make study-closure`` at 1f3be63, margins at 2065d01). Attempts 2 to 4 (``buffered``, ``bleed`` and ``trimmed``) were each run whole by their line of ``make study-closure`` at commit 3dba966 from a clean tree, and attempt 5 (``ends``) at a4edfac. The side-by-side table at the head of the ihp-sg13g2 tables below gives the worst of each figure with its corner, and each design's own tables follow it. The figures below are those records'.
+
+Attempt 1, the preamp study's design
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 - The array takes 1.425 mW at tt and 1.797 mW at ff_hot, against 1.10 mW. Its StrongARM takes 232 fJ a decision at tt and 321 fJ at ff_hot. The preamps take 0.655 to 0.719 mW. At 120% ibias the converter's estimate is 2.11 mW, against 1.5 mW.
-- hysteresis_mv is 6.60 mV at tt and 7.62 mV at ss_hot, against 0.78 mV. The stepping run read a band of 6.5 mV at tt, and the seventh reading's band was about 7 mV.
+- hysteresis_mv is 6.60 mV on comparator 16 at tt and at most 7.77 mV (comparator 31 at ss_hot), against 0.78 mV. The stepping run read a band of 6.5 mV at tt, and the seventh reading's band was about 7 mV.
 - The code-width sigma is 0.189 LSB at tt and 0.208 LSB at ss_hot, with upper bounds of 0.206 and 0.227 LSB, against 0.125 LSB.
 - The least saturation margin is -14.3 mV, on the input device at the reference of the outermost dummy's high pair at ff_hot, at both ends (the seventh reading's -14 mV). Comparator 31's pair A keeps 54 mV there.
 - It meets the delays (delay_small_ps at most 2004 ps and delay_ps at most 1477 ps, at ss_hot), tau_eq (1.15 ns with the wiring allowance), kick_shift_mv (1.60 mV) and the end pull (0.019 LSB).
-- Its StrongARM's energy does not agree with its switched capacitance: 232 fJ simulated against 98.8 fJ from the node charges, 2.35 times. The difference was not traced. The node charges do not count current that runs from the supply to ground while both sides of the cross pairs conduct, and this latch, with cross pairs of W 12 and W 6 at 1.08 V, regenerates slowly. That explanation is not checked. The power figures of this design are the sources' charges, and the hand check does not confirm them.
+- Its StrongARM's energy does not agree with its switched capacitance: 232 fJ simulated against 98.8 fJ from the node charges, 2.35 times. The difference was not traced. The node charges do not count current that runs from the supply to ground while both sides of the cross pairs conduct, and this latch, with cross pairs of W 12 and W 6 at 1.08 V, regenerates slowly. That explanation is not checked.
+
+Attempt 2, the latch alone
+^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+``buffered`` keeps the preamp study's stage and replaces the latch. The StrongARM has an input pair of W 8 L 0.5, a tail of W 0.5 L 1 that limits its current, cross-coupled NMOS of W 3 L 0.3 and PMOS of W 1 L 0.3 and reset on its outputs only. Two inverters of W 0.3 L 0.13 a side sit ahead of the SR latch. One dummy an end and a termination of four load resistors in series replace two dummies an end, as on sky130A. The sizes came from a short screening of StrongARMs alone, fed from ideal sources at the preamp's output common mode of 0.88 V with 20 mismatch samples a point, run by a script outside the project that was not committed. Its figures are not recorded here, and only the study judges the designs. What it showed, and what the designs follow: at 1.08 V the cross-coupled NMOS, which carry the current of the input device below them, come into the offset about one to one, and a tail that limits the current cut both that share and the energy, at the cost of delay.
+
+- The latch alone closes energy and memory. The StrongARM takes 91.3 fJ a decision at tt against 232 fJ, the array 1.028 mW at ff_hot, and hysteresis_mv is at most 0.117 mV, with delay_ps at most 1824 ps (ss_hot).
+- The code widths do not close: 0.1288 LSB at tt with an upper bound of 0.1402 LSB. G stays at 1.92 at tt and 1.64 at ss_hot.
+- The least margin is 39 mV, on the top dummy's pair at ff_hot, and the end pull is -0.066 LSB at ff_cold. Both miss. The StrongARM's energy lies 33% above its switched capacitance (91.3 against 68.9 fJ), just outside the 30% agreement.
+
+Why the gain does not follow the latch
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+A static stage with resistive loads has G = gm R_load, and its load carries one tail current at balance, so G = (gm/ID) V_drop / 2 with V_drop = R_load I_tail. The pair already runs at gm/ID of about 23.6 (attempt 1 at tt: G 1.95 over 22.0 kohm at 3.75 uA a device), near the weak-inversion limit, and the headroom rule bounds the drop (0.25 V at 120% ibias and the high-resistance corner). So G stays near 1.95 at tt whatever the current. The bandwidth rule is far from binding there: tau_eq with the wiring allowance was 1.15 ns at ss_hot in attempt 1 and 1.59 ns in attempt 2, whose latch input is twice as large.
+
+A PMOS bleed from vdda to each output carries part of the load node's current past the load, so a longer load gives more gain at the same drop. Then tau_p = R_load C_out binds instead, and G / tau_p = gm / C_out: at the bandwidth rule, G grows only with gm, that is with tail current, or with less C_out. The latch's input capacitance C_L is part of C_out, its offset falls as 1 / sqrt(C_L) while G falls as 1 / (C_0 + C_L), so the latch's share over G is least near C_L = C_0, the rest of C_out (nyatile-flash architecture, Preamp bandwidth and recovery).
+
+Attempts 3 and 4, a bleed
+^^^^^^^^^^^^^^^^^^^^^^^^^
+
+``bleed`` runs the tails at 9 uA (20% more), with a load of W 0.5 L 51 in place of L 43 and averaging resistors of W 0.5 L 24 (R_avg / R_load about 0.47). Each output has a bleed of W 12 L 0.5, whose gate line pbias a PMOS diode of W 6 L 0.5 sets, fed by an NMOS of W 6.5 L 4 on the tail's bias line in the reference. The StrongARM has an input pair of W 6 L 0.5, a tail of W 0.5 L 1, cross-coupled NMOS of W 4 L 0.3 and PMOS of W 1 L 0.3. Its input takes 39 fF of the 76 fF at an output (``trimmed`` at tt), against 37 fF for the rest, of which the bleed's drain is 10 fF. BLEED_LINE
+
+``trimmed`` is the same circuit at 8.5 uA and an input common mode of 0.68 V in place of 0.67 V. The 0.68 V gives the tails at ss_cold the margin that the pairs at ff_hot can spare.
+
+- Code widths: 0.1084 LSB at tt with an upper bound of 0.1183 LSB, which meets the target, and 0.1239 LSB at ss_hot with a bound of 0.1353 LSB. The target is at tt.
+- G is 2.31 at tt and 1.96 at ss_hot, against 1.95 and 1.66 in attempt 1. tau_eq with the wiring allowance is 1.69 ns at ss_hot, 0.8% under the rule. The drawn preamp outputs must stay short.
+- Each bleed carries 2.56 uA of the 9.21 uA that its load node collects at tt (28%), and the reference's pbias branch 1.39 uA. The drop at 120% ibias and ff_high_rc is 0.222 V against 0.25 V. The bleeds' margin falls to 12 mV on comparator 31 at sf_hot and to 0.5 mV on the bottom dummy, which no rule judges. Their G at every corner is the measured one.
+- Power: the array takes 0.986 mW at tt and 1.095 mW at ff_hot, against 1.10 mW. The converter's estimate at 120% ibias is 1.436 mW at ff_hot, against 1.5 mW. The StrongARM takes 83.8 fJ a decision at tt, the buffers 5.5 fJ, the SR latch 4.4 fJ and the clock share 6.5 fJ, and each preamp 20.2 uW.
+- hysteresis_mv is at most 0.156 mV (ss_hot). The stepping run at tt read a band of 0.1 mV, one step. delay_small_ps is at most 2218 ps and delay_ps at most 1783 ps, both at ss_hot.
+- kick_shift_mv is 1.09 mV at tt and 0.83 mV at ss_hot. The least margin of the pairs and tails is 55 mV, on the bottom dummy's tail at ss_cold. The tail current spreads 1.17 times over the corners.
+- Two figures miss. The end pull is -0.250 LSB at tt and -0.268 LSB at ff_cold, against 0.05 LSB: a termination of four load resistors suits averaging of R_avg / R_load near 1 (sky130A), and at 0.47 the averaging reaches further than one dummy and that termination cover. The StrongARM's energy lies 44% above its switched capacitance (83.8 against 58.2 fJ).
+
+Attempt 5, the end pull
+^^^^^^^^^^^^^^^^^^^^^^^
+
+ENDS_SECTION
+
+Costed and not run
+^^^^^^^^^^^^^^^^^^
+
+- The clocked integrating first stage (candidate 3 of the preamp study) gave a gain of 0.99 at tt and 0.66 at ss_hot at the hand-over on ihp-sg13g2 and took 1.15 mW for 31 comparators at the split's area before any latch (Clocked preamp candidates above). A gain below 1 would not divide the latch's share at all, and its power alone passes what the row leaves beside the latches, so it was not run again.
+- A second static stage took 0.31 to 0.34 mW for 31 (nyatile-flash architecture, Latch), about the whole room that the bleed designs leave under the row at 120% ibias, and was not run.
+- A termination without any dummy was run once on ``trimmed`` in the working tree for its end pull alone, and pulled threshold 31 by about half an LSB. That run is not recorded.
+
+Choice
+^^^^^^
+
+CHOICE_SECTION
+
+Power split
+^^^^^^^^^^^
+
+SPLIT_SECTION
 
 
 Tables

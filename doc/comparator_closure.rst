@@ -256,7 +256,7 @@ Design: ``Design(name='cmp_static1', stages=(StaticStage(pair=Device(w=6.0, l=1.
 sky130A, buffered: the StrongARM resized for energy, buffered
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Design: ``Design(name='cmp_buffered', stages=(StaticStage(pair=Device(w=6.0, l=1.0, fingers=1), tail=Device(w=8.0, l=2.0, fingers=2), load=Resistor(w=0.35, l=45.0, segments=1), average=Resistor(w=0.35, l=45.0, segments=1)),), latch=StrongArm(pair=Device(w=4.0, l=0.5, fingers=1), tail=Device(w=0.5, l=0.15, fingers=1), nmos=Device(w=1.0, l=0.3, fingers=1), pmos=Device(w=1.0, l=0.3, fingers=1), reset=Device(w=0.5, l=0.15, fingers=1), reset_internal=False), hold=NandLatch(nmos=Device(w=0.5, l=0.15, fingers=1), pmos=Device(w=0.5, l=0.15, fingers=1)), extra_ports=(), buffers=Buffers(nmos=Device(w=0.42, l=0.15, fingers=1), pmos=Device(w=0.42, l=0.15, fingers=1), count=2))``, 1 dummies an end, end termination ``Resistor(w=0.35, l=45.0, segments=4)``, ibias 7.5 uA, vcm 1.17 V.
+Design: ``Design(name='cmp_buffered', stages=(StaticStage(pair=Device(w=6.0, l=1.0, fingers=1), tail=Device(w=8.0, l=2.0, fingers=2), load=Resistor(w=0.35, l=45.0, segments=1), average=Resistor(w=0.35, l=45.0, segments=1)),), latch=StrongArm(pair=Device(w=4.0, l=0.5, fingers=1), tail=Device(w=0.5, l=0.15, fingers=1), nmos=Device(w=1.0, l=0.3, fingers=1), pmos=Device(w=1.0, l=0.3, fingers=1), reset=Device(w=0.5, l=0.15, fingers=1), reset_internal=False), hold=NandLatch(nmos=Device(w=0.5, l=0.15, fingers=1), pmos=Device(w=0.5, l=0.15, fingers=1)), extra_ports=(), buffers=Buffers(nmos=Device(w=0.42, l=0.15, fingers=1), pmos=Device(w=0.42, l=0.15, fingers=1), count=2))``, 1 dummy an end, end termination ``Resistor(w=0.35, l=45.0, segments=4)``, ibias 7.5 uA, vcm 1.17 V.
 
 - power: ``python -m nyatile.comparator.study.closure.run --kit sky130A --design buffered --workers 6`` at commit 1f3be63; 28.3 s of wall time and 148.8 s of CPU time on 6 workers.
 - memory: ``python -m nyatile.comparator.study.closure.run --kit sky130A --design buffered --workers 6`` at commit 1f3be63; 85.8 s of wall time and 310.8 s of CPU time on 6 workers.
@@ -737,7 +737,7 @@ Design: ``Design(name='cmp_static1', stages=(StaticStage(pair=Device(w=12.0, l=0
 ihp-sg13g2, buffered: the StrongARM resized for energy, buffered
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Design: ``Design(name='cmp_buffered', stages=(StaticStage(pair=Device(w=12.0, l=0.5, fingers=1), tail=Device(w=16.0, l=4.0, fingers=2), load=Resistor(w=0.5, l=43.0, segments=1), average=Resistor(w=0.5, l=43.0, segments=1), bleed=None),), latch=StrongArm(pair=Device(w=8.0, l=0.5, fingers=1), tail=Device(w=0.5, l=1.0, fingers=1), nmos=Device(w=3.0, l=0.3, fingers=1), pmos=Device(w=1.0, l=0.3, fingers=1), reset=Device(w=0.5, l=0.13, fingers=1), reset_internal=False), hold=NandLatch(nmos=Device(w=0.5, l=0.13, fingers=1), pmos=Device(w=0.5, l=0.13, fingers=1)), extra_ports=(), buffers=Buffers(nmos=Device(w=0.3, l=0.13, fingers=1), pmos=Device(w=0.3, l=0.13, fingers=1), count=2))``, 1 dummies an end, end termination ``Resistor(w=0.5, l=43.0, segments=4)``, ibias 7.5 uA, vcm 0.67 V.
+Design: ``Design(name='cmp_buffered', stages=(StaticStage(pair=Device(w=12.0, l=0.5, fingers=1), tail=Device(w=16.0, l=4.0, fingers=2), load=Resistor(w=0.5, l=43.0, segments=1), average=Resistor(w=0.5, l=43.0, segments=1), bleed=None),), latch=StrongArm(pair=Device(w=8.0, l=0.5, fingers=1), tail=Device(w=0.5, l=1.0, fingers=1), nmos=Device(w=3.0, l=0.3, fingers=1), pmos=Device(w=1.0, l=0.3, fingers=1), reset=Device(w=0.5, l=0.13, fingers=1), reset_internal=False), hold=NandLatch(nmos=Device(w=0.5, l=0.13, fingers=1), pmos=Device(w=0.5, l=0.13, fingers=1)), extra_ports=(), buffers=Buffers(nmos=Device(w=0.3, l=0.13, fingers=1), pmos=Device(w=0.3, l=0.13, fingers=1), count=2))``, 1 dummy an end, end termination ``Resistor(w=0.5, l=43.0, segments=4)``, ibias 7.5 uA, vcm 0.67 V.
 
 - power: ``python -m nyatile.comparator.study.closure.run --kit ihp-sg13g2 --design buffered --workers 3`` at commit 3dba966; 72.6 s of wall time and 192.9 s of CPU time on 3 workers.
 - memory: ``python -m nyatile.comparator.study.closure.run --kit ihp-sg13g2 --design buffered --workers 3`` at commit 3dba966; 228.5 s of wall time and 549.2 s of CPU time on 3 workers.
@@ -954,7 +954,7 @@ Design: ``Design(name='cmp_buffered', stages=(StaticStage(pair=Device(w=12.0, l=
 ihp-sg13g2, trimmed: the bleed design at 8.5 uA a tail and 0.68 V
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Design: ``Design(name='cmp_bleed', stages=(StaticStage(pair=Device(w=12.0, l=0.5, fingers=1), tail=Device(w=16.0, l=4.0, fingers=2), load=Resistor(w=0.5, l=51.0, segments=1), average=Resistor(w=0.5, l=24.0, segments=1), bleed=Bleed(source=Device(w=12.0, l=0.5, fingers=1), mirror=Device(w=6.5, l=4.0, fingers=1), diode=Device(w=6.0, l=0.5, fingers=1))),), latch=StrongArm(pair=Device(w=6.0, l=0.5, fingers=1), tail=Device(w=0.5, l=1.0, fingers=1), nmos=Device(w=4.0, l=0.3, fingers=1), pmos=Device(w=1.0, l=0.3, fingers=1), reset=Device(w=0.5, l=0.13, fingers=1), reset_internal=False), hold=NandLatch(nmos=Device(w=0.5, l=0.13, fingers=1), pmos=Device(w=0.5, l=0.13, fingers=1)), extra_ports=(), buffers=Buffers(nmos=Device(w=0.3, l=0.13, fingers=1), pmos=Device(w=0.3, l=0.13, fingers=1), count=2))``, 1 dummies an end, end termination ``Resistor(w=0.5, l=51.0, segments=4)``, ibias 8.5 uA, vcm 0.68 V.
+Design: ``Design(name='cmp_bleed', stages=(StaticStage(pair=Device(w=12.0, l=0.5, fingers=1), tail=Device(w=16.0, l=4.0, fingers=2), load=Resistor(w=0.5, l=51.0, segments=1), average=Resistor(w=0.5, l=24.0, segments=1), bleed=Bleed(source=Device(w=12.0, l=0.5, fingers=1), mirror=Device(w=6.5, l=4.0, fingers=1), diode=Device(w=6.0, l=0.5, fingers=1))),), latch=StrongArm(pair=Device(w=6.0, l=0.5, fingers=1), tail=Device(w=0.5, l=1.0, fingers=1), nmos=Device(w=4.0, l=0.3, fingers=1), pmos=Device(w=1.0, l=0.3, fingers=1), reset=Device(w=0.5, l=0.13, fingers=1), reset_internal=False), hold=NandLatch(nmos=Device(w=0.5, l=0.13, fingers=1), pmos=Device(w=0.5, l=0.13, fingers=1)), extra_ports=(), buffers=Buffers(nmos=Device(w=0.3, l=0.13, fingers=1), pmos=Device(w=0.3, l=0.13, fingers=1), count=2))``, 1 dummy an end, end termination ``Resistor(w=0.5, l=51.0, segments=4)``, ibias 8.5 uA, vcm 0.68 V.
 
 - power: ``python -m nyatile.comparator.study.closure.run --kit ihp-sg13g2 --design trimmed --workers 3`` at commit 3dba966; 86.3 s of wall time and 217.9 s of CPU time on 3 workers.
 - memory: ``python -m nyatile.comparator.study.closure.run --kit ihp-sg13g2 --design trimmed --workers 3`` at commit 3dba966; 227.8 s of wall time and 542.3 s of CPU time on 3 workers.

@@ -118,11 +118,11 @@ def ihp_ends():
     return replace(ihp_trimmed(), number=5, dummies=2, termination=Resistor(0.5, 47.0))
 
 
-DESIGNS = {"sky130A": sky130_buffered, "ihp-sg13g2": ihp_single}
+DESIGNS = {"sky130A": sky130_buffered, "ihp-sg13g2": ihp_trimmed}
 
 
 def chosen(kit_name):
-    """The comparator design chosen on a kit: the closure study's on sky130A, the preamp study's on ihp-sg13g2."""
+    """The comparator design chosen on a kit by the closure study."""
     try:
         return DESIGNS[kit_name]()
     except KeyError:

@@ -156,7 +156,7 @@ def design_section(kit_name, name, record):
     chosen = checked(kit_name, name, record)
     title = f"{kit_name}, {name}: {NAMES.get(name, name)}"
     words = [title + "\n" + "~" * len(title) + "\n",
-             f"Design: ``{record['design']}``, {chosen.dummies} dummies an end, end termination "
+             f"Design: ``{record['design']}``, {chosen.dummies} {'dummy' if chosen.dummies == 1 else 'dummies'} an end, end termination "
              f"``{record['termination']}``, ibias {number(record['ibias_ua'], 1)} uA, vcm {record['vcm']} V.\n",
              "\n".join(f"- {run_line(part, record[part])}" for part in PARTS) + "\n",
              power_table(record), "\n".join(power_lines(record, kit_name)) + "\n",
