@@ -63,7 +63,8 @@ study-faults:
 	$(PYTHON) -m nyatile.comparator.study.static.tables
 
 # outside CI: the comparator closure study on the schematic, each design with its clock, on six ngspice runs at a time,
-# 2308 s of wall time at 1f3be63 from a clean tree
+# 2308 s of wall time at 1f3be63 from a clean tree for its first three designs; each ihp-sg13g2 attempt takes about
+# 107 to 112 CPU minutes
 study-closure:
 	$(PYTHON) -m nyatile.comparator.study.closure.run --kit sky130A --design buffered --workers 6
 	$(PYTHON) -m nyatile.comparator.study.closure.run --kit sky130A --design baseline --workers 6

@@ -670,7 +670,7 @@ The preamp study chose its designs on the preamp stages alone. Run with their cl
 
    make study-closure
 
-which runs ``python -m nyatile.comparator.study.closure.run --kit KIT --design NAME --workers 6`` for the sky130A designs ``buffered`` and ``baseline`` and the ihp-sg13g2 designs ``baseline``, ``buffered``, ``bleed`` and ``trimmed``, writes its decks under build/study/closure/KIT/NAME and its figures to nyatile/comparator/study/data/study_closure_KIT.json, and writes every table into the Tables section below with ``python -m nyatile.comparator.study.closure.tables``. ``baseline`` is the preamp study's design of each kit. Each part of a record names its command and commit. The target took 2308 s of wall time at commit 1f3be63 from a clean tree, with six ngspice runs at a time while other work shared the machine. The saturation margins were then read at both array ends by ``--parts margins`` at commit 2065d01 (24 s for the three designs). The code widths take most of the time, 46 to 72 CPU seconds a sample.
+which runs ``python -m nyatile.comparator.study.closure.run --kit KIT --design NAME --workers 6`` for the sky130A designs ``buffered`` and ``baseline`` and the ihp-sg13g2 designs ``baseline``, ``buffered``, ``bleed`` and ``trimmed``, writes its decks under build/study/closure/KIT/NAME and its figures to nyatile/comparator/study/data/study_closure_KIT.json, and writes every table into the Tables section below with ``python -m nyatile.comparator.study.closure.tables``. ``baseline`` is the preamp study's design of each kit. Each part of a record names its command and commit. The target took 2308 s of wall time at commit 1f3be63 from a clean tree, with six ngspice runs at a time while other work shared the machine. The saturation margins were then read at both array ends by ``--parts margins`` at commit 2065d01 (24 s for the three designs). The ihp-sg13g2 attempts ``buffered``, ``bleed`` and ``trimmed`` were run side by side at 3dba966 on three, two and three ngspice runs at a time, and took 42, 69 and 42 minutes of wall time; ``ends`` ran at a4edfac on six. The code widths take most of the time, 46 to 72 CPU seconds a sample on the first designs and about 89 to 106 on the ihp-sg13g2 attempts, where a deck that stopped ran again whole.
 
 Method
 ~~~~~~
@@ -795,7 +795,9 @@ A PMOS bleed from vdda to each output carries part of the load node's current pa
 Attempts 3 and 4, a bleed
 ^^^^^^^^^^^^^^^^^^^^^^^^^
 
-``bleed`` runs the tails at 9 uA (20% more), with a load of W 0.5 L 51 in place of L 43 and averaging resistors of W 0.5 L 24 (R_avg / R_load about 0.47). Each output has a bleed of W 12 L 0.5, whose gate line pbias a PMOS diode of W 6 L 0.5 sets, fed by an NMOS of W 6.5 L 4 on the tail's bias line in the reference. The StrongARM has an input pair of W 6 L 0.5, a tail of W 0.5 L 1, cross-coupled NMOS of W 4 L 0.3 and PMOS of W 1 L 0.3. Its input takes 39 fF of the 76 fF at an output (``trimmed`` at tt), against 37 fF for the rest, of which the bleed's drain is 10 fF. BLEED_LINE
+``bleed`` runs the tails at 9 uA (20% more), with a load of W 0.5 L 51 in place of L 43 and averaging resistors of W 0.5 L 24 (R_avg / R_load about 0.47). Each output has a bleed of W 12 L 0.5, whose gate line pbias a PMOS diode of W 6 L 0.5 sets, fed by an NMOS of W 6.5 L 4 on the tail's bias line in the reference. The StrongARM has an input pair of W 6 L 0.5, a tail of W 0.5 L 1, cross-coupled NMOS of W 4 L 0.3 and PMOS of W 1 L 0.3. Its input takes 39 fF of the 76 fF at an output (``trimmed`` at tt), against 37 fF for the rest, of which the bleed's drain is 10 fF.
+
+At 9 uA ``bleed`` gave a code-width sigma of 0.1055 LSB at tt with an upper bound of 0.1150 LSB, G of 2.39 at tt and 2.03 at ss_hot, and tau_eq of 1.67 ns at ss_hot with the wiring allowance. Its array took 1.129 mW at ff_hot, over the 1.10 mW of the budget, with a converter estimate of 1.476 mW at 120% ibias, and the tails of comparator 31 and the top dummy kept only 49 and 44 mV at ss_cold. Four of its code-width decks stopped on a time step: two ran again with Gear integration and two, which stopped with Gear as well, with the shunt.
 
 ``trimmed`` is the same circuit at 8.5 uA and an input common mode of 0.68 V in place of 0.67 V. The 0.68 V gives the tails at ss_cold the margin that the pairs at ff_hot can spare.
 
@@ -822,12 +824,14 @@ Costed and not run
 Choice
 ^^^^^^
 
-CHOICE_SECTION
+We choose ``trimmed`` on ihp-sg13g2, named ``cmp_bleed`` (``nyatile.comparator.designs.ihp_trimmed``). It is the only design of the five that meets, on the schematic, the code-width target at tt, hysteresis_mv, delay_small_ps and delay_ps, tau_eq, kick_shift_mv and the margins of the pairs and tails, within the power row and the array's budget. Its devices are sg13_lv_nmos and sg13_lv_pmos and the kit's poly resistor. Two figures of the closure miss and stand in signoff/pending: the end pull of threshold 31 (-0.268 LSB at ff_cold), and the StrongARM's energy against its switched capacitance (44%, where the node charges account for 58.2 of the 83.8 fJ and the rest was not traced). Its thin places are tau_eq (0.8% under the rule at ss_hot), the code-width bound (5% under the target) and the bleeds, which run in triode at the hot corners and on the outer dummies. The code-width sigma at ss_hot, 0.1239 LSB with a bound of 0.1353 LSB, lies above the target, which is set at tt (nyatile-flash architecture, Latch).
+
+The measured code-width sigma at tt, 0.1084 LSB, is well under the 0.18 LSB that the architecture note's arithmetic expected within the budget. That arithmetic took its latches from a short study of StrongARMs with a strong tail (4.9 mV at the latch for 209 fJ at G of 1.95). Here the StrongARM has a current-limiting tail and takes 83.8 fJ, and the bleed raised G to 2.31. The study reads the code widths whole and does not split them into the latch's and the preamp's shares, so how much of the gain each change brought was not measured.
 
 Power split
 ^^^^^^^^^^^
 
-SPLIT_SECTION
+The chosen design stays within the split of the architecture note (Budgets), so no power was moved from the encoder's or the margin's share. Its array takes 1.095 mW at ff_hot, its worst corner, against 1.10 mW. With the budgets of the ladders (0.12 mW) and of the encoder, registers and clock spine (0.10 mW), which are not built yet, the converter comes to 1.315 mW at nominal ibias against the 1.35 mW that keeps 10% of the row for extraction, and to 1.436 mW at 120% ibias against the 1.5 mW row. So 0.064 mW, 4.3% of the row, is left at 120% ibias for what extraction, the drawn wiring and the encoder's own figure add. ``bleed`` would have taken 0.034 mW of the margin at nominal ibias and left 0.024 mW at 120%.
 
 
 Tables

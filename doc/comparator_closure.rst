@@ -478,54 +478,67 @@ ihp-sg13g2, the designs side by side
 
    * - Figure
      - baseline
+     - bleed
      - buffered
      - trimmed
    * - code-width sigma / upper bound at tt, ss_hot (LSB, bound 0.125)
      - 0.1893 / 0.2062 (miss), 0.2079 / 0.2270 (miss)
+     - 0.1055 / 0.1150, 0.1196 / 0.1306 (miss)
      - 0.1288 / 0.1402 (miss), 0.1464 / 0.1594 (miss)
      - 0.1084 / 0.1183, 0.1239 / 0.1353 (miss)
    * - array at nominal ibias, worst corner (mW, budget 1.05 on sky130A and 1.10 on ihp-sg13g2)
      - 1.797 (ff_hot) (miss)
+     - 1.129 (ff_hot) (miss)
      - 1.028 (ff_hot)
      - 1.095 (ff_hot)
    * - converter estimate at 120% ibias, worst corner (mW, row 1.5)
      - 2.112 (ff_hot) (miss)
+     - 1.476 (ff_hot)
      - 1.352 (ff_hot)
      - 1.436 (ff_hot)
    * - hysteresis_mv, worst gated corner (0.78)
      - 7.773 (ss_hot) (miss)
+     - 0.156 (ss_hot)
      - 0.117 (ss_hot)
      - 0.156 (ss_hot)
    * - delay_small_ps, worst of the gated corners, ss_cold and sf_cold (4500)
      - 2004 (ss_hot)
+     - 2202 (ss_hot)
      - 2267 (ss_hot)
      - 2218 (ss_hot)
    * - delay_ps, same corners (2500)
      - 1477 (ss_hot)
+     - 1766 (ss_hot)
      - 1824 (ss_hot)
      - 1783 (ss_hot)
    * - tau_eq with the wiring allowance, worst gated corner (ns, 1.7)
      - 1.15 (ss_hot)
+     - 1.67 (ss_hot)
      - 1.59 (ss_hot)
      - 1.69 (ss_hot)
    * - G at tt / ss_hot
      - 1.95 / 1.66
+     - 2.39 / 2.03
      - 1.92 / 1.64
      - 2.31 / 1.96
    * - kick_shift_mv, worst of tt and ss_hot (2.5)
      - 1.60 (ss_hot)
+     - 1.18 (tt)
      - 1.21 (tt)
      - 1.09 (tt)
    * - least margin of the pairs and tails (mV, 50)
      - -14 (bottom_ff_hot) (miss)
+     - 44 (top_ss_cold) (miss)
      - 39 (top_ff_hot) (miss)
      - 55 (bottom_ss_cold)
    * - end pull, worst gated corner (LSB, 0.05)
      - -0.019 (ss_hot)
+     - -0.266 (ff_cold) (miss)
      - -0.066 (ff_cold) (miss)
      - -0.268 (ff_cold) (miss)
    * - StrongARM energy at tt against its switched capacitance (30%)
      - 232.0 against 98.8 fJ, 135% (miss)
+     - 83.2 against 58.0 fJ, 43% (miss)
      - 91.3 against 68.9 fJ, 33% (miss)
      - 83.8 against 58.2 fJ, 44% (miss)
 
@@ -733,6 +746,237 @@ Design: ``Design(name='cmp_static1', stages=(StaticStage(pair=Device(w=12.0, l=0
 - G at tt 1.95, ss_hot 1.66, ff_cold 2.20.
 - tau_eq with the 5 fF wiring allowance (ns): tt 1.07, ss_hot 1.15, ff_cold 0.99, limit 1.7.
 - kick_shift_mv: ss_hot 1.60 at comparator 28, tt 1.53 at comparator 28, limit 2.5.
+
+ihp-sg13g2, bleed: a bleed beside the loads, more tail current and a StrongARM sized with the preamp
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Design: ``Design(name='cmp_bleed', stages=(StaticStage(pair=Device(w=12.0, l=0.5, fingers=1), tail=Device(w=16.0, l=4.0, fingers=2), load=Resistor(w=0.5, l=51.0, segments=1), average=Resistor(w=0.5, l=24.0, segments=1), bleed=Bleed(source=Device(w=12.0, l=0.5, fingers=1), mirror=Device(w=6.5, l=4.0, fingers=1), diode=Device(w=6.0, l=0.5, fingers=1))),), latch=StrongArm(pair=Device(w=6.0, l=0.5, fingers=1), tail=Device(w=0.5, l=1.0, fingers=1), nmos=Device(w=4.0, l=0.3, fingers=1), pmos=Device(w=1.0, l=0.3, fingers=1), reset=Device(w=0.5, l=0.13, fingers=1), reset_internal=False), hold=NandLatch(nmos=Device(w=0.5, l=0.13, fingers=1), pmos=Device(w=0.5, l=0.13, fingers=1)), extra_ports=(), buffers=Buffers(nmos=Device(w=0.3, l=0.13, fingers=1), pmos=Device(w=0.3, l=0.13, fingers=1), count=2))``, 1 dummy an end, end termination ``Resistor(w=0.5, l=51.0, segments=4)``, ibias 9.0 uA, vcm 0.67 V.
+
+- power: ``python -m nyatile.comparator.study.closure.run --kit ihp-sg13g2 --design bleed --workers 2`` at commit 3dba966; 109.7 s of wall time and 212.8 s of CPU time on 2 workers.
+- memory: ``python -m nyatile.comparator.study.closure.run --kit ihp-sg13g2 --design bleed --workers 2`` at commit 3dba966; 302.5 s of wall time and 527.7 s of CPU time on 2 workers.
+- widths: ``python -m nyatile.comparator.study.closure.run --kit ihp-sg13g2 --design bleed --workers 2`` at commit 3dba966; 3678.1 s of wall time and 5852.3 s of CPU time on 2 workers. Decks run again whole after ngspice stopped them on a time step, with the option that ran to the end: widths_tt_13 (gear), widths_tt_15 (gear), widths_tt_21 (rshunt), widths_tt_9 (rshunt).
+- margins: ``python -m nyatile.comparator.study.closure.run --kit ihp-sg13g2 --design bleed --workers 2`` at commit 3dba966; 14.7 s of wall time and 28.4 s of CPU time on 2 workers.
+- endpull: ``python -m nyatile.comparator.study.closure.run --kit ihp-sg13g2 --design bleed --workers 2`` at commit 3dba966; 7.2 s of wall time and 12.1 s of CPU time on 2 workers.
+- op: ``python -m nyatile.comparator.study.closure.run --kit ihp-sg13g2 --design bleed --workers 2`` at commit 3dba966; 14.0 s of wall time and 25.9 s of CPU time on 2 workers.
+- kick: ``python -m nyatile.comparator.study.closure.run --kit ihp-sg13g2 --design bleed --workers 2`` at commit 3dba966; 17.2 s of wall time and 30.1 s of CPU time on 2 workers.
+
+.. list-table:: Supply power of one comparator by part (uW), comparator 16 of a middle string crossed by 12.5 mV each way every cycle, and the array (mW) at nominal and 120% ibias
+   :header-rows: 1
+
+   * - Corner
+     - preamp
+     - latch
+     - buffers
+     - hold
+     - clock
+     - reference
+     - array
+     - array at 120%
+   * - tt
+     - 21.19
+     - 8.32
+     - 0.55
+     - 0.44
+     - 0.65
+     - 1.59
+     - 1.019
+     - 1.143
+   * - ss_hot
+     - 21.31
+     - 7.76
+     - 0.57
+     - 0.44
+     - 0.61
+     - 1.71
+     - 1.006
+     - 1.130
+   * - ff_cold
+     - 21.40
+     - 8.91
+     - 0.66
+     - 0.40
+     - 0.72
+     - 1.52
+     - 1.049
+     - 1.176
+   * - ss_cold
+     - 19.84
+     - 7.46
+     - 0.54
+     - 0.42
+     - 0.61
+     - 1.34
+     - 0.946
+     - 1.064
+   * - ff_hot
+     - 22.89
+     - 9.33
+     - 1.14
+     - 0.51
+     - 0.70
+     - 1.89
+     - 1.129
+     - 1.256
+   * - sf_cold
+     - 20.25
+     - 7.81
+     - 0.52
+     - 0.45
+     - 0.65
+     - 1.41
+     - 0.971
+     - 1.093
+   * - sf_hot
+     - 21.64
+     - 8.32
+     - 0.77
+     - 0.46
+     - 0.64
+     - 1.77
+     - 1.042
+     - 1.168
+   * - fs_cold
+     - 21.02
+     - 8.35
+     - 0.57
+     - 0.43
+     - 0.68
+     - 1.45
+     - 1.016
+     - 1.139
+   * - fs_hot
+     - 22.38
+     - 8.90
+     - 0.79
+     - 0.45
+     - 0.67
+     - 1.81
+     - 1.085
+     - 1.212
+   * - ss_low_rc
+     - 20.49
+     - 7.84
+     - 0.52
+     - 0.43
+     - 0.59
+     - 1.51
+     - 0.978
+     - 1.101
+   * - ff_high_rc
+     - 21.84
+     - 8.79
+     - 0.74
+     - 0.43
+     - 0.71
+     - 1.67
+     - 1.063
+     - 1.189
+
+- Array at nominal ibias, worst corner ff_hot: 1.129 mW against 1.1 mW (miss).
+- Converter at 120% ibias, worst corner ff_hot: array 1.256 mW with the ladders' and encoder's budgets (0.22 mW), 1.476 mW against 1.5 mW.
+- StrongARM energy a decision at tt: 83.2 fJ simulated, 58.0 fJ from its switched capacitance, a difference of 43% against 30% (miss).
+
+.. list-table:: Thresholds after a forced low and a forced high decision (mV from nominal), hysteresis_mv (limit 0.78 at the gated corners), delay_small_ps (limit 4500) and delay_ps (limit 2500)
+   :header-rows: 1
+
+   * - Comparator, corner
+     - after low
+     - after high
+     - hysteresis
+     - delay_small
+     - delay
+   * - 16, tt
+     - -0.020
+     - 0.020
+     - 0.039
+     - 1450
+     - 1153
+   * - 16, ss_hot
+     - -0.059
+     - 0.098
+     - 0.156
+     - 2193
+     - 1754
+   * - 16, ff_cold
+     - -0.020
+     - 0.020
+     - 0.039
+     - 1020
+     - 810
+   * - 16, ss_cold
+     - -0.020
+     - 0.020
+     - 0.039
+     - 1576
+     - 1216
+   * - 16, sf_cold
+     - -0.020
+     - 0.020
+     - 0.039
+     - 1249
+     - 985
+   * - 31, tt
+     - -6.426
+     - -6.348
+     - 0.078
+     - 1463
+     - 1162
+   * - 31, ss_hot
+     - -5.566
+     - -5.410
+     - 0.156
+     - 2202
+     - 1766
+   * - 31, ff_cold
+     - -6.895
+     - -6.895
+     - 0.000
+     - 1021
+     - 814
+   * - 31, ss_cold
+     - -7.090
+     - -7.051
+     - 0.039
+     - 1585
+     - 1222
+   * - 31, sf_cold
+     - -6.973
+     - -6.973
+     - 0.000
+     - 1251
+     - 989
+
+- Stepping comparison, comparator 16 at tt, 0.1 mV a cycle: turns high at -0.05 mV going up and low at 0.05 mV going down, a band of 0.10 mV against 0.039 mV by bisection, agreeing within 0.2 mV.
+
+.. list-table:: Inner code widths of comparators 13 to 19 on a middle string, 30 samples (LSB); the one-sided 90% upper bound of the sigma is held to 0.125
+   :header-rows: 1
+
+   * - Corner
+     - mean
+     - sigma
+     - adjacent correlation
+     - effective number
+     - upper bound
+   * - tt
+     - 0.9776
+     - 0.1055
+     - -0.50
+     - 124
+     - 0.1150
+   * - ss_hot
+     - 0.9786
+     - 0.1196
+     - -0.52
+     - 121
+     - 0.1306 (miss)
+
+- Least saturation margin over comparators 31 and 1 and the outermost dummy at each end, both pairs and the tails, at every gated corner, crossing and ibias point: 44 mV (m32_tb at top_ss_cold) against 50 mV (miss).
+- Least margin of a bleed, at the same places and points, which no rule judges: 7 mV (m32_pn at top_sf_hot).
+- End pull of comparator 31 against nine dummies (LSB): tt -0.247 (miss), ss_hot -0.212 (miss), ff_cold -0.266 (miss), limit 0.05.
+- G at tt 2.39, ss_hot 2.03, ff_cold 2.70.
+- tau_eq with the 5 fF wiring allowance (ns): tt 1.55, ss_hot 1.67, ff_cold 1.45, limit 1.7.
+- Bleed of one output at tt: 2.72 uA of the 9.68 uA that the load node collects; pbias branch of the reference 1.47 uA. Least bleed margin of comparator 31 over the corners and ibias points, which no rule judges: 19 mV (sf_hot).
+- kick_shift_mv: ss_hot 0.85 at comparator 5, tt 1.18 at comparator 4, limit 2.5.
 
 ihp-sg13g2, buffered: the StrongARM resized for energy, buffered
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
