@@ -812,7 +812,9 @@ At 9 uA ``bleed`` gave a code-width sigma of 0.1055 LSB at tt with an upper boun
 Attempt 5, the end pull
 ^^^^^^^^^^^^^^^^^^^^^^^
 
-ENDS_SECTION
+``ends`` is ``trimmed`` with two dummies an end and a termination of one resistor of W 0.5 L 47 at each end, chosen by runs of the end pull alone in the working tree, which are not recorded. Its end pull is -0.013 LSB at tt, +0.032 LSB at ss_hot and -0.039 LSB at ff_cold, which meets the 0.05 LSB. The second dummy's references lie 12.5 mV further out, and its pair at the high reference keeps only 29 mV at ff_hot against 50 mV, at both ends. Its array takes 1.139 mW at ff_hot, over the 1.10 mW of the budget, and the converter's estimate at 120% ibias is 1.487 mW, 0.013 mW under the row. Its middle string is that of ``trimmed``, so its code widths are the same to every digit, and the rest of its figures lie within their limits (side-by-side table below).
+
+So at one dummy an end the end pull misses, and at two the outer dummy's margin does. Between them lie a termination that stands for the saturated neighbours on both outputs of the outer dummy, not only on the one that a resistor to vdda can stand for, and a preamp whose drop leaves the dummy's pair more headroom. Neither was tried.
 
 Costed and not run
 ^^^^^^^^^^^^^^^^^^

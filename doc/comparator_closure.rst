@@ -480,66 +480,79 @@ ihp-sg13g2, the designs side by side
      - baseline
      - bleed
      - buffered
+     - ends
      - trimmed
    * - code-width sigma / upper bound at tt, ss_hot (LSB, bound 0.125)
      - 0.1893 / 0.2062 (miss), 0.2079 / 0.2270 (miss)
      - 0.1055 / 0.1150, 0.1196 / 0.1306 (miss)
      - 0.1288 / 0.1402 (miss), 0.1464 / 0.1594 (miss)
      - 0.1084 / 0.1183, 0.1239 / 0.1353 (miss)
+     - 0.1084 / 0.1183, 0.1239 / 0.1353 (miss)
    * - array at nominal ibias, worst corner (mW, budget 1.05 on sky130A and 1.10 on ihp-sg13g2)
      - 1.797 (ff_hot) (miss)
      - 1.129 (ff_hot) (miss)
      - 1.028 (ff_hot)
+     - 1.139 (ff_hot) (miss)
      - 1.095 (ff_hot)
    * - converter estimate at 120% ibias, worst corner (mW, row 1.5)
      - 2.112 (ff_hot) (miss)
      - 1.476 (ff_hot)
      - 1.352 (ff_hot)
+     - 1.487 (ff_hot)
      - 1.436 (ff_hot)
    * - hysteresis_mv, worst gated corner (0.78)
      - 7.773 (ss_hot) (miss)
      - 0.156 (ss_hot)
      - 0.117 (ss_hot)
      - 0.156 (ss_hot)
+     - 0.156 (ss_hot)
    * - delay_small_ps, worst of the gated corners, ss_cold and sf_cold (4500)
      - 2004 (ss_hot)
      - 2202 (ss_hot)
      - 2267 (ss_hot)
+     - 2227 (ss_hot)
      - 2218 (ss_hot)
    * - delay_ps, same corners (2500)
      - 1477 (ss_hot)
      - 1766 (ss_hot)
      - 1824 (ss_hot)
+     - 1789 (ss_hot)
      - 1783 (ss_hot)
    * - tau_eq with the wiring allowance, worst gated corner (ns, 1.7)
      - 1.15 (ss_hot)
      - 1.67 (ss_hot)
      - 1.59 (ss_hot)
+     - 1.64 (ss_hot)
      - 1.69 (ss_hot)
    * - G at tt / ss_hot
      - 1.95 / 1.66
      - 2.39 / 2.03
      - 1.92 / 1.64
+     - 2.28 / 1.93
      - 2.31 / 1.96
    * - kick_shift_mv, worst of tt and ss_hot (2.5)
      - 1.60 (ss_hot)
      - 1.18 (tt)
      - 1.21 (tt)
+     - 1.06 (tt)
      - 1.09 (tt)
    * - least margin of the pairs and tails (mV, 50)
      - -14 (bottom_ff_hot) (miss)
      - 44 (top_ss_cold) (miss)
      - 39 (top_ff_hot) (miss)
+     - 29 (top_ff_hot) (miss)
      - 55 (bottom_ss_cold)
    * - end pull, worst gated corner (LSB, 0.05)
      - -0.019 (ss_hot)
      - -0.266 (ff_cold) (miss)
      - -0.066 (ff_cold) (miss)
+     - -0.038 (ff_cold)
      - -0.268 (ff_cold) (miss)
    * - StrongARM energy at tt against its switched capacitance (30%)
      - 232.0 against 98.8 fJ, 135% (miss)
      - 83.2 against 58.0 fJ, 43% (miss)
      - 91.3 against 68.9 fJ, 33% (miss)
+     - 83.8 against 58.2 fJ, 44% (miss)
      - 83.8 against 58.2 fJ, 44% (miss)
 
 ihp-sg13g2, baseline: the preamp study's design
@@ -1194,6 +1207,237 @@ Design: ``Design(name='cmp_buffered', stages=(StaticStage(pair=Device(w=12.0, l=
 - G at tt 1.92, ss_hot 1.64, ff_cold 2.17.
 - tau_eq with the 5 fF wiring allowance (ns): tt 1.51, ss_hot 1.59, ff_cold 1.41, limit 1.7.
 - kick_shift_mv: ss_hot 0.99 at comparator 5, tt 1.21 at comparator 5, limit 2.5.
+
+ihp-sg13g2, ends: the trimmed design with two dummies an end and a termination of one resistor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Design: ``Design(name='cmp_bleed', stages=(StaticStage(pair=Device(w=12.0, l=0.5, fingers=1), tail=Device(w=16.0, l=4.0, fingers=2), load=Resistor(w=0.5, l=51.0, segments=1), average=Resistor(w=0.5, l=24.0, segments=1), bleed=Bleed(source=Device(w=12.0, l=0.5, fingers=1), mirror=Device(w=6.5, l=4.0, fingers=1), diode=Device(w=6.0, l=0.5, fingers=1))),), latch=StrongArm(pair=Device(w=6.0, l=0.5, fingers=1), tail=Device(w=0.5, l=1.0, fingers=1), nmos=Device(w=4.0, l=0.3, fingers=1), pmos=Device(w=1.0, l=0.3, fingers=1), reset=Device(w=0.5, l=0.13, fingers=1), reset_internal=False), hold=NandLatch(nmos=Device(w=0.5, l=0.13, fingers=1), pmos=Device(w=0.5, l=0.13, fingers=1)), extra_ports=(), buffers=Buffers(nmos=Device(w=0.3, l=0.13, fingers=1), pmos=Device(w=0.3, l=0.13, fingers=1), count=2))``, 2 dummies an end, end termination ``Resistor(w=0.5, l=47.0, segments=1)``, ibias 8.5 uA, vcm 0.68 V.
+
+- power: ``python -m nyatile.comparator.study.closure.run --kit ihp-sg13g2 --design ends --workers 6`` at commit a4edfac; 44.3 s of wall time and 230.5 s of CPU time on 6 workers.
+- memory: ``python -m nyatile.comparator.study.closure.run --kit ihp-sg13g2 --design ends --workers 6`` at commit a4edfac; 186.3 s of wall time and 636.0 s of CPU time on 6 workers.
+- widths: ``python -m nyatile.comparator.study.closure.run --kit ihp-sg13g2 --design ends --workers 6`` at commit a4edfac; 1246.7 s of wall time and 6119.8 s of CPU time on 6 workers. Decks run again whole after ngspice stopped them on a time step, with the option that ran to the end: widths_tt_11 (gear), widths_tt_5 (gear).
+- margins: ``python -m nyatile.comparator.study.closure.run --kit ihp-sg13g2 --design ends --workers 6`` at commit a4edfac; 5.5 s of wall time and 29.6 s of CPU time on 6 workers.
+- endpull: ``python -m nyatile.comparator.study.closure.run --kit ihp-sg13g2 --design ends --workers 6`` at commit a4edfac; 2.2 s of wall time and 10.9 s of CPU time on 6 workers.
+- op: ``python -m nyatile.comparator.study.closure.run --kit ihp-sg13g2 --design ends --workers 6`` at commit a4edfac; 4.2 s of wall time and 21.0 s of CPU time on 6 workers.
+- kick: ``python -m nyatile.comparator.study.closure.run --kit ihp-sg13g2 --design ends --workers 6`` at commit a4edfac; 5.6 s of wall time and 25.7 s of CPU time on 6 workers.
+
+.. list-table:: Supply power of one comparator by part (uW), comparator 16 of a middle string crossed by 12.5 mV each way every cycle, and the array (mW) at nominal and 120% ibias
+   :header-rows: 1
+
+   * - Corner
+     - preamp
+     - latch
+     - buffers
+     - hold
+     - clock
+     - reference
+     - array
+     - array at 120%
+   * - tt
+     - 20.16
+     - 8.38
+     - 0.55
+     - 0.44
+     - 0.65
+     - 1.50
+     - 1.027
+     - 1.152
+   * - ss_hot
+     - 20.28
+     - 7.82
+     - 0.57
+     - 0.45
+     - 0.61
+     - 1.62
+     - 1.013
+     - 1.139
+   * - ff_cold
+     - 20.36
+     - 8.97
+     - 0.65
+     - 0.41
+     - 0.72
+     - 1.43
+     - 1.056
+     - 1.185
+   * - ss_cold
+     - 18.88
+     - 7.52
+     - 0.54
+     - 0.42
+     - 0.61
+     - 1.26
+     - 0.953
+     - 1.072
+   * - ff_hot
+     - 21.83
+     - 9.39
+     - 1.14
+     - 0.49
+     - 0.70
+     - 1.79
+     - 1.139
+     - 1.267
+   * - sf_cold
+     - 19.26
+     - 7.87
+     - 0.53
+     - 0.44
+     - 0.65
+     - 1.33
+     - 0.979
+     - 1.101
+   * - sf_hot
+     - 20.59
+     - 8.37
+     - 0.78
+     - 0.46
+     - 0.64
+     - 1.67
+     - 1.049
+     - 1.177
+   * - fs_cold
+     - 20.00
+     - 8.41
+     - 0.57
+     - 0.44
+     - 0.68
+     - 1.36
+     - 1.024
+     - 1.148
+   * - fs_hot
+     - 21.32
+     - 8.95
+     - 0.80
+     - 0.46
+     - 0.67
+     - 1.71
+     - 1.094
+     - 1.222
+   * - ss_low_rc
+     - 19.49
+     - 7.89
+     - 0.52
+     - 0.44
+     - 0.59
+     - 1.42
+     - 0.985
+     - 1.109
+   * - ff_high_rc
+     - 20.78
+     - 8.86
+     - 0.75
+     - 0.43
+     - 0.71
+     - 1.58
+     - 1.071
+     - 1.198
+
+- Array at nominal ibias, worst corner ff_hot: 1.139 mW against 1.1 mW (miss).
+- Converter at 120% ibias, worst corner ff_hot: array 1.267 mW with the ladders' and encoder's budgets (0.22 mW), 1.487 mW against 1.5 mW.
+- StrongARM energy a decision at tt: 83.8 fJ simulated, 58.2 fJ from its switched capacitance, a difference of 44% against 30% (miss).
+
+.. list-table:: Thresholds after a forced low and a forced high decision (mV from nominal), hysteresis_mv (limit 0.78 at the gated corners), delay_small_ps (limit 4500) and delay_ps (limit 2500)
+   :header-rows: 1
+
+   * - Comparator, corner
+     - after low
+     - after high
+     - hysteresis
+     - delay_small
+     - delay
+   * - 16, tt
+     - -0.020
+     - 0.020
+     - 0.039
+     - 1461
+     - 1164
+   * - 16, ss_hot
+     - -0.059
+     - 0.098
+     - 0.156
+     - 2209
+     - 1771
+   * - 16, ff_cold
+     - -0.020
+     - 0.020
+     - 0.039
+     - 1027
+     - 817
+   * - 16, ss_cold
+     - -0.020
+     - 0.020
+     - 0.039
+     - 1587
+     - 1226
+   * - 16, sf_cold
+     - -0.020
+     - 0.020
+     - 0.039
+     - 1258
+     - 993
+   * - 31, tt
+     - -0.957
+     - -0.918
+     - 0.039
+     - 1475
+     - 1175
+   * - 31, ss_hot
+     - -0.137
+     - -0.020
+     - 0.117
+     - 2227
+     - 1789
+   * - 31, ff_cold
+     - -1.387
+     - -1.387
+     - 0.000
+     - 1032
+     - 824
+   * - 31, ss_cold
+     - -1.543
+     - -1.543
+     - 0.000
+     - 1596
+     - 1236
+   * - 31, sf_cold
+     - -1.426
+     - -1.465
+     - 0.039
+     - 1264
+     - 1001
+
+- Stepping comparison, comparator 16 at tt, 0.1 mV a cycle: turns high at -0.05 mV going up and low at 0.05 mV going down, a band of 0.10 mV against 0.039 mV by bisection, agreeing within 0.2 mV.
+
+.. list-table:: Inner code widths of comparators 13 to 19 on a middle string, 30 samples (LSB); the one-sided 90% upper bound of the sigma is held to 0.125
+   :header-rows: 1
+
+   * - Corner
+     - mean
+     - sigma
+     - adjacent correlation
+     - effective number
+     - upper bound
+   * - tt
+     - 0.9777
+     - 0.1084
+     - -0.50
+     - 124
+     - 0.1183
+   * - ss_hot
+     - 0.9784
+     - 0.1239
+     - -0.53
+     - 121
+     - 0.1353 (miss)
+
+- Least saturation margin over comparators 31 and 1 and the outermost dummy at each end, both pairs and the tails, at every gated corner, crossing and ibias point: 29 mV (m33_b at top_ff_hot) against 50 mV (miss).
+- Least margin of a bleed, at the same places and points, which no rule judges: -52 mV (mm1_pp at bottom_sf_hot).
+- End pull of comparator 31 against nine dummies (LSB): tt -0.013, ss_hot 0.032, ff_cold -0.038, limit 0.05.
+- G at tt 2.28, ss_hot 1.93, ff_cold 2.56.
+- tau_eq with the 5 fF wiring allowance (ns): tt 1.52, ss_hot 1.64, ff_cold 1.41, limit 1.7.
+- Bleed of one output at tt: 2.56 uA of the 9.21 uA that the load node collects; pbias branch of the reference 1.39 uA. Least bleed margin of comparator 31 over the corners and ibias points, which no rule judges: 16 mV (sf_hot).
+- kick_shift_mv: ss_hot 0.78 at comparator 5, tt 1.06 at comparator 4, limit 2.5.
 
 ihp-sg13g2, trimmed: the bleed design at 8.5 uA a tail and 0.68 V
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
