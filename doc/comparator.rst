@@ -812,7 +812,7 @@ At 9 uA ``bleed`` gave a code-width sigma of 0.1055 LSB at tt with an upper boun
 Attempt 5, the end pull
 ^^^^^^^^^^^^^^^^^^^^^^^
 
-``ends`` is ``trimmed`` with two dummies an end and a termination of one resistor of W 0.5 L 47 at each end, chosen by runs of the end pull alone in the working tree, which are not recorded. Its end pull is -0.013 LSB at tt, +0.032 LSB at ss_hot and -0.039 LSB at ff_cold, which meets the 0.05 LSB. The second dummy's references lie 12.5 mV further out, and its pair at the high reference keeps only 29 mV at ff_hot against 50 mV, at both ends. Its array takes 1.139 mW at ff_hot, over the 1.10 mW of the budget, and the converter's estimate at 120% ibias is 1.487 mW, 0.013 mW under the row. Its middle string is that of ``trimmed``, so its code widths are the same to every digit, and the rest of its figures lie within their limits (side-by-side table below).
+``ends`` is ``trimmed`` with two dummies an end and a termination of one resistor of W 0.5 L 47 at each end, chosen by runs of the end pull alone in the working tree, which are not recorded. Its end pull is -0.013 LSB at tt, +0.032 LSB at ss_hot and -0.039 LSB at ff_cold, which meets the 0.05 LSB. The second dummy's references lie 12.5 mV further out, and its pair at the high reference keeps only 29 mV at ff_hot against 50 mV, at both ends. Its array takes 1.139 mW at ff_hot, over the 1.10 mW of the budget, and the converter's estimate at 120% ibias is 1.487 mW, 0.013 mW under the row. Its middle string is that of ``trimmed``, so its code widths are the same to every digit. Its other figures lie within their limits but for the energy agreement, which misses as for ``trimmed`` (side-by-side table below).
 
 So at one dummy an end the end pull misses, and at two the outer dummy's margin does. Between them lie a termination that stands for the saturated neighbours on both outputs of the outer dummy, not only on the one that a resistor to vdda can stand for, and a preamp whose drop leaves the dummy's pair more headroom. Neither was tried.
 
@@ -826,14 +826,14 @@ Costed and not run
 Choice
 ^^^^^^
 
-We choose ``trimmed`` on ihp-sg13g2, named ``cmp_bleed`` (``nyatile.comparator.designs.ihp_trimmed``). It is the only design of the five that meets, on the schematic, the code-width target at tt, hysteresis_mv, delay_small_ps and delay_ps, tau_eq, kick_shift_mv and the margins of the pairs and tails, within the power row and the array's budget. Its devices are sg13_lv_nmos and sg13_lv_pmos and the kit's poly resistor. Two figures of the closure miss and stand in signoff/pending: the end pull of threshold 31 (-0.268 LSB at ff_cold), and the StrongARM's energy against its switched capacitance (44%, where the node charges account for 58.2 of the 83.8 fJ and the rest was not traced). Its thin places are tau_eq (0.8% under the rule at ss_hot), the code-width bound (5% under the target) and the bleeds, which run in triode at the hot corners and on the outer dummies. The code-width sigma at ss_hot, 0.1239 LSB with a bound of 0.1353 LSB, lies above the target, which is set at tt (nyatile-flash architecture, Latch).
+We choose ``trimmed`` on ihp-sg13g2, named ``cmp_bleed`` (``nyatile.comparator.designs.ihp_trimmed``). It is the only design of the five that meets, on the schematic, the code-width target at tt, hysteresis_mv, delay_small_ps and delay_ps, tau_eq, kick_shift_mv and the margins of the pairs and tails, within the power row and the array's budget. Its devices are sg13_lv_nmos and sg13_lv_pmos and the kit's poly resistor. Two figures of the closure miss and stand in signoff/pending: the end pull of threshold 31 (-0.268 LSB at ff_cold), and the StrongARM's energy against its switched capacitance (44%, where the node charges account for 58.2 of the 83.8 fJ and the rest was not traced). Its thin places are tau_eq (0.8% under the rule at ss_hot), the code-width bound (5% under the target) and the bleeds, whose margin is 12 mV on comparator 31 at sf_hot and nil on the outer dummies. The code-width sigma at ss_hot, 0.1239 LSB with a bound of 0.1353 LSB, lies above the target, which is set at tt (nyatile-flash architecture, Latch).
 
 The measured code-width sigma at tt, 0.1084 LSB, is well under the 0.18 LSB that the architecture note's arithmetic expected within the budget. That arithmetic took its latches from a short study of StrongARMs with a strong tail (4.9 mV at the latch for 209 fJ at G of 1.95). Here the StrongARM has a current-limiting tail and takes 83.8 fJ, and the bleed raised G to 2.31. The study reads the code widths whole and does not split them into the latch's and the preamp's shares, so how much of the gain each change brought was not measured.
 
 Power split
 ^^^^^^^^^^^
 
-The chosen design stays within the split of the architecture note (Budgets), so no power was moved from the encoder's or the margin's share. Its array takes 1.095 mW at ff_hot, its worst corner, against 1.10 mW. With the budgets of the ladders (0.12 mW) and of the encoder, registers and clock spine (0.10 mW), which are not built yet, the converter comes to 1.315 mW at nominal ibias against the 1.35 mW that keeps 10% of the row for extraction, and to 1.436 mW at 120% ibias against the 1.5 mW row. So 0.064 mW, 4.3% of the row, is left at 120% ibias for what extraction, the drawn wiring and the encoder's own figure add. ``bleed`` would have taken 0.034 mW of the margin at nominal ibias and left 0.024 mW at 120%.
+The chosen design stays within the split of the architecture note (Budgets), so no power was moved from the encoder's or the margin's share. Its array takes 1.095 mW at ff_hot, its worst corner, against 1.10 mW. With the budgets of the ladders (0.12 mW) and of the encoder, registers and clock spine (0.10 mW), which are not built yet, the converter comes to 1.315 mW at nominal ibias against the 1.35 mW that keeps 10% of the row for extraction, and to 1.436 mW at 120% ibias against the 1.5 mW row. So 0.064 mW, 4.3% of the row, is left at 120% ibias for what extraction, the drawn wiring and the encoder's own figure add. ``bleed`` would have taken 0.029 mW of the margin at nominal ibias and left 0.024 mW at 120%.
 
 
 Tables
