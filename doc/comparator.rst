@@ -687,7 +687,7 @@ Method
 - End pull is the shift of comparator 31's latch-input crossing against a string with nine dummies and no termination, at the gated corners.
 - G, tau_eq and kick_shift_mv come from the static study's own functions on each design.
 - Where a stage has a bleed (ihp-sg13g2, ``bleed`` and ``trimmed``), the hand time constant takes R_load as the drop over the load's own current, the tail current less the bleed's, and C_out counts the bleed's drain. The reference's pbias branch draws from its own source, whose charge in the power deck is counted once for the array beside the ibias current. The bleeds' saturation margins are printed beside those of the pairs and tails but are not judged: the rule of the architecture note (Bias) names the pairs and tails, and what a bleed in triode costs shows in G and tau_eq, which are read at every corner.
-- The clocked decks run with ngspice's KLU solver. On ihp-sg13g2 the StrongARMs with a narrow tail stopped single decks with "timestep too small" in a decision near a threshold, and which decks stopped changed with the solver options: three of the first 24 code-width decks of ``buffered`` under KLU alone, a memory deck of ``bleed`` under the default solver, another code-width deck of ``buffered`` under KLU with Gear integration, and four code-width decks under KLU with reltol=1e-4. Of these four, three ran to their end with Gear added, and the fourth ran with a shunt of 1e15 ohm from every node to ground instead. None of these runs is recorded. So a deck that stops is run again whole by ``nyatile.comparator.study.closure.solver``, first with Gear integration and then with that shunt (1 fA at 1 V) in place of Gear, and each record names the decks that were run again and the option that ran them to their end. A deck that stops under all three fails the study. The CPU time of a run that stopped is not counted.
+- The clocked decks run with ngspice's KLU solver. On ihp-sg13g2 the StrongARMs with a narrow tail stopped single decks with "timestep too small" in a decision near a threshold, and which decks stopped changed with the solver options. In whole runs of the study that stopped and left no record, three of the first 24 code-width decks of ``buffered`` stopped under KLU alone (commit ed81660), a memory deck of ``bleed`` under the default solver (5d34735), another code-width deck of ``buffered`` under KLU with Gear integration (a6332e7), and four code-width decks of ``buffered`` and ``trimmed`` under KLU with reltol=1e-4 (87641ab). Single decks of these were then run alone under other options: of the last four, three ran to their end with Gear added, and the fourth only with a shunt of 1e15 ohm from every node to ground. Those single runs are not recorded either. So a deck that stops is run again whole by ``nyatile.comparator.study.closure.solver``, first with Gear integration and then with that shunt (1 fA at 1 V) in place of Gear, and each record names the decks that were run again and the option that ran them to their end. A deck that stops under all three fails the study. The CPU time of a run that stopped is not counted.
 
 Choice
 ~~~~~~
@@ -788,7 +788,7 @@ Attempt 2, the latch alone
 Why the gain does not follow the latch
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-A static stage with resistive loads has G = gm R_load, and its load carries one tail current at balance, so G = (gm/ID) V_drop / 2 with V_drop = R_load I_tail. The pair already runs at gm/ID of about 23.6 (attempt 1 at tt: G 1.95 over 22.0 kohm at 3.75 uA a device), near the weak-inversion limit, and the headroom rule bounds the drop (0.25 V at 120% ibias and the high-resistance corner). So G stays near 1.95 at tt whatever the current. The bandwidth rule is far from binding there: tau_eq with the wiring allowance was 1.15 ns at ss_hot in attempt 1 and 1.59 ns in attempt 2, whose latch input is twice as large.
+A static stage with resistive loads has G = gm R_load, and its load carries one tail current at balance, so G = (gm/ID) V_drop / 2 with V_drop = R_load I_tail. The pair already runs at gm/ID of about 21.7 (attempt 1's record at tt: G 1.95 over 22.0 kohm, with 4.08 uA a device from a tail of 8.16 uA), near the weak-inversion limit, and the headroom rule bounds the drop (0.25 V at 120% ibias and the high-resistance corner). So G stays near 1.95 at tt whatever the current. The bandwidth rule is far from binding there: tau_eq with the wiring allowance was 1.15 ns at ss_hot in attempt 1 and 1.59 ns in attempt 2, whose latch input is twice as large.
 
 A PMOS bleed from vdda to each output carries part of the load node's current past the load, so a longer load gives more gain at the same drop. Then tau_p = R_load C_out binds instead, and G / tau_p = gm / C_out: at the bandwidth rule, G grows only with gm, that is with tail current, or with less C_out. The latch's input capacitance C_L is part of C_out, its offset falls as 1 / sqrt(C_L) while G falls as 1 / (C_0 + C_L), so the latch's share over G is least near C_L = C_0, the rest of C_out (nyatile-flash architecture, Preamp bandwidth and recovery).
 
@@ -821,7 +821,7 @@ Costed and not run
 
 - The clocked integrating first stage (candidate 3 of the preamp study) gave a gain of 0.99 at tt and 0.66 at ss_hot at the hand-over on ihp-sg13g2 and took 1.15 mW for 31 comparators at the split's area before any latch (Clocked preamp candidates above). A gain below 1 would not divide the latch's share at all, and its power alone passes what the row leaves beside the latches, so it was not run again.
 - A second static stage took 0.31 to 0.34 mW for 31 (nyatile-flash architecture, Latch), about the whole room that the bleed designs leave under the row at 120% ibias, and was not run.
-- A termination without any dummy was run once on ``trimmed`` in the working tree for its end pull alone, and pulled threshold 31 by about half an LSB. That run is not recorded.
+- A termination without any dummy was run once on ``trimmed`` in the working tree for its end pull alone, and missed the 0.05 LSB by far. That run is not recorded, so its figure is not given.
 
 Choice
 ^^^^^^

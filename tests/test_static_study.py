@@ -253,6 +253,8 @@ def test_a_bleed_s_current_bypasses_the_load_and_its_margin_reads_by_magnitude()
     # two fingers of 1.5 uA, of either sign
     assert bleed_current(values, "ihp-sg13g2", stage, 1) == pytest.approx(3.0e-6)
     assert bleed_current(values, "ihp-sg13g2", SimpleNamespace(bleed=None), 1) == 0.0
-    assert margin(values, "ihp-sg13g2", "s1p") == pytest.approx(0.08)
+    assert margin(values, "ihp-sg13g2", "s1p", "pmos") == pytest.approx(0.08)
+    # an NMOS whose VDS came out negative still reads a negative margin
+    assert margin({"s1a_vds": -0.20, "s1a_vdss": 0.12}, "ihp-sg13g2", "s1a") == pytest.approx(-0.32)
     with pytest.raises(KeyError):
         bleed_current({"s1p_vds": -0.2}, "ihp-sg13g2", stage, 1)

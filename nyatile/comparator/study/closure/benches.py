@@ -204,14 +204,15 @@ def margin_parts(design):
 
 
 def margins_deck(string, vdd, ks, ibias_scale=1.0):
-    """VDS - VDSAT by magnitude of both pairs, both tails and any bleeds of each comparator in ks, at the input of
-    the read threshold."""
+    """VDS - VDSAT of both pairs, both tails and any bleeds of each comparator in ks, at the input of the read
+    threshold; on the PMOS bleeds by magnitude, since their VDS is negative."""
     names = string.kit.operating_point
     lines = ["op"]
     for k in ks:
         for short, (device, kind) in margin_parts(string.design).items():
             path = string.device(device, k, kind)
-            lines += [f"let m{tag(k)}_{short} = abs({path}[vds]) - abs({path}[{names['vdsat']}])",
-                      f"print m{tag(k)}_{short}"]
+            margin = (f"abs({path}[vds]) - abs({path}[{names['vdsat']}])" if kind == "pmos"
+                      else f"{path}[vds] - {path}[{names['vdsat']}]")
+            lines += [f"let m{tag(k)}_{short} = {margin}", f"print m{tag(k)}_{short}"]
     body = netlist(string, clock="0", ibias_scale=ibias_scale) + latch_nodesets(string, vdd)
     return body + ".control\n" + "\n".join(lines) + "\n.endc\n"

@@ -135,9 +135,11 @@ def drain(values, kit, short):
     return junction, overlap
 
 
-def margin(values, kit, short):
-    """VDS - VDSAT, by magnitude, so that it reads the same on a PMOS."""
-    return abs(device(values, kit, short, "vds")) - abs(device(values, kit, short, "vdsat"))
+def margin(values, kit, short, kind="nmos"):
+    """VDS - VDSAT; on a PMOS by magnitude, whose VDS is negative, so that a reversed NMOS still reads negative."""
+    if kind == "pmos":
+        return abs(device(values, kit, short, "vds")) - abs(device(values, kit, short, "vdsat"))
+    return device(values, kit, short, "vds") - device(values, kit, short, "vdsat")
 
 
 def output_parts(values, kit, design, index, candidate):

@@ -69,7 +69,7 @@ def operating(chosen, log, corner_name, scale=1.0):
     figures["tau_eq_drawn_ns"] = figures["tau_eq_ns"] * drawn / figures["hand_tau_ns"]
     figures["tail_ua"] = figures["stages"][0]["current_ua"] / 2
     if bled(design):
-        figures["margin_bleed_mv"] = 1e3 * margin(values, kit, "s1p")
+        figures["margin_bleed_mv"] = 1e3 * margin(values, kit, "s1p", "pmos")
         figures["bleed_ua"] = 1e6 * bleed_current(values, kit, design.stages[0], 1)
         figures["reference_branch_ua"] = 1e6 * abs(values["ref_mirror_id"])
     figures["power_mw"] = power_mw(chosen, figures, supply_v, scale)
