@@ -4,7 +4,7 @@ import pytest
 
 from nyatile.cells.circuit import CircuitError
 from nyatile.cells.spice import subcircuit
-from nyatile.comparator.circuit import Design, Device, NandLatch, Resistor, StaticStage, StrongArm, comparator
+from nyatile.comparator.circuit import Design, Device, NandLatch, Resistor, StaticStage, StrongArm, comparator, halved
 
 
 def design(kit, average=None, stages=1):
@@ -36,11 +36,20 @@ def test_fingers_are_repeated_instances_and_no_multiplier(kit):
     assert len(loads) == 6
 
 
-def test_averaged_stage_has_its_neighbour_ports(kit):
+def test_averaged_stage_holds_half_a_resistor_toward_each_neighbour(kit):
     circuit = comparator(kit, design(kit, Resistor(kit.res_unit[0], 1.0)))
-    assert {"p1p", "p1n", "p1p_next", "p1n_next"} <= set(circuit.ports)
+    pins = {"p1p_above", "p1n_above", "p1p_below", "p1n_below"}
+    assert pins <= set(circuit.ports) and not {"p1p", "p1n"} & set(circuit.ports)
     averaging = [device for device in circuit.devices if device.name.startswith("S1R")]
-    assert {device.nets["n"] for device in averaging} == {"p1p_next", "p1n_next"}
+    assert sorted((device.nets["p"], device.nets["n"]) for device in averaging) == [
+        ("p1n", "p1n_above"), ("p1n", "p1n_below"), ("p1p", "p1p_above"), ("p1p", "p1p_below")]
+    assert {device.params["l"] for device in averaging} == {0.5}
+
+
+def test_a_half_of_even_segments_takes_half_of_them_and_of_odd_ones_half_their_length():
+    assert halved(Resistor(0.35, 45.0, 4), 0.005) == Resistor(0.35, 45.0, 2)
+    assert halved(Resistor(0.35, 45.0, 3), 0.005) == Resistor(0.35, 22.5, 3)
+    assert halved(Resistor(0.5, 24.01), 0.005) == Resistor(0.5, 12.005)
 
 
 def test_two_stages_chain_and_the_latch_reads_the_last(kit):

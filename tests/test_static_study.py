@@ -3,6 +3,7 @@ import math
 import pytest
 
 from nyatile.comparator.designs import bias_reference
+from nyatile.comparator.designs import chosen as chosen_design
 from nyatile.comparator.study.static.candidates import candidate
 from nyatile.comparator.study.static.common_mode import propose
 from nyatile.comparator.study.static.faults import caught
@@ -165,15 +166,16 @@ def test_a_comparator_takes_the_charges_of_the_nearest_measured_one(k, measured)
 
 # NETLISTS
 
-def test_end_string_joins_each_output_to_the_next_comparator(kit):
+def test_end_string_joins_each_half_resistor_to_the_next_comparators(kit):
     chosen = candidate(kit.name, 1)
     text = netlist(end_string(chosen))
     lines = [line.split() for line in text.split("\n") if line.startswith("xc")]
     assert len(lines) == chosen.below + 1 + chosen.dummies
     named = {words[0]: words for words in lines}
-    assert named["xc30"][-3:-1] == ["p1p_31", "p1n_31"]
-    top = f"xc{31 + chosen.dummies}"
-    assert named[top][-5:-1] == [f"p1p_{31 + chosen.dummies}", f"p1n_{31 + chosen.dummies}"] * 2
+    assert named["xc30"][-5:-1] == ["a1p_30", "a1n_30", "a1p_29", "a1n_29"]
+    assert named["xc31"][-3:-1] == ["a1p_30", "a1n_30"]
+    top = 31 + chosen.dummies
+    assert named[f"xc{top}"][-5:-3] == [f"a1p_{top}", f"a1n_{top}"]
 
 
 def test_middle_string_is_centred_on_its_comparator(kit):
@@ -258,3 +260,11 @@ def test_a_bleed_s_current_bypasses_the_load_and_its_margin_reads_by_magnitude()
     assert margin({"s1a_vds": -0.20, "s1a_vdss": 0.12}, "ihp-sg13g2", "s1a") == pytest.approx(-0.32)
     with pytest.raises(KeyError):
         bleed_current({"s1p_vds": -0.2}, "ihp-sg13g2", stage, 1)
+
+
+def test_termination_hangs_on_the_outer_halves_of_the_end_dummies(kit):
+    chosen = chosen_design(kit.name)
+    top = netlist(end_string(chosen))
+    bottom = netlist(end_string(chosen, read=1))
+    assert f"xend_top vdda a1n_{31 + chosen.dummies} 0" in top and "xend_bottom" not in top
+    assert f"xend_bottom vdda a1p_m{chosen.dummies} 0" in bottom and "xend_top" not in bottom

@@ -104,7 +104,7 @@ class Builder:
 
     def resistor(self, stem, resistor, p, n):
         p, n = (self.rail if net == "vdda" else net for net in (p, n))
-        nodes = [p] + [f"{stem.lower()}_{p}_{index}" for index in range(1, resistor.segments)] + [n]
+        nodes = [p] + [f"{stem.lower()}_{p}_{n}_{index}" for index in range(1, resistor.segments)] + [n]
         for first, second in zip(nodes, nodes[1:]):
             self.circuit.add(self.name(stem), "res", {"p": first, "n": second, "b": "vss"}, w=resistor.w, l=resistor.l)
 
@@ -134,8 +134,18 @@ def static_stage(builder, stage, index, inputs, outputs):
         builder.mos(f"{tag}P", "pmos", stage.bleed.source, op, "pbias", "vdda")
         builder.mos(f"{tag}P", "pmos", stage.bleed.source, on, "pbias", "vdda")
     if stage.average:
-        builder.resistor(f"{tag}R", stage.average, op, f"{op}_next")
-        builder.resistor(f"{tag}R", stage.average, on, f"{on}_next")
+        # half toward each neighbour, so that upright and mirrored cells join the same way
+        half = halved(stage.average, builder.circuit.kit.grid)
+        for node in (op, on):
+            builder.resistor(f"{tag}R", half, node, f"{node}_above")
+            builder.resistor(f"{tag}R", half, node, f"{node}_below")
+
+
+def halved(resistor, grid):
+    """Half of a resistor: half its segments where they are even, else every segment at half length."""
+    if resistor.segments % 2 == 0:
+        return Resistor(resistor.w, resistor.l, resistor.segments // 2)
+    return Resistor(resistor.w, round(resistor.l / 2 / grid) * grid, resistor.segments)
 
 
 def strong_arm(builder, latch, inp, inn, outp, outn):
@@ -179,7 +189,7 @@ def ports(design):
         names.remove("bias")
     averaged = [index for index, stage in enumerate(design.stages, 1) if getattr(stage, "average", None)]
     for index in averaged:
-        names += [f"p{index}p", f"p{index}n", f"p{index}p_next", f"p{index}n_next"]
+        names += [f"p{index}p_above", f"p{index}n_above", f"p{index}p_below", f"p{index}n_below"]
     if bled(design):
         names.append("pbias")
     return names + list(design.extra_ports)
@@ -193,10 +203,12 @@ def bled(design):
 RAILS = ("preamp", "latch", "buffers", "hold")
 
 
-def comparator(kit, design, rails=False):
+def comparator(kit, design, rails=False, name=None):
     """The comparator of a design as a circuit: preamp stages, StrongARM latch, buffers and NAND hold latch.
 
-    q is high when vinp - vinn lies above rp - rn. Stage outputs are p1p and p1n, p2p and p2n, and so on.
+    q is high when vinp - vinn lies above rp - rn. Stage outputs are p1p and p1n, p2p and p2n, and so on; an
+    averaged stage brings out the far ends of its half resistors toward comparator k + 1 (p1p_above, p1n_above)
+    and toward comparator k - 1 (p1p_below, p1n_below).
     With rails, the preamp's loads, the latch, buffers and hold latch draw from ports vdda_preamp, vdda_latch,
     vdda_buffers and vdda_hold, so that a bench reads each part's supply current; the cell itself has one vdda.
     """
@@ -206,7 +218,7 @@ def comparator(kit, design, rails=False):
     if rails:
         names = [name for name in names if name != "vdda"]
         names += [f"vdda_{part}" for part in RAILS if part != "buffers" or design.buffers]
-    circuit = Circuit(design.name, kit, names)
+    circuit = Circuit(name or design.name, kit, names)
     builder = Builder(circuit)
     rail = (lambda part: f"vdda_{part}") if rails else (lambda part: "vdda")
     builder.rail = rail("preamp")

@@ -45,8 +45,11 @@ class String:
 
     def output(self, k, side, stage=None):
         stage = stage or len(self.design.stages)
-        node = f"p{stage}{side}"
-        return f"{node}_{tag(k)}" if self.averaged(stage) else f"xc{tag(k)}.{node}"
+        return f"xc{tag(k)}.p{stage}{side}"
+
+    def joint(self, k, side, stage=1):
+        """The net where comparator k's half averaging resistor meets comparator k + 1's."""
+        return f"a{stage}{side}_{tag(k)}"
 
     def averaged(self, stage):
         return getattr(self.design.stages[stage - 1], "average", None) is not None
@@ -85,8 +88,8 @@ def instance(string, k):
     for index, stage in enumerate(design.stages, 1):
         if getattr(stage, "average", None) is None:
             continue
-        after = k + 1 if k < string.last else k
-        words += [f"p{index}p_{tag(k)}", f"p{index}n_{tag(k)}", f"p{index}p_{tag(after)}", f"p{index}n_{tag(after)}"]
+        words += [string.joint(k, "p", index), string.joint(k, "n", index),
+                  string.joint(k - 1, "p", index), string.joint(k - 1, "n", index)]
     if bled(design):
         words.append("pbias")
     if string.split:
@@ -114,8 +117,9 @@ def taps(string, k):
 
 
 def terminations(string):
-    """The array ends' termination: a resistor from the top dummy's n output and from the bottom dummy's p output
-    to vdda, standing for the saturated neighbour beyond each end. Only a string that reaches an end has one."""
+    """The array ends' termination: a resistor to vdda from the outer half averaging resistor of the top dummy's n
+    output and of the bottom dummy's p output, standing for the saturated neighbour beyond each end. Only a string
+    that reaches an end has one; the outer halves of a string that stops short of an end are left open."""
     candidate = string.candidate
     if candidate.termination is None:
         return []
@@ -124,9 +128,9 @@ def terminations(string):
     lines = [subcircuit(circuit.check())]
     top, bottom = 31 + candidate.dummies, 1 - candidate.dummies
     if string.last == top:
-        lines.append(f"xend_top vdda {string.output(top, 'n', 1)} 0 {circuit.name}")
+        lines.append(f"xend_top vdda {string.joint(top, 'n')} 0 {circuit.name}")
     if string.first == bottom:
-        lines.append(f"xend_bottom vdda {string.output(bottom, 'p', 1)} 0 {circuit.name}")
+        lines.append(f"xend_bottom vdda {string.joint(bottom - 1, 'p')} 0 {circuit.name}")
     return lines
 
 

@@ -72,9 +72,9 @@ def instance(design, probe=True):
     pins = "vinp vinn rp rn clk" + (" bias" if biased else "") + " q qb vdda 0"
     averaged = [index for index, stage in enumerate(design.stages, 1) if getattr(stage, "average", None)]
 
-    # the averaging resistors of a comparator alone end on its own outputs
+    # the half averaging resistors of a comparator alone end on its own open joints
     for index in averaged:
-        pins += f" xc_p{index}p xc_p{index}n xc_p{index}p xc_p{index}n"
+        pins += f" xc_a{index}p xc_a{index}n xc_a{index}p xc_a{index}n"
     if probe:
         pins += " " + " ".join(probe_pins(design))
         index = clocked_index(design)
@@ -94,7 +94,7 @@ def stage_input(design):
     index = clocked_index(design)
     if index == 1:
         return None
-    return f"xc_p{index - 1}p", f"xc_p{index - 1}n"
+    return f"xc.p{index - 1}p", f"xc.p{index - 1}n"
 
 
 def energy_control(kit, name, design, overdrive=OVERDRIVE):
