@@ -5,17 +5,22 @@ from pathlib import Path
 
 import pytest
 
+from nyatile.cells.spice import subcircuit
+from nyatile.comparator.cell import comparator_cell
 from nyatile.comparator.designs import chosen
 from nyatile.comparator.study.patched import PATCHES, PatchError, patched_copy, run_in_copy
 from nyatile.comparator.study.static.candidates import candidate
-from nyatile.comparator.study.static.faults import PATCH_DNL, PATCH_OFFSET, decks, fault_jobs
+from nyatile.comparator.study.static.faults import PATCH_READ, decks, fault_jobs
 
 ROOT = Path(__file__).resolve().parents[1]
+PATCH_OFFSET = ROOT / "tests/faults/half_width_input_offset.patch"      # the sign-off benches' comparator 31
 NETLISTS = """
 import json, sys
 import nyatile
 from nyatile.cells.spice import subcircuit
 from nyatile.comparator.circuit import comparator
+from nyatile.cells.spice import subcircuit
+from nyatile.comparator.cell import comparator_cell
 from nyatile.comparator.designs import chosen
 from nyatile.comparator.study.string import middle_string, netlist
 from nyatile.kits import get_kit
@@ -40,7 +45,7 @@ def device_lines(text, stem):
 
 # PATCHES ON A COPY
 
-@pytest.mark.parametrize("patch", [PATCH_OFFSET, PATCH_DNL], ids=["offset", "read_comparator"])
+@pytest.mark.parametrize("patch", [PATCH_OFFSET, PATCH_READ], ids=["offset", "read_comparator"])
 def test_each_fault_patch_says_it_is_a_deliberate_test_bug_and_applies_to_a_clean_tree(patch, tmp_path):
     assert patch.read_text().startswith("Deliberate test bug")
     done = subprocess.run(["git", "apply", "--check", str(patch)], cwd=ROOT, capture_output=True, text=True)
@@ -53,15 +58,40 @@ def test_the_package_holds_no_planted_fault():
     assert planted == []
 
 
-def test_the_offset_patch_halves_s1a_of_the_cell_and_nothing_else(kit, tmp_path):
-    clean = netlists(ROOT, kit)["cell"]
-    broken = netlists(patched_copy(PATCH_OFFSET, tmp_path / "copy"), kit)["cell"]
-    changed = [(old, new) for old, new in zip(clean.split("\n"), broken.split("\n")) if old != new]
-    assert len(clean.split("\n")) == len(broken.split("\n"))
-    assert changed and all(old.startswith("XS1A") and new.startswith("XS1A") for old, new in changed)
-    assert len(changed) == len(device_lines(clean, "XS1A"))
+DECKS = """
+import json, sys
+import nyatile
+from nyatile.comparator.decks import offset_deck
+print(json.dumps({"package": nyatile.__file__, "deck": offset_deck(sys.argv[1])}))
+"""
+
+
+def test_the_offset_patch_halves_s1a1_of_comparator_31_of_the_offset_bench_and_nothing_else(kit, tmp_path):
+    from nyatile.comparator.decks import offset_deck
+    clean = offset_deck(kit.name).split("\n")
+    copy = patched_copy(PATCH_OFFSET, tmp_path / "copy")
+    done = subprocess.run([sys.executable, "-c", DECKS, kit.name], cwd=copy, capture_output=True, text=True,
+                          env={"PYTHONPATH": str(copy), "PATH": "/usr/bin:/bin"})
+    assert done.returncode == 0, done.stderr
+    found = json.loads(done.stdout)
+    assert Path(found["package"]).resolve().is_relative_to(copy.resolve())
+    broken = found["deck"].split("\n")
+    first = broken.index(f"* comparator_s1a1_half on {kit.name}, written by nyatile.cells.spice")
+    last = broken.index(".ends comparator_s1a1_half")
+    assert broken[last + 1] == ""
+    block, rest = broken[first:last + 1], broken[:first] + broken[last + 2:]
+
+    # the string differs only in comparator 31's cell
+    assert [line.split()[0] for line in rest if line.endswith(" comparator_s1a1_half")] == ["xc31"]
+    assert [line.replace("comparator_s1a1_half", "comparator") for line in rest] == clean
+
+    # the copy differs from the cell in S1A1 alone, at half width
+    cell = subcircuit(comparator_cell(kit)).strip().split("\n")
+    changed = [(old, new) for old, new in zip(cell, [line.replace("comparator_s1a1_half", "comparator") for line in block])
+               if old != new]
     width = chosen_width(kit)
-    assert all(f"w={width / 2:g}" in new and f"w={width:g}" in old for old, new in changed)
+    assert len(block) == len(cell) and len(changed) == 1
+    assert changed[0][1].startswith("XS1A1 ") and f"w={width / 2:g}" in changed[0][1] and f"w={width:g}" in changed[0][0]
 
 
 def chosen_width(kit):
@@ -70,7 +100,7 @@ def chosen_width(kit):
 
 def test_the_read_comparator_patch_adds_a_half_width_copy_for_the_read_comparator_only(kit, tmp_path):
     clean = netlists(ROOT, kit)
-    broken = netlists(patched_copy(PATCH_DNL, tmp_path / "copy"), kit)["string"].split("\n")
+    broken = netlists(patched_copy(PATCH_READ, tmp_path / "copy"), kit)["string"].split("\n")
     name = chosen(kit.name).design.name
     first = broken.index(f"* {name}_fault on {kit.name}, written by nyatile.cells.spice")
     last = broken.index(f".ends {name}_fault")
@@ -94,7 +124,7 @@ def test_the_read_comparator_patch_adds_a_half_width_copy_for_the_read_comparato
 
 def test_a_patch_that_does_not_apply_is_refused(tmp_path):
     garbled = tmp_path / "garbled.patch"
-    garbled.write_text(PATCH_OFFSET.read_text().replace("builder.mos(f\"{tag}A\"", "builder.mos(f\"{tag}Q\""))
+    garbled.write_text(PATCH_OFFSET.read_text().replace("line = read_ground(line)", "line = read_grounds(line)"))
     with pytest.raises(PatchError, match="does not apply"):
         patched_copy(garbled, tmp_path / "copy")
 
@@ -114,5 +144,5 @@ def test_the_fault_jobs_are_the_healthy_benches_written_by_the_patched_copies(ki
     assert jobs["fault_healthy"] == healthy["offset"] and jobs["fault_middle_healthy"] == healthy["middle"]
     assert jobs["fault_offset"] != healthy["offset"] and jobs["fault_middle"] != healthy["middle"]
     assert f"{chosen.design.name}_fault" in jobs["fault_middle"]
-    assert sorted(path.name for path in tmp_path.iterdir()) == sorted([PATCH_OFFSET.stem, PATCH_DNL.stem])
-    assert PATCH_OFFSET.parent == PATCHES
+    assert sorted(path.name for path in tmp_path.iterdir()) == [PATCH_READ.stem]
+    assert PATCH_READ.parent == PATCHES

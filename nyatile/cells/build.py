@@ -3,6 +3,8 @@ import os
 import sys
 from pathlib import Path
 
+from ..comparator.cell import comparator_cell, reference_cell
+from ..comparator.decks import DECKS
 from ..kits import KitError, get_kit
 from .circuit import CircuitError
 from .layout import LayoutError
@@ -35,6 +37,11 @@ def library(kit):
     ]
 
 
+def schematics(kit):
+    """Cells that have a circuit and no drawing yet, written as netlists alone."""
+    return [comparator_cell(kit), reference_cell(kit)]
+
+
 class BuildError(ValueError):
     pass
 
@@ -65,7 +72,8 @@ def check_out(out, names):
 
 
 def write(views, out):
-    """The views of each cell, the stale ring manifests gone first; a failure is a BuildError."""
+    """The views of each cell, the stale ring manifests gone first; a failure is a BuildError. A cell without a
+    drawing has its netlist alone."""
     out = Path(out)
     try:
         out.mkdir(parents=True, exist_ok=True)
@@ -73,7 +81,8 @@ def write(views, out):
             stale.unlink()
         for name, netlist, canvas in views:
             (out / f"{name}.spice").write_text(netlist)
-            canvas.write(out / f"{name}.gds")
+            if canvas is not None:
+                canvas.write(out / f"{name}.gds")
     except OSError as failure:
         refuse_out(out, f"{str(failure.filename)!r} cannot be written ({failure.strerror})")
 
@@ -87,10 +96,25 @@ def build(kit_name, out):
     """Every cell of the library drawn in memory first, so a refused cell leaves no file behind."""
     kit = get_kit(kit_name)
     primitives = library(kit)
-    check_out(out, [primitive.name for primitive in primitives])
-    drawn = views(primitives)
+    circuits = schematics(kit)
+    check_out(out, [primitive.name for primitive in primitives] + [circuit.name for circuit in circuits])
+    drawn = views(primitives) + [(circuit.name, subcircuit(circuit), None) for circuit in circuits]
+    decks = {f"{bench}.sp": deck(kit.name) for bench, deck in DECKS.items()}
     write(drawn, out)
-    return [name for name, _, _ in drawn]
+    write_decks(decks, out)
+    return [name for name, _, _ in drawn] + list(decks)
+
+
+def write_decks(decks, out):
+    """The sign-off decks of the cells, which the configurations read from the build."""
+    for name, text in decks.items():
+        target = Path(out) / name
+        if target.exists() and not target.is_file():
+            refuse_out(out, f"{str(target)!r} is not a file, where a deck is written")
+        try:
+            target.write_text(text)
+        except OSError as failure:
+            refuse_out(out, f"{str(failure.filename)!r} cannot be written ({failure.strerror})")
 
 
 def main(argv=None):

@@ -129,12 +129,12 @@ def chosen(kit_name):
         raise KeyError(f"no comparator design on kit {kit_name!r}") from None
 
 
-def bias_reference(kit, design):
+def bias_reference(kit, design, name=None):
     """The diode-connected NMOS that sets the tail gate line, of the first tail's size, and where the first stage
     has a bleed, the NMOS mirror and PMOS diode that set the pbias line from it."""
     tail = design.stages[0].tail
     bleed = next((stage.bleed for stage in design.stages if getattr(stage, "bleed", None)), None)
-    circuit = Circuit(f"{design.name}_bias", kit, reference_ports(design))
+    circuit = Circuit(name or f"{design.name}_bias", kit, reference_ports(design))
     for finger in range(1, tail.fingers + 1):
         circuit.add(f"XB{finger}", "nmos", {"d": "bias", "g": "bias", "s": "vss", "b": "vss"}, w=tail.w, l=tail.l)
     if bleed:

@@ -82,7 +82,8 @@ def middle_string(candidate, read=16, span=None):
 
 # NETLIST
 
-def instance(string, k):
+def instance(string, k, cell=None):
+    """Comparator k on its taps and joints, as the subcircuit of its design or as the named cell."""
     design = string.design
     words = ["vinp", "vinn", f"rp{tag(k)}", f"rn{tag(k)}", "clk", "bias", f"q{tag(k)}", f"qb{tag(k)}", "vdda", "0"]
     for index, stage in enumerate(design.stages, 1):
@@ -96,7 +97,7 @@ def instance(string, k):
         words[4] = f"clk{tag(k)}" if k == string.read else "clk"
         words.remove("vdda")
         words += [f"vdda_{part}{tag(k)}" if k == string.read else "vdda" for part in rails(design)]
-    return f"xc{tag(k)} {' '.join(words)} {design.name}"
+    return f"xc{tag(k)} {' '.join(words)} {cell or design.name}"
 
 
 def rails(design):

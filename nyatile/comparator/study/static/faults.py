@@ -13,8 +13,7 @@ from .candidates import candidate
 from .figures import Job, StudyError, read, vdd, verdict
 from .offset import code_width_sigma, sample
 
-PATCH_OFFSET = PATCHES / "half_width_input_offset.patch"       # S1A of every comparator
-PATCH_DNL = PATCHES / "half_width_read_comparator.patch"       # S1A of the read comparator of a string
+PATCH_READ = PATCHES / "half_width_read_comparator.patch"      # S1A of the read comparator of a study string
 WINDOW = 0.06               # V either side of the threshold searched
 NEIGHBOURS = range(14, 19)
 SPREAD_MV = 12.0            # offset_spread: mean +- 3 sigma within this
@@ -39,8 +38,8 @@ def fault_jobs(chosen, folder):
     """The same benches written by this package and by copies with the fault patches applied."""
     healthy = decks(chosen)
     try:
-        broken_offset = patched_decks(chosen, PATCH_OFFSET, folder)["offset"]
-        broken_middle = patched_decks(chosen, PATCH_DNL, folder)["middle"]
+        broken = patched_decks(chosen, PATCH_READ, folder)
+        broken_offset, broken_middle = broken["offset"], broken["middle"]
     except (PatchError, KeyError) as error:
         raise StudyError(f"no fault decks: {error}") from None
     if broken_offset == healthy["offset"] or broken_middle == healthy["middle"]:

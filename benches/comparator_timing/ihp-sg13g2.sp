@@ -1,0 +1,168 @@
+* comparator timing on ihp-sg13g2, written by nyatile.comparator.decks
+.options klu pivrel=0.1
+.param vcm=0.68 ibias=8.5e-06
+vdd vdda 0 {vdd}
+ib vdda bias {ibias}
+xbias bias pbias vdda 0 bias_reference
+vtr tr 0 dc 0
+vfc fc 0 dc 0 ac 1
+vw w 0 pulse(1 0 1.5e-09 20p 20p 1 2)
+bip sp 0 v = 0.68 + (v(tr) * (1 - v(w)) + v(fc) * v(w)) / 2
+bim sn 0 v = 0.68 - (v(tr) * (1 - v(w)) + v(fc) * v(w)) / 2
+rip sp vinp 50
+rim sn vinn 50
+vclk clk 0 dc 0 pulse(0 {vdd} 0.5n 50p 50p 4.95n 10n)
+vvss_read vss_read 0 0
+* end_termination on ihp-sg13g2, written by nyatile.cells.spice
+.subckt end_termination p n vss
+XR1 p r_p_n_1 vss rppd w=0.5u l=51u
+XR2 r_p_n_1 r_p_n_2 vss rppd w=0.5u l=51u
+XR3 r_p_n_2 r_p_n_3 vss rppd w=0.5u l=51u
+XR4 r_p_n_3 n vss rppd w=0.5u l=51u
+.ends end_termination
+
+xend_top vdda a1n_32 0 end_termination
+vrp26 rp26 0 {vcm - 0.2 + 0.325 + 0}
+vrn26 rn26 0 {vcm + 0.2 - 0.325}
+xc26 vinp vinn rp26 rn26 clk bias q26 qb26 vdda 0 a1p_26 a1n_26 a1p_25 a1n_25 pbias comparator
+vrp27 rp27 0 {vcm - 0.2 + 0.3375 + 0}
+vrn27 rn27 0 {vcm + 0.2 - 0.3375}
+xc27 vinp vinn rp27 rn27 clk bias q27 qb27 vdda 0 a1p_27 a1n_27 a1p_26 a1n_26 pbias comparator
+vrp28 rp28 0 {vcm - 0.2 + 0.35 + 0}
+vrn28 rn28 0 {vcm + 0.2 - 0.35}
+xc28 vinp vinn rp28 rn28 clk bias q28 qb28 vdda 0 a1p_28 a1n_28 a1p_27 a1n_27 pbias comparator
+vrp29 rp29 0 {vcm - 0.2 + 0.3625 + 0}
+vrn29 rn29 0 {vcm + 0.2 - 0.3625}
+xc29 vinp vinn rp29 rn29 clk bias q29 qb29 vdda 0 a1p_29 a1n_29 a1p_28 a1n_28 pbias comparator
+vrp30 rp30 0 {vcm - 0.2 + 0.375 + 0}
+vrn30 rn30 0 {vcm + 0.2 - 0.375}
+xc30 vinp vinn rp30 rn30 clk bias q30 qb30 vdda 0 a1p_30 a1n_30 a1p_29 a1n_29 pbias comparator
+vrp31 rp31 0 {vcm - 0.2 + 0.3875 + 0}
+vrn31 rn31 0 {vcm + 0.2 - 0.3875}
+xc31 vinp vinn rp31 rn31 clk bias q31 qb31 vdda vss_read a1p_31 a1n_31 a1p_30 a1n_30 pbias comparator
+vrp32 rp32 0 {vcm - 0.2 + 0.4 + 0}
+vrn32 rn32 0 {vcm + 0.2 - 0.4}
+xc32 vinp vinn rp32 rn32 clk bias q32 qb32 vdda 0 a1p_32 a1n_32 a1p_31 a1n_31 pbias comparator
+.nodeset v(xc26.lp)=0 v(xc26.ln)=1.08 v(q26)=1.08 v(qb26)=0 v(xc27.lp)=0 v(xc27.ln)=1.08 v(q27)=1.08 v(qb27)=0 v(xc28.lp)=0 v(xc28.ln)=1.08 v(q28)=1.08 v(qb28)=0 v(xc29.lp)=0 v(xc29.ln)=1.08 v(q29)=1.08 v(qb29)=0 v(xc30.lp)=0 v(xc30.ln)=1.08 v(q30)=1.08 v(qb30)=0 v(xc31.lp)=0 v(xc31.ln)=1.08 v(q31)=1.08 v(qb31)=0 v(xc32.lp)=1.08 v(xc32.ln)=0 v(q32)=0 v(qb32)=1.08
+.control
+set keep = $curplot
+let supply = @vdd[dc]
+let half = supply / 2
+alter vfc dc = 0.375
+alter vtr dc = 0.375
+alter vclk dc = $&supply
+ac lin 1 1k 1k
+let gain_dc = mag(v(xc31.p1p) - v(xc31.p1n))
+print gain_dc
+destroy $curplot
+setplot $keep
+ac lin 1 4.766e+07 4.766e+07
+let gain_nyquist = mag(v(xc31.p1p) - v(xc31.p1n))
+print gain_nyquist
+destroy $curplot
+setplot $keep
+alter vclk dc = 0
+tran 10p 1.05e-08 0 100p
+meas tran ground_current avg i(vvss_read) from=9.9e-09 to=1.04e-08
+let tail_ua = ground_current / 2 * 1e6
+print tail_ua
+destroy $curplot
+setplot $keep
+let lo_up = -0.01
+let hi_up = 0.01
+let trial = 0
+while trial < 9
+  let mid = (lo_up + hi_up) / 2
+  let input = 0.375 + mid
+  alter vtr dc = $&input
+  alter vfc dc = 0.35
+  tran 10p 1.45e-08 0 100p
+  meas tran vp find v(xc31.lp) at=1.44e-08
+  meas tran vn find v(xc31.ln) at=1.44e-08
+  let lean = vn - vp
+  set lean = "$&lean"
+  set vp0 = "$&vp"
+  set vn0 = "$&vn"
+  destroy $curplot
+  setplot $keep
+  echo "up $&trial $&mid $vp0 $vn0"
+  if $lean > 0
+    let hi_up = mid
+  else
+    let lo_up = mid
+  end
+  let trial = trial + 1
+end
+let lo_down = -0.01
+let hi_down = 0.01
+let trial = 0
+while trial < 9
+  let mid = (lo_down + hi_down) / 2
+  let input = 0.375 + mid
+  alter vtr dc = $&input
+  alter vfc dc = 0.4
+  tran 10p 1.45e-08 0 100p
+  meas tran vp find v(xc31.lp) at=1.44e-08
+  meas tran vn find v(xc31.ln) at=1.44e-08
+  let lean = vn - vp
+  set lean = "$&lean"
+  set vp0 = "$&vp"
+  set vn0 = "$&vn"
+  destroy $curplot
+  setplot $keep
+  echo "down $&trial $&mid $vp0 $vn0"
+  if $lean > 0
+    let hi_down = mid
+  else
+    let lo_down = mid
+  end
+  let trial = trial + 1
+end
+let mid_up = (lo_up + hi_up) / 2
+let mid_down = (lo_down + hi_down) / 2
+let input = 0.375 + mid_up + 0.00078125
+alter vtr dc = $&input
+alter vfc dc = 0.35
+tran 5p 2.05e-08 0 20p
+wrdata delay_up_small.txt v(q31) v(clk)
+meas tran clock_delay_up_small when v(clk)=$&half rise=2
+meas tran q_delay_up_small when v(q31)=$&half rise=1 td=1.05e-08
+let measured_delay_up_small = q_delay_up_small - clock_delay_up_small
+print measured_delay_up_small
+destroy $curplot
+setplot $keep
+let input = 0.375 + mid_down + -0.00078125
+alter vtr dc = $&input
+alter vfc dc = 0.4
+tran 5p 2.05e-08 0 20p
+wrdata delay_down_small.txt v(q31) v(clk)
+meas tran clock_delay_down_small when v(clk)=$&half rise=2
+meas tran q_delay_down_small when v(q31)=$&half fall=1 td=1.05e-08
+let measured_delay_down_small = q_delay_down_small - clock_delay_down_small
+print measured_delay_down_small
+destroy $curplot
+setplot $keep
+let input = 0.375 + mid_up + 0.00625
+alter vtr dc = $&input
+alter vfc dc = 0.35
+tran 5p 2.05e-08 0 20p
+wrdata delay_up_large.txt v(q31) v(clk)
+meas tran clock_delay_up_large when v(clk)=$&half rise=2
+meas tran q_delay_up_large when v(q31)=$&half rise=1 td=1.05e-08
+let measured_delay_up_large = q_delay_up_large - clock_delay_up_large
+print measured_delay_up_large
+destroy $curplot
+setplot $keep
+let input = 0.375 + mid_down + -0.00625
+alter vtr dc = $&input
+alter vfc dc = 0.4
+tran 5p 2.05e-08 0 20p
+wrdata delay_down_large.txt v(q31) v(clk)
+meas tran clock_delay_down_large when v(clk)=$&half rise=2
+meas tran q_delay_down_large when v(q31)=$&half fall=1 td=1.05e-08
+let measured_delay_down_large = q_delay_down_large - clock_delay_down_large
+print measured_delay_down_large
+destroy $curplot
+setplot $keep
+.endc
+.end
