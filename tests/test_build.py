@@ -1,18 +1,32 @@
 import json
+from pathlib import Path
 
 import pytest
 
 from nyatile.cells import ring_check
-from nyatile.cells.build import build, library
+from nyatile.cells.build import build, library, schematics
+from nyatile.comparator.decks import DECKS
 from nyatile.kits import KitError
 
 
 def test_build_writes_every_view(kit, tmp_path):
     names = build(kit.name, tmp_path)
-    assert names == [primitive.name for primitive in library(kit)]
-    for name in names:
+    drawn = [primitive.name for primitive in library(kit)]
+    undrawn = [circuit.name for circuit in schematics(kit)]
+    assert names == drawn + undrawn + [f"{bench}.sp" for bench in DECKS]
+    for name in drawn:
         assert (tmp_path / f"{name}.gds").stat().st_size > 0
+    for name in drawn + undrawn:
         assert (tmp_path / f"{name}.spice").read_text().startswith(f"* {name} on {kit.name}")
+    assert undrawn == ["comparator", "bias_reference"] and not (tmp_path / "comparator.gds").exists()
+
+
+def test_built_decks_equal_the_committed_ones(kit, tmp_path):
+    build(kit.name, tmp_path)
+    root = Path(__file__).resolve().parents[1]
+    for bench in DECKS:
+        committed = root / "benches" / bench / f"{kit.name}.sp"
+        assert (tmp_path / f"{bench}.sp").read_text() == committed.read_text(), committed
 
 
 def test_both_kits_build_the_same_cells(sky130, ihp):

@@ -6,9 +6,9 @@ from scipy.stats import chi2
 
 from nyatile.comparator.study.closure import figures
 from nyatile.comparator.study.closure.benches import NODES, staircase
-from nyatile.comparator.study.closure.timing import crossing, delay_ps, slowest
+from nyatile.comparator.delays import crossing, delay_ps, slowest
 from nyatile.comparator.study.closure.widths import WidthError, upper_bound, width_statistics
-from nyatile.comparator.study.reading import ReadingError, bisect, decision, threshold, trials
+from nyatile.comparator.reading import ReadingError, bisect, decision, threshold, trials
 from nyatile.comparator.study.static.figures import StudyError
 
 

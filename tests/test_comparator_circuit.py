@@ -90,10 +90,9 @@ def test_the_cell_modules_do_not_reach_into_the_studies():
 def test_the_string_netlister_calls_down_into_the_cell_only():
     from pathlib import Path
 
-    text = (Path(__file__).resolve().parents[1] / "nyatile/comparator/study/string.py").read_text()
-    siblings = [line for line in text.split("\n") if line.startswith("from .") and not line.startswith("from ..")]
-    assert siblings == []
-    assert re.search(r"^from \.\.circuit import .*\bcomparator\b", text, re.M)
+    text = (Path(__file__).resolve().parents[1] / "nyatile/comparator/string.py").read_text()
+    assert not re.search(r"^from \.+study|^import .*study", text, re.M)
+    assert re.search(r"^from \.circuit import .*\bcomparator\b", text, re.M)
 
 
 # A BLEED BESIDE THE LOADS

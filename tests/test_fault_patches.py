@@ -22,7 +22,7 @@ from nyatile.comparator.circuit import comparator
 from nyatile.cells.spice import subcircuit
 from nyatile.comparator.cell import comparator_cell
 from nyatile.comparator.designs import chosen
-from nyatile.comparator.study.string import middle_string, netlist
+from nyatile.comparator.string import middle_string, netlist
 from nyatile.kits import get_kit
 design = chosen(sys.argv[1])
 cell = subcircuit(comparator(get_kit(sys.argv[1]), design.design))

@@ -11,7 +11,7 @@ from nyatile.comparator.study.static.figures import (DROP_V, LIMITS, POWER_MW, S
                                                      verdict, worst)
 from nyatile.comparator.study.static.kickback import nearest, waveform
 from nyatile.comparator.study.static.offset import sample
-from nyatile.comparator.study.string import end_string, middle_string, netlist
+from nyatile.comparator.string import end_string, middle_string, netlist
 from nyatile.kits import KitError, get_kit
 
 NYQUIST = 47.66e6

@@ -8,10 +8,9 @@ from ..cells.spice import subcircuit
 from ..kits.models import REDUCED_SUPPLY
 from .cell import COMPARATOR, REFERENCE, termination_cell
 from .designs import chosen, reference_ports
-from .study.steady import latch_nodesets
-from .study.string import CLOCK, NYQUIST, end_string, instance, tag, taps, threshold
 from .readout import LSB, MEMORY_STEPS, MEMORY_WINDOW, OFFSET_STEPS, OFFSET_WINDOW, PERIOD
-from .study.transient import EDGE_START, search
+from .reading import EDGE_START, search
+from .string import CLOCK, NYQUIST, end_string, instance, latch_nodesets, tag, taps, threshold
 
 FORCE = 0.025               # V beyond the nominal threshold, the forced last decision
 CHANGE = 1.0e-9             # s after an edge, where the input takes its trial value

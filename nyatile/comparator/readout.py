@@ -10,11 +10,10 @@ import re
 import sys
 from pathlib import Path
 
-from .study.closure.timing import delay_ps
-from .study.reading import ReadingError, threshold, trials
+from .delays import delay_ps
+from .reading import PERIOD, ReadingError, threshold, trials
 
 NYQUIST = 47.66e6
-PERIOD = 10e-9
 LSB = 0.025
 OFFSET_WINDOW = 0.04        # V either side of the nominal threshold, room for a half-width input device
 OFFSET_STEPS = 13           # 10 uV at the end

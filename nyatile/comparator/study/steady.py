@@ -1,19 +1,7 @@
 from ...cells.circuit import Circuit
 from ...cells.spice import subcircuit
 from ..circuit import Builder, bled
-from .string import NYQUIST, netlist, tag
-
-
-def latch_nodesets(string, vdd):
-    """Every latch resolved the way the input at the read threshold sends it, so the operating point is not
-    the metastable one of a balanced latch."""
-    lines = []
-    for k in string.indices:
-        high = k <= string.read
-        levels = {"lp": 0 if high else vdd, "ln": vdd if high else 0}
-        lines += [f"v(xc{tag(k)}.{node})={level}" for node, level in levels.items()]
-        lines += [f"v(q{tag(k)})={vdd if high else 0}", f"v(qb{tag(k)})={0 if high else vdd}"]
-    return ".nodeset " + " ".join(lines) + "\n"
+from ..string import NYQUIST, latch_nodesets, netlist, tag
 
 
 # OPERATING POINT AND GAIN

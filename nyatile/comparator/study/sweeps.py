@@ -1,4 +1,4 @@
-from .string import TAP, netlist, tag, threshold
+from ..string import TAP, netlist, tag, threshold
 
 
 # ZERO CROSSINGS

@@ -5,10 +5,9 @@ from dataclasses import replace
 from ....cells.spice import subcircuit
 from ...circuit import bled, comparator
 from ...designs import bias_reference, reference_instance
-from ..steady import latch_nodesets
-from ..string import CLOCK, LSB, netlist, tag, threshold
-from ..transient import EDGE_START as EDGE
-from ..transient import PERIOD, READ, search
+from ...reading import EDGE_START as EDGE
+from ...reading import PERIOD, READ, search
+from ...string import CLOCK, LSB, latch_nodesets, netlist, tag, threshold
 
 CHANGE = 1.0e-9             # s after an edge, where the input takes its next value
 FORCE = 0.025               # V beyond the nominal threshold, the forced last decision

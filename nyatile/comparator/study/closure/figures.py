@@ -4,10 +4,10 @@ import math
 from ...circuit import bled
 
 from ..static.figures import StudyError, read, sigma
-from ..string import LSB, tag, threshold
+from ...string import LSB, tag, threshold
 from .benches import CYCLES, NODES, PERIOD
-from ..reading import ReadingError, threshold as searched
-from .timing import delay_ps, slowest
+from ...reading import ReadingError, threshold as searched
+from ...delays import delay_ps, slowest
 from .widths import upper_bound, width_statistics
 
 ARRAY_MW = {"sky130A": 1.05, "ihp-sg13g2": 1.10}   # every comparator with its latch and the dummies (Budgets)
@@ -89,7 +89,7 @@ def energy_check(log, capacitance_log, vdd):
 
 def memory(log, folder, vdd, window, steps):
     """hysteresis_mv from the two forced searches, and the delays of both senses at both overdrives."""
-    from ..reading import trials
+    from ...reading import trials
     edge = 0.05e-3
     try:
         up = searched(trials(log, "up"), -window, window, steps, edge)
@@ -125,7 +125,7 @@ def measured_delay(log, name):
 def stepping(log, bisected_mv):
     """The thresholds where the stepped comparator turned high going up and low going down, each the middle of
     the last step before and the first after, against the hysteresis found by bisection."""
-    from ..reading import decision, trials
+    from ...reading import decision, trials
     try:
         records = trials(log, "step")
         decided = [decision(lp, ln) for _, _, lp, ln in records]
@@ -154,7 +154,7 @@ def stepping(log, bisected_mv):
 
 def sample_widths(log, reads, window, steps):
     """Inner code widths of one sample in LSB, from the thresholds of the comparators in reads."""
-    from ..reading import trials
+    from ...reading import trials
     found = []
     for k in reads:
         try:

@@ -15,7 +15,7 @@ from ..provenance import DATA, ProvenanceError, provenance
 from ..static import kickback
 from ..static.figures import CROSSINGS, GATED, Job, StudyError, vdd
 from ..static.operating import IBIAS, op_figures, op_jobs
-from ..string import end_string, middle_string
+from ...string import end_string, middle_string
 from ..sweeps import crossings
 from . import figures
 from .benches import STEP, capacitance_deck, margin_parts, margins_deck, memory_deck, power_deck, stepping_deck, widths_deck

@@ -1,6 +1,6 @@
 import math
 
-from ..string import LSB, TAP, end_string, tag
+from ...string import LSB, TAP, end_string, tag
 from ..sweeps import crossings, weights
 from .figures import LIMITS, TABLE, Job, read, verdict
 

@@ -1,5 +1,5 @@
 from ....kits.models import REDUCED_SUPPLY
-from ..string import TAP, end_string
+from ...string import TAP, end_string
 from ..sweeps import common_mode
 from .figures import LIMITS, SWEEP, Job, read
 

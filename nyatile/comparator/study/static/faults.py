@@ -6,7 +6,7 @@ import sys
 import nyatile
 
 from ..patched import PATCHES, PatchError, patched_copy, run_in_copy
-from ..string import LSB, end_string, middle_string
+from ...string import LSB, end_string, middle_string
 from ..sweeps import crossings
 from ..transient import offset
 from .candidates import candidate

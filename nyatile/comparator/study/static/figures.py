@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from ....kits import get_kit
 from ....kits.models import corner, supply
-from ..string import NYQUIST
+from ...string import NYQUIST
 
 GATED = ("tt", "ss_hot", "ff_cold")
 CROSSINGS = ("ss_cold", "ff_hot", "sf_cold", "sf_hot", "fs_cold", "fs_hot", "ss_low_rc", "ff_high_rc",

@@ -3,7 +3,7 @@ import json
 import numpy as np
 
 from ...kick import STATES, charges_from, kick_shift
-from ..string import EDGE, end_string, middle_string
+from ...string import EDGE, end_string, middle_string
 from ..transient import kick
 from .figures import Job, StudyError, check, vdd
 

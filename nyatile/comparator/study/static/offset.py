@@ -4,9 +4,9 @@ from ....kits import get_kit
 from ...circuit import Device
 from ..mismatch.fit import FitError, load_fit, sigma_mv
 from ..spreads import pair_spread, resistor_spread
-from ..string import LSB, end_string
-from ..reading import ReadingError, trials
-from ..reading import threshold as searched
+from ...string import LSB, end_string
+from ...reading import ReadingError, trials
+from ...reading import threshold as searched
 from ..transient import STEPS, offset
 from .figures import SHARE_MV, TABLE, Job, StudyError, read, sigma, vdd
 

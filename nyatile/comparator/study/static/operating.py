@@ -2,7 +2,7 @@ import math
 
 from ...circuit import bled
 from ..steady import characterise, probe_lines
-from ..string import end_string
+from ...string import end_string
 from .figures import (CROSSINGS, DROP_V, GATED, POWER_MW, Job, check, device, margin, output_parts, read, spread,
                       tau_eq, vdd, verdict, worst)
 

@@ -1,10 +1,10 @@
 from dataclasses import dataclass, field
 
-from ...cells.circuit import Circuit
-from ...cells.spice import subcircuit
-from ...kits import get_kit
-from ..circuit import RAILS, Builder, bled, comparator
-from ..designs import bias_reference, reference_instance
+from ..cells.circuit import Circuit
+from ..cells.spice import subcircuit
+from ..kits import get_kit
+from .circuit import RAILS, Builder, bled, comparator
+from .designs import bias_reference, reference_instance
 
 LSB = 0.025
 TAP = 0.0125
@@ -156,3 +156,15 @@ def netlist(string, clock="0", ibias_scale=1.0, vin=None, ac=False, drive=None):
     for k in string.indices:
         lines += taps(string, k) + [instance(string, k)]
     return "\n".join(lines) + "\n"
+
+
+def latch_nodesets(string, vdd):
+    """Every latch resolved the way the input at the read threshold sends it, so the operating point is not
+    the metastable one of a balanced latch."""
+    lines = []
+    for k in string.indices:
+        high = k <= string.read
+        levels = {"lp": 0 if high else vdd, "ln": vdd if high else 0}
+        lines += [f"v(xc{tag(k)}.{node})={level}" for node, level in levels.items()]
+        lines += [f"v(q{tag(k)})={vdd if high else 0}", f"v(qb{tag(k)})={0 if high else vdd}"]
+    return ".nodeset " + " ".join(lines) + "\n"

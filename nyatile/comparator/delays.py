@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from ..reading import ReadingError
+from .reading import ReadingError
 
 
 def columns(path):
