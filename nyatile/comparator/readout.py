@@ -24,9 +24,11 @@ DELAY_AGREEMENT_PS = 2.0    # the waveform reading against ngspice's measure of 
 SENSES = ("up", "down")
 SIZES = ("small", "large")
 
-# a failed analysis inside a .control loop does not end the loop, so any of these voids the run
-STOPPED = re.compile(r"timestep too small|simulation\(s\) aborted|^\s*(error|fatal)\b|singular matrix|"
-                     r"no such command|undefined|cannot open|unable to open|too (few|many) parameters", re.I | re.M)
+# A failed analysis inside a .control loop does not end the loop, so any of these voids the run. A singular
+# matrix in an operating point is not among them, because ngspice goes on to gmin stepping, whose failure is.
+STOPPED = re.compile(r"timestep too small|simulation\(s\) aborted|^\s*(error|fatal)\b|stepping failed|"
+                     r"iteration limit|no such (command|vector)|undefined (parameter|vector)|cannot open|"
+                     r"unable to open|too (few|many) parameters", re.I | re.M)
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
