@@ -3,7 +3,7 @@ KITS = sky130A ihp-sg13g2
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= $(shell test -x .venv/bin/python && echo .venv/bin/python || echo python3)
 
-.PHONY: all venv build build-all test rings rings-all margins pelgrom signoff study-clocked study-static study-faults study-closure clean
+.PHONY: all venv build build-all decks test rings rings-all margins pelgrom signoff study-clocked study-static study-faults study-closure cell-checks bench-cost clean
 
 all: build-all
 
@@ -17,6 +17,10 @@ build:
 
 build-all:
 	for kit in $(KITS); do $(MAKE) build KIT=$$kit || exit 1; done
+
+# the committed sign-off decks of the comparator, which make build also writes into build/KIT
+decks:
+	$(PYTHON) -m nyatile.comparator.decks
 
 rings: build
 	$(PYTHON) -m nyatile.cells.ring_check build/$(KIT)
@@ -74,6 +78,14 @@ study-closure:
 	$(PYTHON) -m nyatile.comparator.study.closure.run --kit ihp-sg13g2 --design trimmed --workers 6
 	$(PYTHON) -m nyatile.comparator.study.closure.run --kit ihp-sg13g2 --design ends --workers 6
 	$(PYTHON) -m nyatile.comparator.study.closure.tables
+
+# outside CI: the comparator cell's benches at tt against the hand time constant, a stepping run and tighter options
+cell-checks: build-all
+	for kit in $(KITS); do $(PYTHON) -m nyatile.comparator.study.cell_checks --kit $$kit || exit 1; done
+
+# outside CI: CPU seconds of the comparator's sign-off benches on the schematic, for the CI budget
+bench-cost: build-all
+	$(PYTHON) -m nyatile.comparator.study.bench_cost
 
 clean:
 	rm -rf build

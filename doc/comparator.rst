@@ -844,6 +844,92 @@ Every table of the closure study follows, per kit and design, each naming the ru
 .. include:: comparator_closure.rst
 
 
+Comparator cell
+---------------
+
+The cell of each kit is the design that the closure study chose (``cmp_buffered`` on sky130A, ``trimmed`` named ``cmp_bleed`` on ihp-sg13g2), written by ``nyatile.comparator.cell`` from its circuit description under the name ``comparator``. ``make build`` writes it to build/KIT/comparator.spice beside the bias reference, build/KIT/bias_reference.spice. Neither is drawn yet, so both sign-off configurations list them with an empty layout and judge their rows on the schematic.
+
+.. list-table:: Ports of the comparator cell
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - vinp, vinn
+     - differential input, pair A on vinp and pair B on vinn
+   * - rp, rn
+     - the comparator's taps of the P and N strings
+   * - clk
+     - evaluates while high, resets while low
+   * - bias
+     - gate line of both tails, set by the bias reference
+   * - q, qb
+     - SR latch outputs, q high when vinp - vinn lies above rp - rn
+   * - vdda, vss
+     - supply and ground
+   * - p1p_above, p1n_above
+     - far ends of the half averaging resistors toward comparator k + 1
+   * - p1p_below, p1n_below
+     - far ends of the half averaging resistors toward comparator k - 1
+   * - pbias
+     - gate line of the bleeds (ihp-sg13g2 only)
+
+Each preamp output holds half of its averaging resistor toward each neighbour, so that a cell joins its neighbours the same way upright or mirrored. A half of a single segment is the same resistor at half its length, so the averaging between two comparators now has two segment heads where the closure study had one. The two tails are output devices only, one on each pair's source, with their gates on the bias line and separate drains. The one diode of the bias line, and on ihp-sg13g2 the pbias branch, sit in the bias reference, which the array's tail tile will hold. The benches read the StrongARM outputs lp and ln and the preamp outputs p1p and p1n of comparator 31 as inner nets of the cell (``PROBED`` in ``nyatile.comparator.cell``), so the layout must label these four nets.
+
+.. list-table:: Devices of the comparator cell, W and L in um
+   :header-rows: 1
+
+   * - Part
+     - sky130A
+     - ihp-sg13g2
+   * - input pairs A and B (four devices)
+     - nfet_01v8 W 6 L 1
+     - sg13_lv_nmos W 12 L 0.5
+   * - tails (two, of two fingers each)
+     - nfet_01v8 W 8 L 2
+     - sg13_lv_nmos W 16 L 4
+   * - loads (one an output)
+     - res_high_po W 0.35 L 45
+     - rppd W 0.5 L 51
+   * - half averaging resistors (two an output)
+     - res_high_po W 0.35 L 22.5
+     - rppd W 0.5 L 12
+   * - bleeds (one an output, gates on pbias)
+     - none
+     - sg13_lv_pmos W 12 L 0.5
+   * - StrongARM input pair, tail
+     - W 4 L 0.5, W 0.5 L 0.15
+     - W 6 L 0.5, W 0.5 L 1
+   * - StrongARM cross-coupled NMOS, PMOS, output resets
+     - W 1 L 0.3, W 1 L 0.3, W 0.5 L 0.15
+     - W 4 L 0.3, W 1 L 0.3, W 0.5 L 0.13
+   * - buffers, two inverters a side
+     - W 0.42 L 0.15
+     - W 0.3 L 0.13
+   * - SR latch, two NAND gates
+     - W 0.5 L 0.15
+     - W 0.5 L 0.13
+   * - bias reference
+     - two diode-connected nfet_01v8 W 8 L 2
+     - two diode-connected sg13_lv_nmos W 16 L 4, an sg13_lv_nmos W 6.5 L 4 mirror into a diode-connected sg13_lv_pmos W 6 L 0.5 on pbias
+   * - nominal ibias, input common mode
+     - 7.5 uA, 1.17 V
+     - 8.5 uA, 0.68 V
+   * - array ends
+     - one dummy, and four res_high_po W 0.35 L 45 in series from the outer half to vdda
+     - one dummy, and four rppd W 0.5 L 51 in series from the outer half to vdda
+
+Benches
+~~~~~~~
+
+Both benches run the end string of the closure study: comparators 26 to 31 and one dummy above (32), each on its own tap sources, with the averaging halves joined and the termination (the deck's own subcircuit ``end_termination``, of kit resistors) from the top dummy's outer n half to vdda. The inputs are driven through 50 ohm, ibias comes from a current source into the bias reference as a stimulus, and comparator 31 has its own ground source, whose current is the current of its two tails once the SR latch has been set. ``python -m nyatile.comparator.decks`` writes the committed decks in benches/offset and benches/comparator_timing, and ``make build`` writes the same decks into build/KIT, which the configurations run. The ``rebuilt`` check of signoff holds the two equal.
+
+- The offset bench finds comparator 31's threshold by a bisection of 13 trials over 40 mV either side of its nominal threshold (10 uV at the end), one run from the operating point a trial. Each trial is read as the sign of lp - ln 3.9 ns after the rising edge, and the post script replays the bisection from the trial lines and prints offset_mv. The 40 mV leave room for the half-width fault. It runs the 30 mismatch samples at tt.
+- The comparator timing bench runs at the gated corners without mismatch. It reads the gain from the input to comparator 31's latch input at 1 kHz and at 47.66 MHz with the clock high (tau_eq_ns), the tail current at the end of a reset phase with the input at the nominal threshold (tail_ua, the mean of the two tails), two bisections of 9 trials over 10 mV after forced decisions at 25 mV below and above the threshold (hysteresis_mv, 0.039 mV at the end), and the delays from a forced opposite decision to 1/32 LSB and 1/4 LSB beyond each threshold found (delay_small_ps and delay_ps, the slower sense). Each delay is read from the waveform and by ngspice's own measure of the same run, which must agree within 2 ps. A q that does not cross in its cycle is a stall and fails the run.
+- A run whose log shows a collapsed time step, an aborted analysis, an error or a failed gmin or source stepping prints no figure, because a failed analysis inside a .control loop does not end the loop. A singular matrix in an operating point that gmin stepping then solves is not such a stop.
+
+The tail spread is the goal ``tail_spread``, the ratio of the rows tail_highest and tail_lowest, which signoff records as the highest and lowest tail_ua over the corners. Each of those rows also holds the tail within 1.2 times of ibias either way.
+
+
 Kick shift
 ----------
 

@@ -228,3 +228,20 @@ def test_a_deck_has_its_title_no_models_and_its_inputs_through_50_ohm(kit, deck)
 def test_the_committed_decks_are_the_generated_ones(kit):
     for bench, deck in DECKS.items():
         assert (ROOT / "benches" / bench / f"{kit.name}.sp").read_text() == deck(kit.name)
+
+
+def test_the_decks_probe_only_the_named_inner_nets_of_the_cell(kit):
+    from nyatile.comparator.cell import PROBED
+    for deck in (offset_deck, timing_deck):
+        inner = set(re.findall(r"v\(xc\d+\.(\w+)\)", deck(kit.name)))
+        assert inner and inner <= set(PROBED), inner
+        nets = set(comparator_cell(kit).nets()) - set(comparator_cell(kit).ports)
+        assert set(PROBED) <= nets
+
+
+def test_the_tighter_deck_takes_a_tenth_of_each_step_and_reltol_1e_5():
+    from nyatile.comparator.study.cell_checks import tightened
+    text = ".option seed=3 reltol=1e-4\n.options klu\n.control\n  tran 10p 4.5e-09 0 100p\ntran 5p 2e-08 0 20p\n.endc"
+    tight = tightened(text)
+    assert "  tran 1p 4.5e-09 0 10p" in tight and "tran 1p 2e-08 0 10p" in tight
+    assert "reltol=1e-4" not in tight and ".options reltol=1e-5\n.options klu" in tight

@@ -5,6 +5,7 @@ from .designs import bias_reference, chosen
 COMPARATOR = "comparator"
 REFERENCE = "bias_reference"
 TERMINATION = "end_termination"
+PROBED = ("lp", "ln", "p1p", "p1n")     # inner nets that the benches read, to be labelled in the layout
 
 
 def comparator_cell(kit):

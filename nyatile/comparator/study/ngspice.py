@@ -15,11 +15,17 @@ class SimulationError(RuntimeError):
 
 def run(kit, corner, body, folder, seed=None, name="deck", timeout=1800):
     """One ngspice run of a deck body at a corner, in its own folder; returns the log."""
+    text = f"* {name} on {kit.name} at {corner.name}\n{header(kit, corner, seed)}{body}\n.end\n"
+    return run_deck(kit, text, folder, name, timeout)
+
+
+def run_deck(kit, text, folder, name="deck", timeout=1800):
+    """One ngspice run of a whole deck, models and all, in its own folder; returns the log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit(kit))
     deck = folder / f"{name}.sp"
-    deck.write_text(f"* {name} on {kit.name} at {corner.name}\n{header(kit, corner, seed)}{body}\n.end\n")
+    deck.write_text(text)
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=timeout,
                               env={"PATH": "/usr/local/bin:/usr/bin:/bin", "SPICE_USERINIT_DIR": str(folder.resolve()),

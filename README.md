@@ -16,6 +16,8 @@ The primitive library, drawn by the same code on sky130A and on ihp-sg13g2 (nfet
 | ring_sub_nmos, ring_well_pmos | the four-finger arrays with a substrate ring (p+ tap) and an n-well ring (n+ tap) | the ring is the only body tie |
 | mos_array_nmos_min, mos_array_nmos_long, mirror_pmos, mirror_nmos_1to4, res_strip_wide | the primitives at the ends of their parameter ranges (the kit's least W, L = 2 um, a 1:1 and a 1:4 mirror, eight long segments) | as above |
 
+The comparator of each kit, chosen by the closure study of the comparator notes, is written as the cell `comparator` with its bias reference `bias_reference`, as netlists alone until it is drawn. Its two sign-off benches are benches/offset (comparator 31's threshold, 30 mismatch samples) and benches/comparator_timing (tau_eq, hysteresis, both delays and the tail current at the corners), whose decks the package writes and whose post scripts print the figures.
+
 Each primitive is a circuit first. `nyatile.cells.circuit` holds the devices, sizes and nets, `nyatile.cells.spice` writes the subcircuit through a jinja2 template, and the layout generators in the package `nyatile.cells.primitives`, one module a primitive family, draw from the same description, so LVS compares the drawing against an intent that the drawing did not produce. No subcircuit carries `m=`. A generator refuses a parameter that the kit description does not allow (an unknown device kind, a size that is not finite, below the kit minimum, above the largest that the converter needs or off its grid, a resistor width without a model, a count that is not a whole number or out of its range) before it draws, with a message that names the parameter, the value and what is allowed. The build command prints such a refusal on one line, exits 2 and writes nothing. The kit description in `nyatile/kits` names the layers, the rules with the kit file and rule name each comes from, the device models, the implant and resistor layers and the standard-cell row height. The kits differ only there.
 
 ## Commands
@@ -25,7 +27,7 @@ On a fresh machine with the process kits in `$PDK_ROOT`, from the repository roo
     make venv build-all       # virtual environment, then every layout and netlist into build/KIT
     make test                 # the test suite (pytest)
 
-`make rings-all` runs the project's guard-ring check on every built layout, `make draw-random` (outside CI) draws twelve random accepted cells a kit and runs the guard-ring check and the kits' DRC on them, `make margins` measures the ihp-sg13g2 latch-up (LU.b) and wide-line spacing margins of every ihp-sg13g2 layout, and `bash .ci/run` runs what CI runs.
+`make cell-checks` and `make bench-cost` (outside CI) compare the comparator benches with second readings and measure their CPU time, `make rings-all` runs the project's guard-ring check on every built layout, `make draw-random` (outside CI) draws twelve random accepted cells a kit and runs the guard-ring check and the kits' DRC on them, `make margins` measures the ihp-sg13g2 latch-up (LU.b) and wide-line spacing margins of every ihp-sg13g2 layout, and `bash .ci/run` runs what CI runs.
 
 ## Sign-off
 
