@@ -81,14 +81,16 @@ def test_an_offset_against_the_end_of_the_window_is_refused(tmp_path):
 
 
 @pytest.mark.parametrize("line", ["doAnalyses: TRAN:  Timestep too small; time = 1e-09", "Error: no such vector vp",
-                                  "run simulation(s) aborted", "Warning: gmin stepping failed"])
+                                  "run simulation(s) aborted"])
 def test_a_run_that_stopped_gives_no_offset(tmp_path, line):
     with pytest.raises(BenchError, match="stopped or failed"):
         offset_figures(offset_run(tmp_path / "run", extra=line))
 
 
-def test_a_singular_matrix_that_gmin_stepping_recovers_is_not_a_stop(tmp_path):
-    extra = "Warning: singular matrix:  check node a1p_29\nNote: Dynamic gmin stepping completed"
+@pytest.mark.parametrize("extra", ["Warning: singular matrix:  check node a1p_29\nNote: Dynamic gmin stepping completed",
+                                   "Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\n"
+                                   "Note: Starting source stepping\nNote: Source stepping completed"])
+def test_an_operating_point_that_a_later_method_solves_is_not_a_stop(tmp_path, extra):
     assert offset_figures(offset_run(tmp_path / "run", extra=extra))["offset_mv"] == pytest.approx(1.234, abs=0.01)
 
 
@@ -245,3 +247,14 @@ def test_the_tighter_deck_takes_a_tenth_of_each_step_and_reltol_1e_5():
     tight = tightened(text)
     assert "  tran 1p 4.5e-09 0 10p" in tight and "tran 1p 2e-08 0 10p" in tight
     assert "reltol=1e-4" not in tight and ".options reltol=1e-5\n.options klu" in tight
+
+
+def test_the_decks_hold_every_sr_latch_while_the_operating_point_is_found(kit):
+    for deck in (offset_deck, timing_deck):
+        text = deck(kit.name)
+        held = re.search(r"^\.ic (.*)$", text, re.M)[1].split()
+        hinted = re.search(r"^\.nodeset (.*)$", text, re.M)[1].split()
+        first, last = 31 - chosen(kit.name).below, 31 + chosen(kit.name).dummies
+        assert len(held) == 2 * (last - first + 1) and all(word.startswith(("v(q", "v(qb")) for word in held)
+        assert "v(q31)={vdd}" in held and "v(qb31)=0" in held and f"v(q{last})=0" in held
+        assert "v(xc31.lp)=0" in hinted and not [word for word in hinted if word.startswith("v(q")]

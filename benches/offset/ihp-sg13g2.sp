@@ -1,5 +1,5 @@
 * comparator offset on ihp-sg13g2, written by nyatile.comparator.decks
-.options klu pivrel=0.1
+.options klu
 .param vcm=0.68 ibias=8.5e-06
 vdd vdda 0 {vdd}
 ib vdda bias {ibias}
@@ -40,7 +40,8 @@ xc31 vinp vinn rp31 rn31 clk bias q31 qb31 vdda vss_read a1p_31 a1n_31 a1p_30 a1
 vrp32 rp32 0 {vcm - 0.2 + 0.4 + 0}
 vrn32 rn32 0 {vcm + 0.2 - 0.4}
 xc32 vinp vinn rp32 rn32 clk bias q32 qb32 vdda 0 a1p_32 a1n_32 a1p_31 a1n_31 pbias comparator
-.nodeset v(xc26.lp)=0 v(xc26.ln)=1.08 v(q26)=1.08 v(qb26)=0 v(xc27.lp)=0 v(xc27.ln)=1.08 v(q27)=1.08 v(qb27)=0 v(xc28.lp)=0 v(xc28.ln)=1.08 v(q28)=1.08 v(qb28)=0 v(xc29.lp)=0 v(xc29.ln)=1.08 v(q29)=1.08 v(qb29)=0 v(xc30.lp)=0 v(xc30.ln)=1.08 v(q30)=1.08 v(qb30)=0 v(xc31.lp)=0 v(xc31.ln)=1.08 v(q31)=1.08 v(qb31)=0 v(xc32.lp)=1.08 v(xc32.ln)=0 v(q32)=0 v(qb32)=1.08
+.nodeset v(xc26.lp)=0 v(xc26.ln)={vdd} v(xc27.lp)=0 v(xc27.ln)={vdd} v(xc28.lp)=0 v(xc28.ln)={vdd} v(xc29.lp)=0 v(xc29.ln)={vdd} v(xc30.lp)=0 v(xc30.ln)={vdd} v(xc31.lp)=0 v(xc31.ln)={vdd} v(xc32.lp)={vdd} v(xc32.ln)=0
+.ic v(q26)={vdd} v(qb26)=0 v(q27)={vdd} v(qb27)=0 v(q28)={vdd} v(qb28)=0 v(q29)={vdd} v(qb29)=0 v(q30)={vdd} v(qb30)=0 v(q31)={vdd} v(qb31)=0 v(q32)=0 v(qb32)={vdd}
 .control
 set keep = $curplot
 let lo_search = -0.04

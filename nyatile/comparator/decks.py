@@ -5,21 +5,17 @@ import sys
 from pathlib import Path
 
 from ..cells.spice import subcircuit
-from ..kits.models import REDUCED_SUPPLY
 from .cell import COMPARATOR, REFERENCE, termination_cell
 from .designs import chosen, reference_ports
 from .readout import LSB, MEMORY_STEPS, MEMORY_WINDOW, OFFSET_STEPS, OFFSET_WINDOW, PERIOD
 from .reading import EDGE_START, search
-from .string import CLOCK, NYQUIST, end_string, instance, latch_nodesets, tag, taps, threshold
+from .string import CLOCK, NYQUIST, end_string, instance, latch_states, tag, taps, threshold
 
 FORCE = 0.025               # V beyond the nominal threshold, the forced last decision
 CHANGE = 1.0e-9             # s after an edge, where the input takes its trial value
 OVERDRIVE = {"small": LSB / 32, "large": LSB / 4}   # V beyond the threshold found, delay_small_ps and delay_ps
 READ_GROUND = "vss_read"    # the read comparator's own ground, whose current is its two tails
 
-# the read comparator's decisions near a threshold stop KLU on ihp-sg13g2 unless its pivots are chosen more
-# strictly (comparator notes, Time-step stops)
-SOLVER = {"sky130A": ".options klu\n", "ihp-sg13g2": ".options klu pivrel=0.1\n"}
 
 
 # NETLIST
@@ -85,7 +81,7 @@ def terminations(string, kit):
 
 def header(string, title):
     kit = string.kit
-    return f"* {title} on {kit.name}, written by nyatile.comparator.decks\n" + SOLVER[kit.name]
+    return f"* {title} on {kit.name}, written by nyatile.comparator.decks\n.options klu\n"
 
 
 # OFFSET
@@ -97,13 +93,8 @@ def offset_deck(kit_name):
     vcm = string.candidate.vcm
     body = bench_netlist(string, plain_drive(vcm, threshold(string.read)))
     lines = ["set keep = $curplot"] + search("search", string.read, OFFSET_WINDOW, OFFSET_STEPS, vcm=vcm)
-    return (header(string, "comparator offset") + body + latch_nodesets(string, kit_vdd(string))
+    return (header(string, "comparator offset") + body + latch_states(string, "{vdd}")
             + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n")
-
-
-def kit_vdd(string):
-    """The supply at which the nodesets place the latches, a guess for the operating point only."""
-    return REDUCED_SUPPLY[string.kit.name]
 
 
 # TIMING
@@ -157,7 +148,7 @@ def timing_deck(kit_name):
     for size, beyond in OVERDRIVE.items():
         lines += delay_trial(f"delay_up_{size}", k, "mid_up", beyond, "up")
         lines += delay_trial(f"delay_down_{size}", k, "mid_down", beyond, "down")
-    return (header(string, "comparator timing") + body + latch_nodesets(string, kit_vdd(string))
+    return (header(string, "comparator timing") + body + latch_states(string, "{vdd}")
             + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n")
 
 

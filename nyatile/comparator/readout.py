@@ -25,10 +25,10 @@ SENSES = ("up", "down")
 SIZES = ("small", "large")
 
 # A failed analysis inside a .control loop does not end the loop, so any of these voids the run. A singular
-# matrix in an operating point is not among them, because ngspice goes on to gmin stepping, whose failure is.
-STOPPED = re.compile(r"timestep too small|simulation\(s\) aborted|^\s*(error|fatal)\b|stepping failed|"
-                     r"iteration limit|no such (command|vector)|undefined (parameter|vector)|cannot open|"
-                     r"unable to open|too (few|many) parameters", re.I | re.M)
+# matrix or a failed gmin stepping in an operating point is not among them, because ngspice goes on to the next
+# method, and only a failure of the last one aborts the analysis.
+STOPPED = re.compile(r"timestep too small|simulation\(s\) aborted|^\s*(error|fatal)\b|no such (command|vector)|"
+                     r"undefined (parameter|vector)|cannot open|unable to open|too (few|many) parameters", re.I | re.M)
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
