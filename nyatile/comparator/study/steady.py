@@ -16,6 +16,23 @@ def latch_nodesets(string, vdd):
     return ".nodeset " + " ".join(lines) + "\n"
 
 
+def latch_states(string, vdd):
+    """The StrongARM outputs hinted as latch_nodesets does, and the SR latches held in the same states while
+    the operating point of a transient is found.
+
+    On ihp-sg13g2 that operating point falls back to gmin stepping, which left several SR latches of a string
+    at their balanced point in spite of the nodesets. Such a latch regenerates by itself during the decision,
+    faster than the step that the truncation error allows it, and stopped decks with a collapsed time step
+    (comparator notes, Closure study, Time-step stops). An .ic without uic is released at the first time point.
+    """
+    hints, held = [], []
+    for k in string.indices:
+        high = k <= string.read
+        hints += [f"v(xc{tag(k)}.lp)={0 if high else vdd}", f"v(xc{tag(k)}.ln)={vdd if high else 0}"]
+        held += [f"v(q{tag(k)})={vdd if high else 0}", f"v(qb{tag(k)})={0 if high else vdd}"]
+    return ".nodeset " + " ".join(hints) + "\n.ic " + " ".join(held) + "\n"
+
+
 # OPERATING POINT AND GAIN
 
 def probed(string):

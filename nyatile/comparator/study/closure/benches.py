@@ -5,7 +5,7 @@ from dataclasses import replace
 from ....cells.spice import subcircuit
 from ...circuit import bled, comparator
 from ...designs import bias_reference, reference_instance
-from ..steady import latch_nodesets
+from ..steady import latch_nodesets, latch_states
 from ..string import CLOCK, LSB, netlist, tag, threshold
 from ..transient import EDGE_START as EDGE
 from ..transient import PERIOD, READ, search
@@ -29,7 +29,7 @@ def drive(vcm):
 
 def string_body(string, vdd, clock=CLOCK, ibias_scale=1.0):
     lines = netlist(string, clock=clock, ibias_scale=ibias_scale, drive=drive(string.candidate.vcm))
-    return string.kit.transient_options + ".options klu\n" + lines + latch_nodesets(string, vdd)
+    return string.kit.transient_options + ".options klu\n" + lines + latch_states(string, vdd)
 
 
 # SEARCHES
@@ -87,7 +87,7 @@ def stepping_deck(string, vdd, low, high):
         minus += [f"{at:.6g} {2 * vcm - before:.9g}", f"{at + 20e-12:.6g} {2 * vcm - after:.9g}"]
     drive = [f"vip sp 0 pwl({' '.join(plus)})", f"vim sn 0 pwl({' '.join(minus)})"]
     body = string.kit.transient_options + ".options klu\n" + netlist(string, clock=CLOCK, drive=drive)
-    body += latch_nodesets(string, vdd)
+    body += latch_states(string, vdd)
     stop = EDGE + (len(inputs) - 1) * PERIOD + READ
     lines = [f"tran 10p {stop + 0.1e-9:.6g} 0 100p"]
     for index, value in enumerate(inputs):
@@ -125,7 +125,7 @@ def power_deck(string, vdd, ibias_scale=1.0):
     string = replace(string, split=True)
     k = tag(string.read)
     body = netlist(string, clock=CLOCK, ibias_scale=ibias_scale, drive=toggling(string.candidate.vcm, string.read))
-    body = string.kit.transient_options + ".options klu\n" + body + latch_nodesets(string, vdd)
+    body = string.kit.transient_options + ".options klu\n" + body + latch_states(string, vdd)
     start, stop = EDGE + CYCLES[0] * PERIOD, EDGE + CYCLES[1] * PERIOD
     lines = [f"tran 10p {stop + 0.1e-9:.4g} 0 50p"]
     parts = ["preamp", "latch", "hold"] + (["buffers"] if string.design.buffers else [])
