@@ -1,6 +1,7 @@
 import pytest
 
-from nyatile.comparator.study.closure.stops import END, StopsError, nodesets, prepared, read_log
+from nyatile.comparator.study.closure.stops import (END, StopsError, conditioning, nodesets, prepared, read_log,
+                                                    trial_body)
 
 TRIALS = ["c13 0 0 1.07589 0.0475223", "c13 1 0.008 0.0321981 1.0778"]
 STOP = 'doAnalyses: TRAN:  Timestep too small; time = 1.049e-09, timestep = 1.25e-22: trouble with node "bias"'
@@ -56,3 +57,23 @@ def test_the_option_sets_change_only_what_they_name():
         prepared(body.replace(".options klu\n", ""), "sparse")
     with pytest.raises(StopsError, match="no latch states"):
         nodesets(body.replace(".ic", "*"))
+
+
+def test_the_conditioning_names_the_nodes_of_the_weakest_mode():
+    text = log("Initial Transient Solution", "", "Node   Voltage", "----   -------", "a   1.0", "b   0.5", "",
+               "Row: 1\tCol: 1\tValue: 1", "Row: 2\tCol: 2\tValue: 1e-9", "Row: 3\tCol: 3\tValue: 2")
+    found = conditioning(text, count=1)
+    assert found["nodes"] == [("b", 1.0)] and found["least_s"] == pytest.approx(1e-9)
+    assert found["size"] == 3 and found["condition"] == pytest.approx(2e9)
+    with pytest.raises(StopsError, match="no matrix"):
+        conditioning(log(*TRIALS))
+    with pytest.raises(StopsError, match="not finite"):
+        conditioning(text.replace("Value: 2", "Value: nan"))
+
+
+def test_a_lone_trial_is_taken_from_a_code_width_search_only():
+    body = ".options klu\nx1 a b c\n.control\nlet x = 1\n.endc\n"
+    lone = trial_body(body, "c19", 0.004, 1e-9, True)
+    assert "alter vtr dc = 0.079\n" in lone and lone.endswith("tran 10p 1e-09 0 100p\nrusage all\nmdump\n.endc\n")
+    with pytest.raises(StopsError, match="no code-width search"):
+        trial_body(body, "up", 0.004, 1e-9, False)

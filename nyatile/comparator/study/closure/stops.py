@@ -15,10 +15,13 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
+import numpy
+
 from ....kits import get_kit
 from ....kits.models import corner, header, pdk_root, spiceinit
 from ..ngspice import ERROR
 from ..provenance import DATA, ProvenanceError, provenance
+from ..string import threshold
 from .candidates import candidate
 from .run import memory_jobs, power_jobs, width_jobs
 
@@ -180,6 +183,74 @@ def run_all(jobs, option_sets, workers, root=RUNS):
     return results
 
 
+# ONE TRIAL
+
+COUNTS = re.compile(r"^Transient (iterations|timepoints) = (\d+)", re.M)
+ENTRY = re.compile(r"^Row: (\d+)\tCol: (\d+)\tValue: (\S+)$", re.M)
+
+
+def trial_body(body, stem, offset, until, dump):
+    """One trial of a code-width search, its input as its log gave it, run to until; ngspice's counts and, with
+    dump, the matrix of the last time point are written to the log."""
+    at = body.find(".control")
+    if not re.fullmatch(r"c\d+", stem) or at < 0:
+        raise StopsError(f"no code-width search {stem!r} in the deck")
+    value = threshold(int(stem[1:])) + offset
+    lines = [f"alter vtr dc = {value:.9g}", f"alter vfc dc = {value:.9g}", f"tran 10p {until:.6g} 0 100p",
+             "rusage all"] + (["mdump"] if dump else [])
+    return body[:at] + ".control\n" + "\n".join(lines) + "\n.endc\n"
+
+
+def node_names(text):
+    """The nodes in the order of the first solution that ngspice printed, which is the order of the equations."""
+    names, listing = [], False
+    for line in text.split("\n"):
+        words = line.split()
+        if "Initial Transient Solution" in line:
+            listing = True
+        elif listing and len(words) == 2 and words[0] not in ("Node", "----"):
+            names.append(words[0])
+        elif listing and names and not words:
+            break
+    return names
+
+
+def conditioning(text, count=6):
+    """The least singular value of the dumped matrix, its condition number and the nodes that carry most of the
+    least singular vector; equations past the printed nodes are the devices' own."""
+    entries = [(int(row), int(column), float(value)) for row, column, value in ENTRY.findall(text)]
+    if not entries:
+        raise StopsError("the log holds no matrix")
+    size = max(max(row, column) for row, column, _ in entries)
+    matrix = numpy.zeros((size, size))
+    for row, column, value in entries:
+        matrix[row - 1, column - 1] += value
+    if not numpy.isfinite(matrix).all():
+        raise StopsError("the dumped matrix is not finite")
+    _, singular, right = numpy.linalg.svd(matrix)
+    names = node_names(text)
+    vector = right[-1]
+    largest = numpy.argsort(-abs(vector))[:count]
+    return {"size": size, "least_s": float(singular[-1]), "condition": float(singular[0] / singular[-1]),
+            "nodes": [(names[index] if index < len(names) else f"internal {index + 1}", round(float(vector[index]), 3))
+                      for index in largest]}
+
+
+def run_trial(job, option_set, stem, offset, until, dump, root=RUNS):
+    folder = root / option_set / f"{job.name}_{stem}_{offset * 1e3:+.4f}mV_{until * 1e12:.0f}ps"
+    body = trial_body(prepared(job.body, option_set), stem, offset, until, dump)
+    text, cpu = simulate(replace(job, body=body), folder)
+    counts = {name: int(value) for name, value in COUNTS.findall(text)}
+    if len(counts) != 2:
+        raise StopsError(f"{folder}: ngspice printed no counts")
+    stop = STOP.search(text)
+    found = {"iterations": counts["iterations"], "timepoints": counts["timepoints"], "cpu_s": round(cpu, 1),
+             "stopped": bool(stop), "time_s": float(stop[1]) if stop else None}
+    if dump:
+        found |= conditioning(text)
+    return found
+
+
 # REPORT AND RECORD
 
 def describe(found):
@@ -229,6 +300,23 @@ def numbers(text):
     return found
 
 
+def lone_trial(args):
+    try:
+        deck, stem, offset = args.trial.split(",")
+        job = chosen_jobs(["widths"], ["tt", "ss_hot"], numbers("1-30"), [deck])[0]
+        with ProcessPoolExecutor(min(args.workers, len(args.options.split(",")))) as pool:
+            futures = {name: pool.submit(run_trial, job, name, stem, float(offset) * 1e-3, args.until * 1e-9,
+                                         args.dump) for name in args.options.split(",")}
+            found = {name: future.result() for name, future in futures.items()}
+    except (StopsError, ValueError, KeyError) as refusal:
+        print(f"stops: {refusal}", file=sys.stderr)
+        return 2
+    for name, item in found.items():
+        figures = ", ".join(f"{key} {value}" for key, value in item.items())
+        print(f"{name:15s} {args.trial} to {args.until} ns: {figures}")
+    return 0
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     parser = argparse.ArgumentParser(prog="python -m nyatile.comparator.study.closure.stops")
@@ -239,6 +327,9 @@ def main(argv=None):
     parser.add_argument("--names", default="")
     parser.add_argument("--workers", type=int, default=3)
     parser.add_argument("--no-record", action="store_true")
+    parser.add_argument("--trial", default="", help="DECK,STEM,OFFSET_MV: one trial of a code-width deck alone")
+    parser.add_argument("--until", type=float, default=4.5, help="ns, the end of the lone trial")
+    parser.add_argument("--dump", action="store_true", help="the lone trial's last matrix and its conditioning")
     args = parser.parse_args(argv)
     option_sets = args.options.split(",")
     unknown = [name for name in option_sets if name not in OPTION_SETS] + \
@@ -247,6 +338,8 @@ def main(argv=None):
         print(f"stops: no option set or part {unknown[0]!r}" if unknown else "stops: one to three workers",
               file=sys.stderr)
         return 2
+    if args.trial:
+        return lone_trial(args)
     try:
         run_by = provenance("nyatile.comparator.study.closure.stops", argv)
         jobs = chosen_jobs(args.parts.split(","), args.corners.split(","), numbers(args.seeds),
