@@ -1,7 +1,7 @@
 import pytest
 
-from nyatile.comparator.study.closure.stops import (END, StopsError, conditioning, nodesets, prepared, read_log,
-                                                    trial_body)
+from nyatile.comparator.study.closure.stops import (END, StopsError, balanced_latches, conditioning, nodesets, prepared,
+                                                    read_log, trial_body)
 
 TRIALS = ["c13 0 0 1.07589 0.0475223", "c13 1 0.008 0.0321981 1.0778"]
 STOP = 'doAnalyses: TRAN:  Timestep too small; time = 1.049e-09, timestep = 1.25e-22: trouble with node "bias"'
@@ -77,3 +77,10 @@ def test_a_lone_trial_is_taken_from_a_code_width_search_only():
     assert "alter vtr dc = 0.079\n" in lone and lone.endswith("tran 10p 1e-09 0 100p\nrusage all\nmdump\n.endc\n")
     with pytest.raises(StopsError, match="no code-width search"):
         trial_body(body, "up", 0.004, 1e-9, False)
+
+
+def test_balanced_latches_are_read_from_the_first_solution_only():
+    text = log("Initial Transient Solution", "", "q10   0.544", "qb10   0.536", "q11   1.08", "qb11   2e-07", "",
+               "q10   1.08", "qb10   0")
+    assert balanced_latches(text, 1.08) == [10]
+    assert balanced_latches(log(*TRIALS), 1.08) == []

@@ -21,6 +21,7 @@ from ....kits import get_kit
 from ....kits.models import corner, header, pdk_root, spiceinit
 from ..ngspice import ERROR
 from ..provenance import DATA, ProvenanceError, provenance
+from ..static.figures import vdd
 from ..string import threshold
 from .candidates import candidate
 from .run import memory_jobs, power_jobs, width_jobs
@@ -150,6 +151,22 @@ def simulate(job, folder, timeout=1800):
     return text, usage.ru_utime + usage.ru_stime
 
 
+def balanced_latches(text, vdd):
+    """The SR latches whose outputs both lie within the middle half of the supply in the first solution that
+    ngspice printed, the operating point of the deck's first transient."""
+    levels = {}
+    for line in text.split("\n"):
+        words = line.split()
+        if len(words) == 2 and re.fullmatch(r"qb?m?\d+", words[0]):
+            levels.setdefault(words[0], float(words[1]))
+        elif levels and not words and len(levels) > 1:
+            break
+    middle = lambda level: vdd / 4 < level < 3 * vdd / 4
+    return sorted(int(name[1:].replace("m", "-")) for name in levels
+                  if name.startswith("q") and not name.startswith("qb") and middle(levels[name])
+                  and middle(levels.get("qb" + name[1:], 0.0)))
+
+
 def run_one(job, option_set, root):
     folder = root / option_set / job.name
     body = prepared(job.body, option_set)
@@ -159,6 +176,7 @@ def run_one(job, option_set, root):
         found = read_log(text)
     except StopsError as error:
         found = {"ran": False, "failed": str(error)}
+    found["balanced_latches"] = balanced_latches(text, vdd(job.kit, job.corner))
     return found | {"cpu_s": round(cpu, 1), "wall_s": round(time.monotonic() - start, 1)}
 
 
