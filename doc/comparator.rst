@@ -687,7 +687,7 @@ Method
 - End pull is the shift of comparator 31's latch-input crossing against a string with nine dummies and no termination, at the gated corners.
 - G, tau_eq and kick_shift_mv come from the static study's own functions on each design.
 - Where a stage has a bleed (ihp-sg13g2, ``bleed`` and ``trimmed``), the hand time constant takes R_load as the drop over the load's own current, the tail current less the bleed's, and C_out counts the bleed's drain. The reference's pbias branch draws from its own source, whose charge in the power deck is counted once for the array beside the ibias current. The bleeds' saturation margins are printed beside those of the pairs and tails but are not judged: the rule of the architecture note (Bias) names the pairs and tails, and what a bleed in triode costs shows in G and tau_eq, which are read at every corner.
-- The clocked decks run with ngspice's KLU solver. On ihp-sg13g2 the StrongARMs with a narrow tail stopped single decks with "timestep too small" in a decision near a threshold, and which decks stopped changed with the solver options. In whole runs of the study that stopped and left no record, three of the first 24 code-width decks of ``buffered`` stopped under KLU alone (commit ed81660), a memory deck of ``bleed`` under the default solver (5d34735), another code-width deck of ``buffered`` under KLU with Gear integration (a6332e7), and four code-width decks of ``buffered`` and ``trimmed`` under KLU with reltol=1e-4 (87641ab). Single decks of these were then run alone under other options: of the last four, three ran to their end with Gear added, and the fourth only with a shunt of 1e15 ohm from every node to ground. Those single runs are not recorded either. So a deck that stops is run again whole by ``nyatile.comparator.study.closure.solver``, first with Gear integration and then with that shunt (1 fA at 1 V) in place of Gear, and each record names the decks that were run again and the option that ran them to their end. A deck that stops under all three fails the study. The CPU time of a run that stopped is not counted.
+- The clocked decks run with ngspice's KLU solver. On ihp-sg13g2 the StrongARMs with a narrow tail stopped single decks with "timestep too small" in a decision near a threshold, and which decks stopped changed with the solver options. In whole runs of the study that stopped and left no record, three of the first 24 code-width decks of ``buffered`` stopped under KLU alone (commit ed81660), a memory deck of ``bleed`` under the default solver (5d34735), another code-width deck of ``buffered`` under KLU with Gear integration (a6332e7), and four code-width decks of ``buffered`` and ``trimmed`` under KLU with reltol=1e-4 (87641ab). Single decks of these were then run alone under other options: of the last four, three ran to their end with Gear added, and the fourth only with a shunt of 1e15 ohm from every node to ground. Those single runs are not recorded either. So a deck that stops is run again whole by ``nyatile.comparator.study.closure.solver``, first with Gear integration and then with that shunt (1 fA at 1 V) in place of Gear, and each record names the decks that were run again and the option that ran them to their end. A deck that stops under all three fails the study. The CPU time of a run that stopped is not counted. From commit d35a7d7 the decks hold the SR latch states with .ic, which removed the cause of these stops (Time-step stops below).
 
 Choice
 ~~~~~~
@@ -834,6 +834,143 @@ Power split
 ^^^^^^^^^^^
 
 The chosen design stays within the split of the architecture note (Budgets), so no power was moved from the encoder's or the margin's share. Its array takes 1.095 mW at ff_hot, its worst corner, against 1.10 mW. With the budgets of the ladders (0.12 mW) and of the encoder, registers and clock spine (0.10 mW), which are not built yet, the converter comes to 1.315 mW at nominal ibias against the 1.35 mW that keeps 10% of the row for extraction, and to 1.436 mW at 120% ibias against the 1.5 mW row. So 0.064 mW, 4.3% of the row, is left at 120% ibias for what extraction, the drawn wiring and the encoder's own figure add. ``bleed`` would have taken 0.029 mW of the margin at nominal ibias and left 0.024 mW at 120%.
+
+
+Time-step stops
+~~~~~~~~~~~~~~~
+
+Every trial of a clocked deck starts from its own operating point with the clock low. The StrongARM outputs are then reset high, so each SR latch holds with both inputs high and is bistable. The decks named the state of each SR latch with a nodeset, but on ihp-sg13g2 the operating point of every trial is found only by gmin stepping (ngspice's log says so in each trial), and it left most SR latches of the string balanced, both outputs near 0.53 V. A balanced latch does not move until the StrongARMs, slowed by their current-limiting tail, pull their outputs down and its buffers start to drive it, about half a nanosecond after the clock edge in the two stopped trials. It then regenerates by itself from an imbalance of microvolts, which the truncation error does not see, so the step stays at the deck's 100 ps cap while the latch's negative conductance overtakes the 2C/h of its outputs. The Newton matrix is then nearly singular along that latch's differential mode.
+
+Both solvers refactor with the pivots of their last full factorization, which ngspice makes at the first time point or after an exactly zero pivot, and their refactorizations (klu_refactor in KLU, spFactor in Sparse 1.3) test a pivot for nothing else. So the solves lose accuracy there, and which solver or option fails on a given trial depends on its rounding. Under KLU one solve left NaN in the solution, as the first trace found and as ngspice reports for node bias at every retried step when the lone trial below runs with its ngdebug variable set (a run outside the script). A retried step starts from that solution, so every smaller step failed in the same way down to 1.25e-22 s, and the node that ngspice names is only the first one it checks. The two stops of the study's record were reproduced with the decks as they were at 3dba966 (option set ``nodeset`` below, which moves the .ic entries back into the nodeset line, screening run at 82500b7):
+
+.. list-table:: Stops of the decks whose SR latches were set by nodesets, base options (.options klu)
+   :header-rows: 1
+
+   * - Deck
+     - Trial stopped (search, index, offset)
+     - Threshold found by the held deck
+     - Stop time
+     - Node named
+     - SR latches balanced at the first operating point
+   * - widths_tt_5
+     - c19, 2, +4.0 mV
+     - +1.72 mV
+     - 1.0490 ns
+     - bias
+     - 11 of 13
+   * - widths_tt_11
+     - c15, 3, +2.0 mV
+     - +3.16 mV
+     - 1.0615 ns
+     - pbias
+     - 11 of 13
+
+The thresholds were read from the logs of the full run below. Both trials lie 2.3 and 1.2 mV from them, as the later trials of every bisection do. We found nothing that ties a stop to the read comparator's own decision, whose nodes are not in the weak mode. The four other decks of the screening ran to their end with 3 to 12 latches balanced at their first operating point. A failed tran inside the search loop does not end the loop, so the deck went on, and its bisection took the stopped trial as a low decision.
+
+The stopped trial of widths_tt_5, run alone (``--trial``), shows the mechanism. Up to 0.874 ns every option set took the same 28 time points in 73 Newton iterations. The nodeset deck under KLU then needed 70 iterations for the next four time points, where the default solver and the held deck needed 14. At 0.874 ns the least singular value of the nodeset deck's matrix was 2.0e-6 S (condition number 4.9e11), with its vector on q14, qb14 and four internal nodes of their devices, the balanced SR latch of comparator 14. With the latches held it was 1.8e-5 S (5.6e10), on xc13.q_mid alone, the stack node of an SR latch NAND whose lower device is off.
+
+.. list-table:: The stopped trials run alone to 4.5 ns, at d1c2d14 (printed, not recorded)
+   :header-rows: 1
+
+   * - Trial
+     - Option set
+     - Newton iterations, time points
+     - End
+   * - widths_tt_5, c19 2
+     - nodeset
+     - 3418, 49
+     - stopped at 1.049 ns
+   * - widths_tt_5, c19 2
+     - nodeset_pivrel
+     - 303, 73
+     - ran
+   * - widths_tt_5, c19 2
+     - base (held)
+     - 257, 74
+     - ran
+   * - widths_tt_11, c15 3
+     - nodeset
+     - 3216, 46
+     - stopped at 1.0615 ns
+   * - widths_tt_11, c15 3
+     - nodeset_sparse
+     - 301, 74
+     - ran
+   * - widths_tt_11, c15 3
+     - base (held)
+     - 257, 74
+     - ran
+
+The mend is in the deck. From commit d35a7d7 every clocked deck of the closure study (widths, memory, stepping and power) holds the SR latch states that the nodesets named with an .ic line, by ``latch_states`` in ``nyatile.comparator.study.steady``. ngspice holds an .ic node at its value while it finds the transient's operating point and releases it at the first time point, so every trial starts with its SR latches resolved. The StrongARM outputs keep their nodesets, because the reset devices pull them high at that point anyway. The option set stays the study's base, ``.options klu`` alone. We chose this because it removes the balanced latch, the one state in which a mode regenerates unseen by the step control, and it leaves the solver settings as they were. The options that ran single decks before (Gear, a 1e15 ohm shunt, pivrel=0.1) move where and how the solves round near that mode and leave the mode in place. A shunt of 1e-15 S cannot change the conditioning beside about 2e-5 S of 2C/h on a femtofarad node at 100 ps.
+
+The held decks ran every deck of the widths part at tt and ss_hot over seeds 1 to 30, and the memory and power decks at tt, ss_hot and ff_cold, to their end, with no deck run again:
+
+.. list-table:: Held decks, base options, run at d35a7d7 (three ngspice runs at a time, about 33 minutes of wall time)
+   :header-rows: 1
+
+   * - Decks
+     - Corners
+     - Ran to their end
+     - CPU s a deck
+     - Record at 3dba966, CPU s a deck
+   * - widths, seeds 1 to 30
+     - tt
+     - 30 of 30
+     - 83.2
+     - 105.1, two decks run again with Gear
+   * - widths, seeds 1 to 30
+     - ss_hot
+     - 30 of 30
+     - 92.7
+     - 89.3
+   * - memory16, memory31
+     - tt, ss_hot, ff_cold
+     - 6 of 6
+     - 59.9 and 33.9
+     - 49.3 for the ten decks of five corners and the stepping deck
+   * - power, power120
+     - tt, ss_hot, ff_cold
+     - 6 of 6
+     - 8.5 and 10.3
+     - 8.1 for the 26 decks of 13 corners and the capacitance deck
+
+The 72 decks took 5618 CPU seconds. Timings on this machine vary by about 25% from run to run, so the cost was compared on the same six decks as well (below) and on the Newton iterations of the lone trials, which do not vary: 257 for the held deck against 301 and 303 under the other two options. The held decks read the same figures. At ss_hot all 30 samples gave the same code widths as the record at 3dba966, and at tt 19 of 30 did, the others within 0.0075 LSB, for a sigma of 0.1085 LSB and a bound of 0.1184 LSB against 0.1084 and 0.1183. The memory thresholds and hysteresis_mv were the same, the delays 2.0 to 2.8 ps longer, and the array power within 0.1 uW. These comparisons were read from the logs of the full run with the study's own readers by a short script that was not committed.
+
+.. list-table:: Screening on six code-width decks, run at 82500b7 (base at d35a7d7)
+   :header-rows: 1
+
+   * - Option set
+     - Decks and .options
+     - Stopped
+     - CPU s of the six decks
+   * - nodeset
+     - as at 3dba966, ``.options klu``
+     - widths_tt_5, widths_tt_11
+     - 502, of which 318 for the four that ran
+   * - nodeset_pivrel
+     - as at 3dba966, ``.options klu pivrel=0.1``
+     - none
+     - 540
+   * - base
+     - held, ``.options klu``
+     - none
+     - 494
+
+pivrel=0.1 ran both stopped decks, as the first trace found, but it changes only the pivots chosen at the first time point. The latches still start balanced, in widths_tt_1 10 of them against 3 under KLU alone, and the lone trial still took 129 iterations up to 0.974 ns where the held deck took 87. It cost 9% more CPU than the held decks on the six. It was not run on the whole set.
+
+The runs, each with ``python -m nyatile.comparator.study.closure.stops`` and the arguments given, are recorded in nyatile/comparator/study/data/study_stops_ihp-sg13g2.json but for the lone trials:
+
+- ``--options base --parts widths,memory,power --corners tt,ss_hot,ff_cold --seeds 1-30 --workers 3``, at d35a7d7;
+- ``--options nodeset,nodeset_pivrel --parts widths --corners tt,ss_hot --names widths_tt_5,widths_tt_11,widths_tt_1,widths_tt_2,widths_ss_hot_1,widths_ss_hot_2 --workers 3``, at 82500b7;
+- the lone trials at d1c2d14: ``--options nodeset,nodeset_sparse,base --trial widths_tt_5,c19,4`` with ``--until 0.874`` and ``--until 0.974``, ``--options nodeset,nodeset_pivrel --trial widths_tt_5,c19,4 --until 0.974``, ``--options nodeset,base --trial widths_tt_5,c19,4 --until 0.874 --dump``, ``--options nodeset,nodeset_pivrel,base --trial widths_tt_5,c19,4`` and ``--options nodeset,nodeset_sparse,base --trial widths_tt_11,c15,2``.
+
+What was not run:
+
+- the stepping deck and the memory and power decks at the other corners and crossings, the seeds past 30, the mc200 seeds and the faulted decks;
+- the study whole with the held decks (``make study-closure``), so its record and the tables below remain those of 3dba966, and the fallback of ``nyatile.comparator.study.closure.solver`` stays in place, although no deck of the run above needed it;
+- sky130A, whose closure decks take the same .ic lines from d35a7d7;
+- the clocked decks of other benches, which do not use these builders;
+- the cause of the fall to gmin stepping, a singular matrix at the first iteration of the operating point, which ngspice places on an internal node of a PSP device.
 
 
 Tables
