@@ -28,7 +28,8 @@ def cost(config, bench):
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     wall = time.monotonic() - start
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    if done.returncode or "gave no value" in done.stdout:
+    # signoff sim exits 1 where a row misses on the schematic, which is a figure, not a failed run
+    if "gave no value" in done.stdout or "SIGNOFF ERROR" in done.stdout + done.stderr or not done.stdout.strip():
         raise CostError(f"{' '.join(command)} failed: {(done.stdout + done.stderr).strip()[-300:]}")
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     return {"command": " ".join(command), "runs": runs, "cpu_s": round(cpu, 1), "cpu_s_per_run": round(cpu / runs, 1),

@@ -36,10 +36,11 @@ def simulated(kit_name, bench_name):
     config = CONFIGS[kit_name]
     done = subprocess.run(["signoff", "sim", config, bench_name, "--schematic", "--corner", "tt"],
                           cwd=ROOT, capture_output=True, text=True)
-    if done.returncode or "gave no value" in done.stdout:
+    folder = ROOT / "build/signoff" / f"{Path(config).stem}.sim.{bench_name}" / "spec" / bench_name
+    # signoff sim exits 1 where a row misses on the schematic, which is a figure, not a failed run
+    if "gave no value" in done.stdout or "SIGNOFF ERROR" in done.stdout + done.stderr or not folder.is_dir():
         raise StudyError(f"signoff sim of {bench_name} failed: {(done.stdout + done.stderr).strip()[-300:]}")
-    return ROOT / "build/signoff" / f"{Path(config).stem}.sim.{bench_name}" / "spec" / bench_name, \
-        done.stdout.strip().split("\n")[0]
+    return folder, done.stdout.strip().split("\n")[0]
 
 
 def bench(kit_name):

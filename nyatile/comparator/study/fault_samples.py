@@ -72,7 +72,7 @@ def run(kit_name):
         raise StudyError(f"the faulted build failed: {build.stderr.strip()}")
     done = subprocess.run(["signoff", "sim", CONFIGS[kit_name], "offset", "--schematic", "--corner", "tt"], cwd=copy,
                           env=environment, capture_output=True, text=True)
-    if done.returncode or "gave no value" in done.stdout:
+    if "gave no value" in done.stdout or "SIGNOFF ERROR" in done.stdout + done.stderr:
         raise StudyError(f"signoff sim of the faulted offset bench failed: {(done.stdout + done.stderr).strip()[-300:]}")
     faulted = offsets(copy, kit_name)
     logs = sorted((copy / "build/signoff").glob("*.sim.offset/spec/offset/tt_sample_*/run.log"))
