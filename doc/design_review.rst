@@ -292,3 +292,49 @@ The plan after the fifth reading was checked by arithmetic and numpy on its own 
      - The comparison holds the input at the threshold of the comparator that the model names worst and reads rp_k - rn_k over its decision window directly, and the two must agree within 25%. The budget row names the worst comparator.
      - not built yet (Open rules, Kickback). The kick_shift_mv command already prints the worst comparator that the transient needs.
      - That transient on flash5 at tt (``brief:cell:flash5_sky130`` and ``brief:cell:flash5_ihp``, pending).
+
+Ninth reading
+-------------
+
+The plan's sections on the chosen comparators and their layout, the solver rule and the ladder segment were read against the closure records, the package's circuit and primitives and short runs of the kick model (Design review of the architecture, ninth reading). The seventh and eighth readings are not tabled here yet. The covering runs below are those of the comparator cell, on its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 27 7 28 11 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - State
+     - Covered by
+   * - 9.1
+     - A bare tap of about 35 fF gives kick_shift_mv of 2.83 mV on sky130A and 5.75 mV on ihp-sg13g2 against 2.5 mV, and a longer segment makes it worse.
+     - serious
+     - Each tap carries a capacitor to vss, sized with the extracted tap for kick_shift_mv of at most 2.0 mV, and the segment is set by the slow-mode residual and the ladder's power.
+     - not built yet
+     - The ladder's segment and capacitor choice (``brief:cell:ladder_sky130``, ``brief:cell:ladder_ihp``, pending).
+   * - 9.2
+     - An averaging resistor placed whole in a slice with its pins on one edge joins mirrored slices with no resistor and with two in turn.
+     - serious
+     - Each comparator holds half of each averaging resistor toward each neighbour, with pins toward comparator k + 1 and k - 1, and the end dummies' outer halves take the termination.
+     - built in the circuit (Comparator notes, Comparator cell)
+     - The circuit tests of the halves and of the end string's joints and termination. LVS of the seven-slice stack and of flash3 and flash5 comes with the layout (``brief:cell:slice_sky130``, ``brief:cell:slice_ihp``, pending).
+   * - 9.3
+     - A diode in every comparator splits ibias over 34 diodes (about 0.22 uA a tail), and one tail output shared by both pairs lets pair A take it all at comparator 31.
+     - serious
+     - The two tails are output devices only, with gates on the bias line and separate drains, and the bias reference holds the one diode.
+     - built in the circuit
+     - tail_ua of the comparator timing bench at every gated corner against ibias (rows tail_highest and tail_lowest, goal tail_spread), and the cell test that the tails have separate drains and no diode. LVS against two separate tails comes with the layout.
+   * - 9.4
+     - The forced searches in every sample of the offset deck add about 90 CPU minutes to CI.
+     - serious
+     - The 30-sample offset deck holds only the offset search, and hysteresis, the delays, tau_eq and the tail current run in a timing deck at the three corners.
+     - built
+     - The measured CPU seconds of both benches in the CI budget note.
+   * - 9.5
+     - Solver options fitted to one build stop again once a layout moves a decision.
+     - serious
+     - The cause is found and mended in the deck, and the option set that stands must run every deck to its end.
+     - traced and mended (Comparator notes, Time-step stops)
+     - Every run of the two benches on both kits, 30 samples at tt and the three gated corners, under plain KLU with the SR latches held.
