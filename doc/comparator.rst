@@ -1067,6 +1067,70 @@ Both benches run the end string of the closure study: comparators 26 to 31 and o
 The tail spread is the goal ``tail_spread``, the ratio of the rows tail_highest and tail_lowest, which signoff records as the highest and lowest tail_ua over the corners. Each of those rows also holds the tail within 1.2 times of ibias either way.
 
 
+Results on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below are those of ``signoff run`` on both configurations in CIRUN, read from its spec/values.csv. Every deck of both benches ran to its end on both kits, 30 samples at tt and the three gated corners, under ``.options klu`` with the SR latches held (sky130A with reltol=1e-4 from its configuration).
+
+.. list-table:: Comparator cell on the schematic, comparator 31 of the end string
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - sky130A tt / ss_hot / ff_cold
+     - ihp-sg13g2 tt / ss_hot / ff_cold
+   * - offset_mv, sigma of 30 samples at tt
+     - 4 mV
+     - 2.91
+     - 2.28
+   * - offset_mv, mean - 3 sigma and mean + 3 sigma at tt
+     - +-12 mV
+     - -9.28, +8.20
+     - -13.39 (miss), +0.26
+   * - tau_eq_ns
+     - 1.7 ns
+     - 1.156 / 1.408 / 0.944
+     - 1.474 / 1.577 / 1.356
+   * - hysteresis_mv
+     - 0.78 mV
+     - 0.039 / 0.078 / 0
+     - 0.078 / 0.156 / 0.039
+   * - delay_ps
+     - 2500 ps
+     - 615 / 823 / 467
+     - 1174 / 1784 / 823
+   * - delay_small_ps
+     - 4500 ps
+     - 892 / 1098 / 709
+     - 1475 / 2220 / 1031
+   * - tail_ua (ibias 7.5 uA on sky130A, 8.5 uA on ihp-sg13g2)
+     - 
+     - 7.359 / 7.396 / 7.305
+     - 9.161 / 9.227 / 9.244
+   * - tail spread, highest over lowest
+     - 1.2
+     - 1.012
+     - 1.009
+
+On ihp-sg13g2 comparator 31 sits 6.57 mV below its threshold on average, which is the end pull of the closure study (-0.250 LSB, -6.25 mV, at tt with one dummy and four load resistors). With a sigma of 2.28 mV that puts the mean - 3 sigma at -13.39 mV, outside the offset_spread row, so the row misses on the schematic and stands in signoff/pending with that figure until the end pull is closed. The tail current of ihp-sg13g2 lies 8% above ibias, because the tails' drains sit well above the diode's gate. The tt figures agree with the closure study's operating point of the same design (tau_eq 1.161 ns and a tail of 7.35 uA on sky130A, 1.477 ns and 9.21 uA on ihp-sg13g2, without its 5 fF wiring allowance), so splitting the averaging resistors into halves moved neither.
+
+Second readings
+~~~~~~~~~~~~~~~
+
+``make cell-checks`` runs ``python -m nyatile.comparator.study.cell_checks`` on each kit, which runs both benches by ``signoff sim`` at tt on the schematic and compares them with readings of their own. Its records are nyatile/comparator/study/data/cell_checks_KIT.json, each naming its commit.
+
+- tau_eq_ns against the hand R_load C_out of the closure study's operating point of the same string at tt, within 30%: 1.156 against 1.210 ns on sky130A (4.4%), and 1.474 against 1.919 ns on ihp-sg13g2 (23.2%). The ihp-sg13g2 hand value takes R_load as the drop over the load's own current (25.4 kohm) with 75.6 fF at the output. It reads high there, as it did in the closure study (1.477 against 1.916 ns), and the reason was not traced.
+- hysteresis_mv against a run that steps comparator 31 by 0.1 mV a cycle from 1.5 mV below both thresholds to 1.5 mV above and back, within 0.2 mV: the stepping run turned at the same step in both directions on both kits (a band below 0.1 mV), against 0.039 mV by bisection on sky130A and 0.078 mV on ihp-sg13g2. Both readings are small, so the comparison shows that the bench finds no memory that the stepping run misses, not that it measures a large one rightly.
+- offset_mv of samples 1 to 5 against the same decks, as signoff wrote them, run again at reltol=1e-5 with a tenth of every time step, within 1/16 LSB (1.56 mV): at most 0.029 mV apart on both kits.
+
+The sky130A record is at commit 5df6458 and the ihp-sg13g2 record at 8e7f555.
+
+Half-width fault
+~~~~~~~~~~~~~~~~
+
+The fault half_width_input_offset halves input device S1A1 (pair A, gate on vinp) of comparator 31 alone. Its patch gives the benches a copy of the comparator cell with that device at half width for comparator 31 and leaves the neighbours and the dummy on the cell, so the shift is spread over the averaging network as it would be in the array. On sky130A it is a [[fault]] of the configuration that must fail offset_spread on the schematic (the item ``spec:offset_spread/schematic``), and in CIRUN it did so (FAULTSKY). On ihp-sg13g2 the clean design already misses that item through its end pull, so the fault has no passing item to turn and is not configured. ``python -m nyatile.comparator.study.fault_samples --kit ihp-sg13g2`` runs the bench in a faulted copy of the project: all 30 faulted decks ran to their end, and comparator 31 moved by 16.94 mV on average, to a mean of +10.37 mV with a sigma of 2.39 mV (+3.21 to +17.52 mV), which would fail the row (record nyatile/comparator/study/data/fault_samples_ihp-sg13g2.json, at commit 8e7f555). The fault enters the ihp-sg13g2 configuration once the end pull is closed, and the half-width device enters the layout with the drawn comparator.
+
+
 Kick shift
 ----------
 
