@@ -40,4 +40,29 @@ The longest single step is the ihp-sg13g2 sign-off at 37 s, of which DRC (the ki
 
 The split of the primitives into one module a family, with their refusals, brought the suite to 596 tests. On a clean clone of commit 78f67b0, run the same way, ``make test`` alone took 17.2 s wall and 17.0 s CPU, and the whole ``.ci/run`` took 99.7 s wall and 191.6 s CPU. The other steps are as in the table.
 
+Comparator benches
+------------------
+
+The comparator cell brought the first simulated rows. ``make bench-cost`` runs ``python -m nyatile.comparator.study.bench_cost``, which runs each bench by ``signoff sim`` on the schematic as sign-off does and counts the CPU seconds of signoff and its ngspice runs. Its record, nyatile/comparator/study/data/bench_cost.json, was made at commit 5df6458 with no other simulation on the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - sky130A
+     - ihp-sg13g2
+   * - offset, CPU s a sample (30 samples at tt)
+     - 6.6
+     - 11.0
+   * - comparator_timing, CPU s a corner (three corners)
+     - 24.2
+     - 42.0
+   * - wall time of the 30 samples, eight cores
+     - 28.4 s
+     - 49.9 s
+
+A CI run holds the offset bench's 30 samples and the timing bench's three corners on each kit, and on sky130A the half_width_input_offset fault re-runs the 30 offset samples. That is 30 x 6.6 x 2 + 3 x 24.2 = 469 CPU s (7.8 CPU minutes) on sky130A and 30 x 11.0 + 3 x 42.0 = 456 CPU s (7.6 CPU minutes) on ihp-sg13g2, against the architecture note's first estimate of 15 and 20 CPU minutes for these lines. The ihp-sg13g2 fault is not configured yet and will add about 5.5 CPU minutes. The offset deck is cheaper than the estimate because each of its 13 trials is one clock edge of 4.5 ns from the operating point, and the timing deck carries the forced searches only once a corner.
+
+WHOLECI
+
 On a 2-core machine the 3.2 CPU minutes still fit easily. The architecture note's budget of about 380 CPU minutes belongs to the finished converter on both kits. The benches that carry it (comparator offset, flash3 window, flash5 at three corners and the fault re-runs) are not built yet, so this run says nothing about that figure. Each issue that adds a bench measures it here again, with its longest run.

@@ -4,13 +4,12 @@ from dataclasses import replace
 
 from ....cells.spice import subcircuit
 from ...circuit import bled, comparator
+from ...decks import CHANGE, FORCE, delay_trial
 from ...designs import bias_reference, reference_instance
 from ...reading import EDGE_START as EDGE
 from ...reading import PERIOD, READ, search
 from ...string import CLOCK, LSB, latch_nodesets, latch_states, netlist, tag, threshold
 
-CHANGE = 1.0e-9             # s after an edge, where the input takes its next value
-FORCE = 0.025               # V beyond the nominal threshold, the forced last decision
 SMALL = LSB / 32            # V beyond the threshold found, delay_small_ps
 LARGE = LSB / 4             # V beyond it, delay_ps
 NODES = ("lp", "ln", "lxp", "lxn", "lt")   # the StrongARM's switched nodes
@@ -33,32 +32,15 @@ def string_body(string, vdd, clock=CLOCK, ibias_scale=1.0):
 
 # SEARCHES
 
-def delay_trial(stem, k, start, beyond, sense, vdd):
-    """One decision from a forced opposite one, its clock and q written to stem.txt for the reading."""
-    centre = threshold(k)
-    forced = -FORCE if sense == "up" else FORCE
-    step = beyond if sense == "up" else -beyond
-    end = EDGE + 2 * PERIOD
-    edge = "rise" if sense == "up" else "fall"
-    return [f"let input = {centre:.9g} + {start} + {step:.9g}", "alter vtr dc = $&input",
-            f"alter vfc dc = {centre + forced:.9g}", f"tran 5p {end:.4g} 0 20p",
-            f"wrdata {stem}.txt v(q{tag(k)}) v(clk)",
-            # a second reading of the same run by ngspice's own measure, which the study compares
-            f"meas tran clock_{stem} when v(clk)={vdd / 2:.6g} rise=2",
-            f"meas tran q_{stem} when v(q{tag(k)})={vdd / 2:.6g} {edge}=1 td={EDGE + PERIOD:.4g}",
-            f"let measured_{stem} = q_{stem} - clock_{stem}", f"print measured_{stem}",
-            "destroy $curplot", "setplot $keep"]
-
-
 def memory_deck(string, vdd, window, steps):
     """Thresholds of the read comparator after forced decisions of each sign, then its delays."""
     k = string.read
-    lines = [f"set vdd = {vdd}", "set keep = $curplot"]
+    lines = [f"set vdd = {vdd}", "set keep = $curplot", f"let half = {vdd / 2:.6g}"]
     lines += search("up", k, window, steps, forced=-FORCE) + search("down", k, window, steps, forced=FORCE)
     lines += ["let mid_up = (lo_up + hi_up) / 2", "let mid_down = (lo_down + hi_down) / 2"]
     for size, beyond in (("small", SMALL), ("large", LARGE)):
-        lines += delay_trial(f"delay_up_{size}", k, "mid_up", beyond, "up", vdd)
-        lines += delay_trial(f"delay_down_{size}", k, "mid_down", beyond, "down", vdd)
+        lines += delay_trial(f"delay_up_{size}", k, "mid_up", beyond, "up")
+        lines += delay_trial(f"delay_down_{size}", k, "mid_down", beyond, "down")
     return string_body(string, vdd) + ".control\n" + "\n".join(lines) + "\n.endc\n"
 
 
