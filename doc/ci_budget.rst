@@ -63,6 +63,6 @@ The comparator cell brought the first simulated rows. ``make bench-cost`` runs `
 
 A CI run holds the offset bench's 30 samples and the timing bench's three corners on each kit, and on sky130A the half_width_input_offset fault re-runs the 30 offset samples. That is 30 x 6.6 x 2 + 3 x 24.2 = 469 CPU s (7.8 CPU minutes) on sky130A and 30 x 11.0 + 3 x 42.0 = 456 CPU s (7.6 CPU minutes) on ihp-sg13g2, against the architecture note's first estimate of 15 and 20 CPU minutes for these lines. The ihp-sg13g2 fault is not configured yet and will add about 5.5 CPU minutes. The offset deck is cheaper than the estimate because each of its 13 trials is one clock edge of 4.5 ns from the operating point, and the timing deck carries the forced searches only once a corner.
 
-WHOLECI
+A whole ``.ci/run`` on a clean clone of commit 67e5675, with the locked files beside it read-only, an empty HOME and CI=true, on 8 cores, took 252 s of wall time and 18.8 CPU minutes (18 min 3 s user and 43 s system in its children, as the script prints them), and passed with both configurations SIGNOFF OPEN. Its longest steps were signoff's spec check of ihp-sg13g2 at 128 s and the faults check of sky130A at 111 s, which re-runs the 30 offset samples in a copy of the project, and the two configurations ran side by side. The run used 4.2 minutes of the 48 minutes that the CI count allows, 5.3 at the slow end of the 25% spread. On 2 cores the 18.8 CPU minutes would take about 10 minutes.
 
-On a 2-core machine the 3.2 CPU minutes still fit easily. The architecture note's budget of about 380 CPU minutes belongs to the finished converter on both kits. The benches that carry it (comparator offset, flash3 window, flash5 at three corners and the fault re-runs) are not built yet, so this run says nothing about that figure. Each issue that adds a bench measures it here again, with its longest run.
+The architecture note's budget of about 380 CPU minutes belongs to the finished converter on both kits. Of the benches that carry it only the comparator's are built, and they come to about a third of the lines that the note counted for them, so this run says nothing yet about the flash3 window, flash5 and their faults. Each issue that adds a bench measures it here again, with its longest run.

@@ -1060,7 +1060,7 @@ Benches
 
 Both benches run the end string of the closure study: comparators 26 to 31 and one dummy above (32), each on its own tap sources, with the averaging halves joined and the termination (the deck's own subcircuit ``end_termination``, of kit resistors) from the top dummy's outer n half to vdda. The inputs are driven through 50 ohm, ibias comes from a current source into the bias reference as a stimulus, and comparator 31 has its own ground source, whose current is the current of its two tails once the SR latch has been set. ``python -m nyatile.comparator.decks`` writes the committed decks in benches/offset and benches/comparator_timing, and ``make build`` writes the same decks into build/KIT, which the configurations run. The ``rebuilt`` check of signoff holds the two equal.
 
-- The offset bench finds comparator 31's threshold by a bisection of 13 trials over 40 mV either side of its nominal threshold (10 uV at the end), one run from the operating point a trial. Each trial is read as the sign of lp - ln 3.9 ns after the rising edge, and the post script replays the bisection from the trial lines and prints offset_mv. The 40 mV leave room for the half-width fault. It runs the 30 mismatch samples at tt.
+- The offset bench finds comparator 31's threshold by a bisection of 13 trials over 40 mV either side of its nominal threshold (10 uV at the end), one run from the operating point a trial. The input sources are moved with alter between trials, which keeps the sample's mismatch without the reset that alterparam would need. Each trial is read as the sign of lp - ln 3.9 ns after the rising edge, and the post script replays the bisection from the trial lines and prints offset_mv. The 40 mV leave room for the half-width fault. It runs the 30 mismatch samples at tt.
 - The comparator timing bench runs at the gated corners without mismatch. It reads the gain from the input to comparator 31's latch input at 1 kHz and at 47.66 MHz with the clock high (tau_eq_ns), the tail current at the end of a reset phase with the input at the nominal threshold (tail_ua, the mean of the two tails), two bisections of 9 trials over 10 mV after forced decisions at 25 mV below and above the threshold (hysteresis_mv, 0.039 mV at the end), and the delays from a forced opposite decision to 1/32 LSB and 1/4 LSB beyond each threshold found (delay_small_ps and delay_ps, the slower sense). Each delay is read from the waveform and by ngspice's own measure of the same run, which must agree within 2 ps. A q that does not cross in its cycle is a stall and fails the run.
 - A run whose log shows a collapsed time step, an aborted analysis, an error or a failed gmin or source stepping prints no figure, because a failed analysis inside a .control loop does not end the loop. A singular matrix in an operating point that gmin stepping then solves is not such a stop.
 
@@ -1070,7 +1070,7 @@ The tail spread is the goal ``tail_spread``, the ratio of the rows tail_highest 
 Results on the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures below are those of ``signoff run`` on both configurations in CIRUN, read from its spec/values.csv. Every deck of both benches ran to its end on both kits, 30 samples at tt and the three gated corners, under ``.options klu`` with the SR latches held (sky130A with reltol=1e-4 from its configuration).
+The figures below are those of ``signoff run`` on both configurations in the CI run of a clean clone of commit 67e5675 (``HOME=$(mktemp -d) CI=true bash .ci/run``, the locked files beside it read-only), read from its build/signoff/NAME/spec/values.csv. Every deck of both benches ran to its end on both kits, 30 samples at tt and the three gated corners, under ``.options klu`` with the SR latches held (sky130A with reltol=1e-4 from its configuration).
 
 .. list-table:: Comparator cell on the schematic, comparator 31 of the end string
    :header-rows: 1
@@ -1128,7 +1128,7 @@ The sky130A record is at commit 5df6458 and the ihp-sg13g2 record at 8e7f555.
 Half-width fault
 ~~~~~~~~~~~~~~~~
 
-The fault half_width_input_offset halves input device S1A1 (pair A, gate on vinp) of comparator 31 alone. Its patch gives the benches a copy of the comparator cell with that device at half width for comparator 31 and leaves the neighbours and the dummy on the cell, so the shift is spread over the averaging network as it would be in the array. On sky130A it is a [[fault]] of the configuration that must fail offset_spread on the schematic (the item ``spec:offset_spread/schematic``), and in CIRUN it did so (FAULTSKY). On ihp-sg13g2 the clean design already misses that item through its end pull, so the fault has no passing item to turn and is not configured. ``python -m nyatile.comparator.study.fault_samples --kit ihp-sg13g2`` runs the bench in a faulted copy of the project: all 30 faulted decks ran to their end, and comparator 31 moved by 16.94 mV on average, to a mean of +10.37 mV with a sigma of 2.39 mV (+3.21 to +17.52 mV), which would fail the row (record nyatile/comparator/study/data/fault_samples_ihp-sg13g2.json, at commit 8e7f555). The fault enters the ihp-sg13g2 configuration once the end pull is closed, and the half-width device enters the layout with the drawn comparator.
+The fault half_width_input_offset halves input device S1A1 (pair A, gate on vinp) of comparator 31 alone. Its patch gives the benches a copy of the comparator cell with that device at half width for comparator 31 and leaves the neighbours and the dummy on the cell, so the shift is spread over the averaging network as it would be in the array. On sky130A it is a [[fault]] of the configuration that must fail offset_spread on the schematic (the item ``spec:offset_spread/schematic``), and in that CI run it did so (mean - 3 sigma +2.53 mV and mean + 3 sigma +20.84 mV, against +-12 mV). On ihp-sg13g2 the clean design already misses that item through its end pull, so the fault has no passing item to turn and is not configured. ``python -m nyatile.comparator.study.fault_samples --kit ihp-sg13g2`` runs the bench in a faulted copy of the project: all 30 faulted decks ran to their end, and comparator 31 moved by 16.94 mV on average, to a mean of +10.37 mV with a sigma of 2.39 mV (+3.21 to +17.52 mV), which would fail the row (record nyatile/comparator/study/data/fault_samples_ihp-sg13g2.json, at commit 8e7f555). The fault enters the ihp-sg13g2 configuration once the end pull is closed, and the half-width device enters the layout with the drawn comparator.
 
 
 Kick shift

@@ -17,7 +17,6 @@ OVERDRIVE = {"small": LSB / 32, "large": LSB / 4}   # V beyond the threshold fou
 READ_GROUND = "vss_read"    # the read comparator's own ground, whose current is its two tails
 
 
-
 # NETLIST
 
 def clock_source():
