@@ -65,4 +65,4 @@ A CI run holds the offset bench's 30 samples and the timing bench's three corner
 
 A whole ``.ci/run`` on a clean clone of commit 67e5675, with the locked files beside it read-only, an empty HOME and CI=true, on 8 cores, took 252 s of wall time and 18.8 CPU minutes (18 min 3 s user and 43 s system in its children, as the script prints them), and passed with both configurations SIGNOFF OPEN. Its longest steps were signoff's spec check of ihp-sg13g2 at 128 s and the faults check of sky130A at 111 s, which re-runs the 30 offset samples in a copy of the project, and the two configurations ran side by side. The run used 4.2 minutes of the 48 minutes that the CI count allows, 5.3 at the slow end of the 25% spread. On 2 cores the 18.8 CPU minutes would take about 10 minutes.
 
-The architecture note's budget of about 380 CPU minutes belongs to the finished converter on both kits. Of the benches that carry it only the comparator's are built, and they come to about a third of the lines that the note counted for them, so this run says nothing yet about the flash3 window, flash5 and their faults. Each issue that adds a bench measures it here again, with its longest run.
+The architecture note's budget of about 380 CPU minutes belongs to the finished converter on both kits. Of the benches that carry it only the comparator's are built, and they come to less than half of the 35 CPU minutes that the note counted for them, so this run says nothing yet about the flash3 window, flash5 and their faults. Each issue that adds a bench measures it here again, with its longest run.
