@@ -1112,7 +1112,7 @@ The figures below are those of ``signoff run`` on both configurations in the CI 
      - 1.012
      - 1.009
 
-On ihp-sg13g2 comparator 31 sits 6.57 mV below its threshold on average, which is the end pull of the closure study (-0.250 LSB, -6.25 mV, at tt with one dummy and four load resistors). With a sigma of 2.28 mV that puts the mean - 3 sigma at -13.39 mV, outside the offset_spread row, so the row misses on the schematic and stands in signoff/pending with that figure until the end pull is closed. The tail current of ihp-sg13g2 lies 8% above ibias, because the tails' drains sit well above the diode's gate. The tt figures agree with the closure study's operating point of the same design (tau_eq 1.161 ns and a tail of 7.35 uA on sky130A, 1.477 ns and 9.21 uA on ihp-sg13g2, without its 5 fF wiring allowance), so splitting the averaging resistors into halves moved neither.
+On ihp-sg13g2 comparator 31 sits 6.57 mV below its threshold on average, which is the end pull of the closure study (-0.250 LSB, -6.25 mV, at tt with one dummy and four load resistors, its record of ``trimmed`` at 3dba966). With a sigma of 2.28 mV that puts the mean - 3 sigma at -13.39 mV, outside the offset_spread row, so the row misses on the schematic and stands in signoff/pending with that figure until the end pull is closed. The tail current of ihp-sg13g2 lies 8% above ibias at every gated corner, as it did in the closure study, and the mirror error was not traced. The tt figures agree with the closure study's operating point of the same design (tau_eq 1.161 ns and a tail of 7.35 uA on sky130A in its record at 1f3be63, 1.477 ns and 9.21 uA on ihp-sg13g2 at 3dba966, both without the 5 fF wiring allowance), so splitting the averaging resistors into halves moved neither by more than 0.6%.
 
 Second readings
 ~~~~~~~~~~~~~~~

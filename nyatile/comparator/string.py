@@ -158,30 +158,31 @@ def netlist(string, clock="0", ibias_scale=1.0, vin=None, ac=False, drive=None):
     return "\n".join(lines) + "\n"
 
 
-def latch_nodesets(string, vdd):
-    """Every latch resolved the way the input at the read threshold sends it, so the operating point is not
-    the metastable one of a balanced latch."""
-    lines = []
+def latch_levels(string, vdd):
+    """Every latch resolved the way the input at the read threshold sends it: the StrongARM outputs, then the
+    SR latch outputs."""
+    strong, held = [], []
     for k in string.indices:
         high = k <= string.read
-        levels = {"lp": 0 if high else vdd, "ln": vdd if high else 0}
-        lines += [f"v(xc{tag(k)}.{node})={level}" for node, level in levels.items()]
-        lines += [f"v(q{tag(k)})={vdd if high else 0}", f"v(qb{tag(k)})={0 if high else vdd}"]
-    return ".nodeset " + " ".join(lines) + "\n"
+        strong += [f"v(xc{tag(k)}.lp)={0 if high else vdd}", f"v(xc{tag(k)}.ln)={vdd if high else 0}"]
+        held += [f"v(q{tag(k)})={vdd if high else 0}", f"v(qb{tag(k)})={0 if high else vdd}"]
+    return strong, held
+
+
+def latch_nodesets(string, vdd):
+    """Every latch hinted resolved, so the operating point is not the metastable one of a balanced latch."""
+    strong, held = latch_levels(string, vdd)
+    return ".nodeset " + " ".join(strong + held) + "\n"
 
 
 def latch_states(string, vdd):
-    """The StrongARM outputs hinted as latch_nodesets does, and the SR latches held in the same states while the
-    operating point of a transient is found.
+    """The StrongARM outputs hinted, and the SR latches held in their states while the operating point of a
+    transient is found.
 
     On ihp-sg13g2 that operating point falls back to gmin stepping, which leaves SR latches of a string at their
     balanced point in spite of the nodesets. Such a latch then regenerates by itself during a decision, faster
     than the step that the truncation error allows, and stops the deck with a collapsed time step (comparator
     notes, Closure study, Time-step stops). An .ic without uic is released at the first time point.
     """
-    hints, held = [], []
-    for k in string.indices:
-        high = k <= string.read
-        hints += [f"v(xc{tag(k)}.lp)={0 if high else vdd}", f"v(xc{tag(k)}.ln)={vdd if high else 0}"]
-        held += [f"v(q{tag(k)})={vdd if high else 0}", f"v(qb{tag(k)})={0 if high else vdd}"]
-    return ".nodeset " + " ".join(hints) + "\n.ic " + " ".join(held) + "\n"
+    strong, held = latch_levels(string, vdd)
+    return ".nodeset " + " ".join(strong) + "\n.ic " + " ".join(held) + "\n"

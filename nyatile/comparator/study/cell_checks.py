@@ -7,6 +7,7 @@ python -m nyatile.comparator.study.cell_checks --kit sky130A
 """
 import argparse
 import json
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -34,9 +35,12 @@ TIGHT_SAMPLES = (1, 2, 3, 4, 5)
 def simulated(kit_name, bench_name):
     """The run folders that signoff sim leaves for a bench at tt on the schematic, and the first line it printed."""
     config = CONFIGS[kit_name]
+    folder = ROOT / "build/signoff" / f"{Path(config).stem}.sim.{bench_name}" / "spec" / bench_name
+
+    # a folder left by an earlier run must not stand in for one that did not happen
+    shutil.rmtree(folder, ignore_errors=True)
     done = subprocess.run(["signoff", "sim", config, bench_name, "--schematic", "--corner", "tt"],
                           cwd=ROOT, capture_output=True, text=True)
-    folder = ROOT / "build/signoff" / f"{Path(config).stem}.sim.{bench_name}" / "spec" / bench_name
     # signoff sim exits 1 where a row misses on the schematic, which is a figure, not a failed run
     if "gave no value" in done.stdout or "SIGNOFF ERROR" in done.stdout + done.stderr or not folder.is_dir():
         raise StudyError(f"signoff sim of {bench_name} failed: {(done.stdout + done.stderr).strip()[-300:]}")
