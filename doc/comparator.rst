@@ -1061,7 +1061,7 @@ Benches
 Both benches run the end string of the closure study: comparators 26 to 31 and one dummy above (32), each on its own tap sources, with the averaging halves joined and the termination (the deck's own subcircuit ``end_termination``, of kit resistors) from the top dummy's outer n half to vdda. The inputs are driven through 50 ohm, ibias comes from a current source into the bias reference as a stimulus, and comparator 31 has its own ground source, whose current is the current of its two tails once the SR latch has been set. ``python -m nyatile.comparator.decks`` writes the committed decks in benches/offset and benches/comparator_timing, and ``make build`` writes the same decks into build/KIT, which the configurations run. The ``rebuilt`` check of signoff holds the two equal.
 
 - The offset bench finds comparator 31's threshold by a bisection of 13 trials over 40 mV either side of its nominal threshold (10 uV at the end), one run from the operating point a trial. The input sources are moved with alter between trials, which keeps the sample's mismatch without the reset that alterparam would need. Each trial is read as the sign of lp - ln 3.9 ns after the rising edge, and the post script replays the bisection from the trial lines and prints offset_mv. The 40 mV leave room for the half-width fault. It runs the 30 mismatch samples at tt.
-- The comparator timing bench runs at the gated corners without mismatch. It reads the gain from the input to comparator 31's latch input at 1 kHz and at 47.66 MHz with the clock high (tau_eq_ns), the tail current at the end of a reset phase with the input at the nominal threshold (tail_ua, the mean of the two tails), two bisections of 9 trials over 10 mV after forced decisions at 25 mV below and above the threshold (hysteresis_mv, 0.039 mV at the end), and the delays from a forced opposite decision to 1/32 LSB and 1/4 LSB beyond each threshold found (delay_small_ps and delay_ps, the slower sense). Each delay is read from the waveform and by ngspice's own measure of the same run, which must agree within 2 ps. A q that does not cross in its cycle is a stall and fails the run.
+- The comparator timing bench runs at the gated corners without mismatch. It reads the gain from the input to comparator 31's latch input at 1 kHz and at 47.66 MHz with the clock high (tau_eq_ns), the tail current at the end of a reset phase with the input at the nominal threshold (tail_ua, the mean of the two tails), two bisections of 9 trials over 10 mV after forced decisions at 25 mV below and above the threshold (hysteresis_mv, 0.039 mV at the end), and the delays from a forced opposite decision to 1/32 LSB and 1/4 LSB beyond each threshold found (delay_small_ps and delay_ps, the slower sense), with clk driven from an ideal source with 50 ps edges and q and qb unloaded, so the load that q drives in the array adds to them. Each delay is read from the waveform and by ngspice's own measure of the same run, which must agree within 2 ps. A q that does not cross in its cycle is a stall and fails the run.
 - A run whose log shows a collapsed time step, an aborted analysis, an error or a failed gmin or source stepping prints no figure, because a failed analysis inside a .control loop does not end the loop. A singular matrix in an operating point that gmin stepping then solves is not such a stop.
 
 The tail spread is the goal ``tail_spread``, the ratio of the rows tail_highest and tail_lowest, which signoff records as the highest and lowest tail_ua over the corners. Each of those rows also holds the tail within 1.2 times of ibias either way.
@@ -1095,11 +1095,11 @@ The figures below are those of ``signoff run`` on both configurations in the CI 
      - 0.78 mV
      - 0.039 / 0.078 / 0
      - 0.078 / 0.156 / 0.039
-   * - delay_ps
+   * - delay_ps, q unloaded
      - 2500 ps
      - 615 / 823 / 467
      - 1174 / 1784 / 823
-   * - delay_small_ps
+   * - delay_small_ps, q unloaded
      - 4500 ps
      - 892 / 1098 / 709
      - 1475 / 2220 / 1031

@@ -338,3 +338,9 @@ The plan's sections on the chosen comparators and their layout, the solver rule 
      - The cause is found and mended in the deck, and the option set that stands must run every deck to its end.
      - traced and mended (Comparator notes, Time-step stops)
      - Every run of the two benches on both kits, 30 samples at tt and the three gated corners, under plain KLU with the SR latches held.
+   * - 9.6
+     - delay_ps and delay_small_ps read q unloaded from an ideal clock edge, so the encoder's load and a buffered clock add to them in the array.
+     - medium
+     - The comparator notes and the rows say so.
+     - documented
+     - None yet.
